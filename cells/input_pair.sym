@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+G {}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -10 -80 70 {}
+L 4 80 -10 80 70 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=VSS dir=inout}
+L 7 -120 10 -80 10 {}
+T {VSS} -75 4 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=TAIL dir=inout}
+L 7 -120 30 -80 30 {}
+T {TAIL} -75 24 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=INP dir=in}
+L 7 -120 50 -80 50 {}
+T {INP} -75 44 0 0 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=INM dir=in}
+L 7 80 10 120 10 {}
+T {INM} 75 4 0 1 0.2 0.2 {}
+B 5 117.5 27.5 122.5 32.5 {name=X dir=out}
+L 7 80 30 120 30 {}
+T {X} 75 24 0 1 0.2 0.2 {}
+T {@symname} -40 -30 0 0 0.3 0.3 {}
+T {@name} -40 80 0 0 0.2 0.2 {}

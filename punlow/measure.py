@@ -1,0 +1,404 @@
+import argparse
+import sys
+import warnings
+from typing import NamedTuple
+
+import numpy as np
+
+REFERENCE_HZ = 1e3
+EDGE_DROP_DB = 3.0
+RESAMPLE_PER_CYCLE = 512
+SAMPLES_PER_HARMONIC = 4
+
+
+class MeasureError(Exception):
+    pass
+
+
+class BandEdges(NamedTuple):
+    gain_1k_db: float
+    upper_edge_hz: float
+    lower_edge_hz: float
+
+
+class Distortion(NamedTuple):
+    thd_pct: float
+    mean_v: float
+
+
+class Record:
+    """Columns of one ngspice wrdata file, keyed by vector name."""
+
+    def __init__(self, path, scale_name, scale, vectors):
+        self.path = path
+        self.scale_name = scale_name
+        self.scale = scale
+        self.vectors = vectors
+
+    def vector(self, name):
+        found = self.vectors.get(name)
+        if found is None:
+            lowered = {key.lower(): key for key in self.vectors}
+            for candidate in (name.lower(), f"v({name.lower()})"):
+                if candidate in lowered:
+                    found = self.vectors[lowered[candidate]]
+                    break
+        if found is None:
+            names = ", ".join(self.vectors) or "none"
+            raise MeasureError(f"{self.path}: no vector {name} (vectors: {names})")
+
+        bad = np.count_nonzero(~np.isfinite(found))
+        if bad:
+            raise MeasureError(f"{self.path}: vector {name} holds NaN or infinity at {bad} points")
+        return found
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _column_groups(path, names):
+    # a complex vector is written as two columns under the same name
+    groups = []
+    column = 0
+    while column < len(names):
+        width = 1
+        while column + width < len(names) and names[column + width] == names[column]:
+            width += 1
+        if width > 2:
+            raise MeasureError(f"{path}: {width} adjacent columns named {names[column]}")
+        groups.append((names[column], column, width))
+        column += width
+    return groups
+
+
+def read_wrdata(path):
+    """Read a file written by wrdata with wr_vecnames set."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    numbered = [(index, line.split()) for index, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise MeasureError(f"{path}: file is empty")
+
+    names = numbered[0][1]
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}: first line is not a header of vector names (set wr_vecnames)")
+
+    rows = []
+    for index, fields in numbered[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{index}: {len(fields)} columns where the header names {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{index}: unreadable number in line") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, need at least 2")
+    data = np.array(rows)
+
+    groups = _column_groups(path, names)
+    scale_name, _, _ = groups[0]
+    scale = data[:, 0]
+    if not np.all(np.isfinite(scale)):
+        raise MeasureError(f"{path}: scale {scale_name} holds NaN or infinity")
+
+    vectors = {}
+    for name, column, width in groups[1:]:
+        values = data[:, column]
+        if width == 2:
+            values = values + 1j * data[:, column + 1]
+
+        # without wr_singlescale the scale is repeated before every vector
+        if name == scale_name:
+            if not np.allclose(values.real, scale, rtol=1e-9, atol=0):
+                raise MeasureError(f"{path}: repeated scale {name} differs from the first")
+            continue
+        if name in vectors:
+            raise MeasureError(f"{path}: vector {name} appears twice")
+        vectors[name] = values
+
+    return Record(path, scale_name, scale, vectors)
+
+
+def _as_series(scale, values, what, minimum):
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values)
+    if scale.ndim != 1 or scale.shape != values.shape:
+        raise MeasureError(f"{what}: scale and values differ in shape")
+    if len(scale) < minimum:
+        raise MeasureError(f"{what}: {len(scale)} points, need at least {minimum}")
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{what}: data holds NaN or infinity")
+    return scale, values
+
+
+def _real_series(time, values, what, minimum):
+    time, values = _as_series(time, values, what, minimum)
+    if np.iscomplexobj(values):
+        if np.any(values.imag != 0):
+            raise MeasureError(f"{what}: signal is complex")
+        values = values.real
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{what}: time runs backwards")
+    return time, values.astype(float)
+
+
+def gain_db(response):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(response))
+
+
+def _edge(log_reference, reference_db, log_frequency, gain, level):
+    previous_x, previous_y = log_reference, reference_db
+    for x, y in zip(log_frequency, gain):
+        if y <= level:
+            log_edge = previous_x + (level - previous_y) * (x - previous_x) / (y - previous_y)
+            return 10 ** log_edge
+        previous_x, previous_y = x, y
+    return None
+
+
+def band_edges(frequency, gain, reference_hz=REFERENCE_HZ, drop_db=EDGE_DROP_DB):
+    """Gain at the reference and the nearest -3 dB edges either side, gain in dB."""
+    frequency, gain = _as_series(frequency, gain, "ac", 3)
+    if np.iscomplexobj(gain):
+        raise MeasureError("ac: gain is complex, convert it to dB with gain_db")
+    gain = gain.astype(float)
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("ac: frequency must be positive and rising")
+    if not frequency[0] <= reference_hz <= frequency[-1]:
+        raise MeasureError(
+            f"ac: sweep {frequency[0]:g} to {frequency[-1]:g} Hz misses {reference_hz:g} Hz")
+
+    log_frequency = np.log10(frequency)
+    log_reference = np.log10(reference_hz)
+    reference_db = float(np.interp(log_reference, log_frequency, gain))
+    level = reference_db - drop_db
+
+    above = frequency > reference_hz
+    upper = _edge(log_reference, reference_db, log_frequency[above], gain[above], level)
+    if upper is None:
+        raise MeasureError(
+            f"ac: upper edge not found, gain stays above {level:.2f} dB "
+            f"up to {frequency[-1]:g} Hz")
+
+    below = frequency < reference_hz
+    lower = _edge(
+        log_reference, reference_db, log_frequency[below][::-1], gain[below][::-1], level)
+    if lower is None:
+        raise MeasureError(
+            f"ac: lower edge not found, gain stays above {level:.2f} dB "
+            f"down to {frequency[0]:g} Hz")
+
+    return BandEdges(reference_db, float(upper), float(lower))
+
+
+def final_value(time, value, from_time):
+    """Time-weighted mean of the record from from_time to its end."""
+    time, value = _real_series(time, value, "settle", 2)
+    if not time[0] <= from_time < time[-1]:
+        raise MeasureError(
+            f"settle: final window from {from_time:g} s is outside the record "
+            f"({time[0]:g} to {time[-1]:g} s)")
+
+    later = time > from_time
+    if np.count_nonzero(later) < 2:
+        raise MeasureError(f"settle: fewer than 2 points after {from_time:g} s for the final value")
+    window_time = np.concatenate(([from_time], time[later]))
+    window_value = np.concatenate(([np.interp(from_time, time, value)], value[later]))
+    area = np.sum(np.diff(window_time) * (window_value[1:] + window_value[:-1]) / 2)
+    return float(area / (window_time[-1] - window_time[0]))
+
+
+def settling_time(time, value, start, tolerance, final):
+    """Seconds from start until value enters final +/- tolerance for the rest of the record."""
+    time, value = _real_series(time, value, "settle", 2)
+    if not tolerance > 0:
+        raise MeasureError(f"settle: tolerance {tolerance:g} must be positive")
+    if not np.isfinite(final):
+        raise MeasureError("settle: final value is not finite")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(
+            f"settle: start {start:g} s is outside the record ({time[0]:g} to {time[-1]:g} s)")
+
+    error = value - final
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError(
+            f"settle: never settles, the last point is {error[-1]:+.3g} from {final:.6g} "
+            f"with a tolerance of {tolerance:g}")
+
+    # the band is entered through the edge on the side of the last outlier
+    bound = final + np.copysign(tolerance, error[last])
+    step = time[last + 1] - time[last]
+    entry = time[last] + step * (bound - value[last]) / (value[last + 1] - value[last])
+    return max(float(entry - start), 0.0)
+
+
+def harmonic_distortion(time, value, fundamental_hz, cycles, harmonics=10):
+    """THD in percent and mean over the last whole cycles of a tone."""
+    # scipy is imported here because it doubles the start-up time of the other commands
+    from scipy.interpolate import CubicSpline
+
+    time, value = _real_series(time, value, "thd", 2)
+    if not fundamental_hz > 0:
+        raise MeasureError(f"thd: fundamental {fundamental_hz:g} Hz must be positive")
+    if cycles < 1:
+        raise MeasureError(f"thd: {cycles} cycles asked, need at least 1")
+    if harmonics < 2:
+        raise MeasureError(f"thd: harmonics up to {harmonics} asked, need at least 2")
+
+    span = cycles / fundamental_hz
+    end = time[-1]
+    begin = end - span
+    if begin < time[0]:
+        raise MeasureError(
+            f"thd: record of {end - time[0]:.4g} s is shorter than {cycles} cycles "
+            f"of {fundamental_hz:g} Hz")
+
+    needed = cycles * SAMPLES_PER_HARMONIC * harmonics
+    available = np.count_nonzero(time >= begin)
+    if available < needed:
+        raise MeasureError(
+            f"thd: {available} points in the last {cycles} cycles, need at least {needed}")
+
+    # the spline needs strictly rising time, so a repeated time point keeps its last value
+    first = max(int(np.searchsorted(time, begin, side="right")) - 1, 0)
+    window_time = time[first:]
+    window_value = value[first:]
+    keep = np.append(np.diff(window_time) > 0, True)
+    window_time = window_time[keep]
+    window_value = window_value[keep]
+
+    points = cycles * max(RESAMPLE_PER_CYCLE, 4 * harmonics)
+    grid = begin + np.arange(points) * (span / points)
+    uniform = CubicSpline(window_time, window_value)(grid)
+
+    spectrum = np.fft.rfft(uniform) / points
+    fundamental = np.abs(spectrum[cycles])
+    if not fundamental > 0:
+        raise MeasureError(f"thd: no tone at {fundamental_hz:g} Hz")
+    harmonic_bins = cycles * np.arange(2, harmonics + 1)
+    distortion = np.sqrt(np.sum(np.abs(spectrum[harmonic_bins]) ** 2))
+    return Distortion(float(100 * distortion / fundamental), float(spectrum[0].real))
+
+
+def _scale_check(record, expected):
+    if record.scale_name.lower() != expected:
+        raise MeasureError(
+            f"{record.path}: scale is {record.scale_name}, expected {expected}")
+
+
+def _run_ac(arguments):
+    record = read_wrdata(arguments.file)
+    _scale_check(record, "frequency")
+    gain = record.vector(arguments.vector)
+
+    # a complex vector is the response itself, a real one is already in dB
+    if np.iscomplexobj(gain):
+        gain = gain_db(gain)
+    edges = band_edges(record.scale, gain)
+    return edges._asdict()
+
+
+def _run_settle(arguments):
+    record = read_wrdata(arguments.file)
+    _scale_check(record, "time")
+    value = record.vector(arguments.vector)
+    if arguments.final is not None:
+        final = arguments.final
+    else:
+        final = final_value(record.scale, value, arguments.final_from)
+    seconds = settling_time(record.scale, value, arguments.start, arguments.tol, final)
+    return {"settle_us": seconds * 1e6}
+
+
+def _run_thd(arguments):
+    record = read_wrdata(arguments.file)
+    _scale_check(record, "time")
+    value = record.vector(arguments.vector)
+    result = harmonic_distortion(
+        record.scale, value, arguments.f0, arguments.cycles, arguments.harmonics)
+    return result._asdict()
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def number(text):
+    value = float(text)
+    if not np.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
+def _parser():
+    parser = _Parser(prog="punlow.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    ac = commands.add_parser("ac", help="midband gain and -3 dB edges")
+    ac.add_argument("file")
+    ac.add_argument("--vector", required=True)
+    ac.set_defaults(run=_run_ac)
+
+    settle = commands.add_parser("settle", help="settling time into a band")
+    settle.add_argument("file")
+    settle.add_argument("--vector", required=True)
+    settle.add_argument("--start", type=number, required=True, help="seconds")
+    settle.add_argument("--tol", type=number, required=True, help="volts either side")
+    final = settle.add_mutually_exclusive_group(required=True)
+    final.add_argument("--final", type=number, help="settled value")
+    final.add_argument("--final-from", type=number,
+                       help="take the settled value as the mean from this time on")
+    settle.set_defaults(run=_run_settle)
+
+    thd = commands.add_parser("thd", help="harmonic distortion and mean of a tone")
+    thd.add_argument("file")
+    thd.add_argument("--vector", required=True)
+    thd.add_argument("--f0", type=number, required=True, help="fundamental in Hz")
+    thd.add_argument("--cycles", type=int, required=True)
+    thd.add_argument("--harmonics", type=int, default=10)
+    thd.set_defaults(run=_run_thd)
+
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    # warnings fail the run because signoff reads stdout and stderr as one log, where a
+    # warning's echoed source line could pass for a figure
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            figures = arguments.run(arguments)
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise MeasureError(f"{name} came out as {value}")
+    except (MeasureError, Warning) as error:
+        message = " ".join(str(error).split())
+        print(f"punlow.measure: {message}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

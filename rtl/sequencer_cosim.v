@@ -1,0 +1,19 @@
+module sequencer_cosim (
+  input  logic [1:0] in_vec,
+  output logic [2:0] out_vec
+);
+
+  logic preset;
+
+  sequencer u_sequencer (
+    .clk     (in_vec[0]),
+    .en      (in_vec[1]),
+    .bias_en (out_vec[0]),
+    .preset  (preset),
+    .ready   (out_vec[2])
+  );
+
+  // d_cosim holds every output at zero through the operating point, so preset leaves active low and is inverted in the netlist
+  assign out_vec[1] = ~preset;
+
+endmodule

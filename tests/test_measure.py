@@ -1,0 +1,444 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from punlow import measure
+from punlow.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def write_wrdata(path, names, columns):
+    rows = np.column_stack(columns)
+    with open(path, "w") as handle:
+        handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
+        for row in rows:
+            handle.write("".join(f" {value:.8e}" for value in row) + " \n")
+    return path
+
+
+def run_cli(*arguments):
+    return subprocess.run(
+        [sys.executable, "-m", "punlow.measure", *map(str, arguments)],
+        cwd=ROOT, env=os.environ | {"OPENBLAS_NUM_THREADS": "1"},
+        capture_output=True, text=True, timeout=60)
+
+
+def run_main(capsys, *arguments):
+    code = measure.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    return subprocess.CompletedProcess(arguments, code, captured.out, captured.err)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stray output line: {line!r}"
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def assert_cli_fails(result, *words):
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    message = result.stderr.strip()
+    assert len(message.splitlines()) == 1, message
+    for word in words:
+        assert word in message, message
+
+
+# synthetic band-pass
+
+def band_pass(frequency, gain=10.0, low_hz=40.0, high_hz=20e3):
+    s = 1j * frequency
+    return gain * (s / low_hz) / (1 + s / low_hz) / (1 + s / high_hz)
+
+
+def exact_edges(response):
+    reference = 20 * np.log10(abs(response(1e3)))
+
+    def drop(log_frequency):
+        return 20 * np.log10(abs(response(10 ** log_frequency))) - (reference - 3)
+
+    return reference, 10 ** brentq(drop, 3, 7), 10 ** brentq(drop, -1, 3)
+
+
+@pytest.fixture
+def band_pass_file(tmp_path):
+    frequency = np.logspace(0.03, 6, 120)
+    response = band_pass(frequency)
+    return write_wrdata(tmp_path / "ac.dat", ["frequency", "v(out)", "v(out)"],
+                        [frequency, response.real, response.imag])
+
+
+def test_band_pass_edges():
+    frequency = np.logspace(0.03, 6, 120)
+    assert not np.any(np.isclose(frequency, 1e3))
+    edges = measure.band_edges(frequency, measure.gain_db(band_pass(frequency)))
+    reference, upper, lower = exact_edges(band_pass)
+
+    assert edges.gain_1k_db == pytest.approx(reference, abs=0.02)
+    assert edges.gain_1k_db == pytest.approx(20.0, abs=0.05)
+    assert edges.upper_edge_hz == pytest.approx(upper, rel=0.01)
+    assert edges.lower_edge_hz == pytest.approx(lower, rel=0.01)
+    assert edges.upper_edge_hz == pytest.approx(20e3, rel=0.03)
+    assert edges.lower_edge_hz == pytest.approx(40.0, rel=0.03)
+
+
+def test_band_pass_edges_move_with_poles():
+    def response(frequency):
+        return band_pass(frequency, gain=3.0, low_hz=90.0, high_hz=12e3)
+
+    frequency = np.logspace(0, 6, 241)
+    edges = measure.band_edges(frequency, measure.gain_db(response(frequency)))
+    reference, upper, lower = exact_edges(response)
+    assert edges.gain_1k_db == pytest.approx(reference, abs=0.02)
+    assert edges.upper_edge_hz == pytest.approx(upper, rel=0.01)
+    assert edges.lower_edge_hz == pytest.approx(lower, rel=0.01)
+
+
+def test_nearest_crossing_on_each_side():
+    # a dip on each side of 1 kHz ahead of the outer roll-off
+    frequency = np.array([20, 50, 200, 300, 500, 1e3, 2e3, 3e3, 5e3, 20e3, 50e3])
+    gain = np.array([10, 20, 20, 15, 20, 20, 20, 16, 20, 20, 10], dtype=float)
+    edges = measure.band_edges(frequency, gain)
+
+    upper = 10 ** (np.log10(2e3) + 0.75 * np.log10(3e3 / 2e3))
+    lower = 10 ** (np.log10(500) + 0.6 * np.log10(300 / 500))
+    assert edges.gain_1k_db == pytest.approx(20.0)
+    assert edges.upper_edge_hz == pytest.approx(upper, rel=1e-6)
+    assert edges.lower_edge_hz == pytest.approx(lower, rel=1e-6)
+
+
+def test_reference_interpolated_in_log_frequency():
+    frequency = np.array([10, 100, 10e3, 100e3])
+    gain = np.array([0, 20, 30, 0], dtype=float)
+    edges = measure.band_edges(frequency, gain)
+    assert edges.gain_1k_db == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("response, edge", [
+    (lambda f: 10 / (1 + 1j * f / 20e3), "lower edge"),
+    (lambda f: 10 * (1j * f / 40) / (1 + 1j * f / 40), "upper edge"),
+])
+def test_missing_edge_is_named(response, edge):
+    frequency = np.logspace(1, 5, 81)
+    with pytest.raises(MeasureError, match=edge):
+        measure.band_edges(frequency, measure.gain_db(response(frequency)))
+
+
+def test_sweep_must_hold_reference():
+    frequency = np.logspace(3.5, 6, 50)
+    with pytest.raises(MeasureError, match="misses"):
+        measure.band_edges(frequency, measure.gain_db(band_pass(frequency)))
+
+
+def test_band_edges_rejects_nan_and_short_data():
+    frequency = np.logspace(0, 6, 61)
+    gain = measure.gain_db(band_pass(frequency))
+    gain[10] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.band_edges(frequency, gain)
+    with pytest.raises(MeasureError, match="points"):
+        measure.band_edges([100, 1e4], [20, 20])
+
+
+# settling
+
+def exponential(final, step, tau, start=1e-3, stop=10e-3, points=20001):
+    time = np.linspace(0, stop, points)
+    value = np.where(time < start, 0.0, final + step * np.exp(-(time - start) / tau))
+    return time, value
+
+
+@pytest.mark.parametrize("step, tolerance", [(-0.5, 5e-3), (0.3, 2e-3)])
+def test_exponential_settling(step, tolerance):
+    tau = 0.5e-3
+    time, value = exponential(0.9, step, tau)
+    expected = tau * np.log(abs(step) / tolerance)
+
+    settle = measure.settling_time(time, value, 1e-3, tolerance, 0.9)
+    assert settle == pytest.approx(expected, rel=0.005)
+
+    final = measure.final_value(time, value, 8e-3)
+    assert final == pytest.approx(0.9, abs=1e-5)
+    settle = measure.settling_time(time, value, 1e-3, tolerance, final)
+    assert settle == pytest.approx(expected, rel=0.005)
+
+
+def pulses(second, third):
+    time = np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 10]) * 1e-3
+    value = np.array([1.1, 1.0, 1.0, second, 1.0, 1.0, third, 1.0, 1.0, 1.0])
+    return time, value
+
+
+@pytest.mark.parametrize("second, third, expected", [
+    (1.05, 0.95, 6.8e-3),
+    (0.95, 1.03, 6e-3 + 2e-3 / 3),
+])
+def test_last_entry_into_band(second, third, expected):
+    time, value = pulses(second, third)
+    assert measure.settling_time(time, value, 0.0, 0.01, 1.0) == pytest.approx(expected)
+    assert measure.settling_time(time, value, 2e-3, 0.01, 1.0) == pytest.approx(expected - 2e-3)
+
+
+def test_settled_at_start_is_zero():
+    time, value = pulses(1.0, 1.0)
+    assert measure.settling_time(time, value, 2e-3, 0.01, 1.0) == 0.0
+
+
+def test_never_settles():
+    time, value = exponential(0.9, -0.5, 5e-3)
+    with pytest.raises(MeasureError, match="never settles"):
+        measure.settling_time(time, value, 1e-3, 1e-3, 0.9)
+
+
+def test_settle_rejects_bad_arguments():
+    time, value = exponential(0.9, -0.5, 0.5e-3)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.settling_time(time, value, 20e-3, 1e-3, 0.9)
+    with pytest.raises(MeasureError, match="tolerance"):
+        measure.settling_time(time, value, 1e-3, 0.0, 0.9)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.final_value(time, value, 11e-3)
+
+
+# harmonic distortion
+
+def tone(harmonics, stop=40e-3, offset=0.9, seed=7):
+    # uneven steps of 2 to 12 us, as from a simulator
+    steps = np.random.default_rng(seed).uniform(2e-6, 12e-6, int(stop / 2e-6))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= stop]
+    phase = 2 * np.pi * 1e3 * time
+    value = offset + 0.66 * np.sin(phase)
+    for order, (amplitude, angle) in harmonics.items():
+        value = value + amplitude * np.sin(order * phase + angle)
+    return time, value
+
+
+def test_second_and_third_harmonic():
+    time, value = tone({2: (0.0132, 0.3), 3: (0.0066, 1.1)})
+    result = measure.harmonic_distortion(time, value, 1e3, 30)
+    assert result.thd_pct == pytest.approx(np.sqrt(2.0**2 + 1.0**2), rel=0.01)
+    assert result.mean_v == pytest.approx(0.9, abs=1e-4)
+
+
+def test_only_last_cycles_count():
+    time, value = tone({3: (0.0066, 0.0)}, stop=40.37e-3)
+    early = time < 8e-3
+    value[early] += -0.4 + 0.066 * np.sin(5 * 2 * np.pi * 1e3 * time[early])
+    result = measure.harmonic_distortion(time, value, 1e3, 30)
+    assert result.thd_pct == pytest.approx(1.0, rel=0.01)
+    assert result.mean_v == pytest.approx(0.9, abs=1e-4)
+
+
+def test_harmonic_count():
+    time, value = tone({11: (0.0066, 0.0)})
+    assert measure.harmonic_distortion(time, value, 1e3, 30).thd_pct < 0.01
+    result = measure.harmonic_distortion(time, value, 1e3, 30, harmonics=11)
+    assert result.thd_pct == pytest.approx(1.0, rel=0.01)
+
+
+def test_thd_needs_enough_record():
+    time, value = tone({}, stop=20e-3)
+    with pytest.raises(MeasureError, match="shorter than 30 cycles"):
+        measure.harmonic_distortion(time, value, 1e3, 30)
+
+    sparse = np.linspace(0, 40e-3, 600)
+    with pytest.raises(MeasureError, match="points"):
+        measure.harmonic_distortion(sparse, np.sin(2e3 * np.pi * sparse), 1e3, 30)
+
+
+# file reader
+
+def test_reader_accepts_complex_and_repeated_scale(tmp_path):
+    frequency = np.logspace(0, 6, 61)
+    response = band_pass(frequency)
+    zero = np.zeros_like(frequency)
+    complex_scale = write_wrdata(
+        tmp_path / "complex.dat",
+        ["frequency", "frequency", "v(out)", "v(out)"],
+        [frequency, zero, response.real, response.imag])
+    repeated = write_wrdata(
+        tmp_path / "repeated.dat",
+        ["frequency", "v(in)", "v(in)", "frequency", "v(out)", "v(out)"],
+        [frequency, frequency * 0 + 1, zero, frequency, response.real, response.imag])
+
+    for path in complex_scale, repeated:
+        record = measure.read_wrdata(path)
+        assert record.scale_name == "frequency"
+        assert np.allclose(record.scale, frequency, rtol=1e-7)
+        assert np.allclose(record.vector("out"), response, rtol=1e-7)
+
+
+def test_reader_failures(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.read_wrdata(tmp_path / "absent.dat")
+
+    time = np.linspace(0, 1, 5)
+    path = write_wrdata(tmp_path / "tran.dat", ["time", "v(out)"], [time, time])
+    with pytest.raises(MeasureError, match="no vector v\\(ready\\)"):
+        measure.read_wrdata(path).vector("v(ready)")
+
+    text = path.read_text().splitlines()
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(text[:3] + [text[3][:16]] + text[4:]) + "\n")
+    with pytest.raises(MeasureError, match=":4: 1 columns"):
+        measure.read_wrdata(garbled)
+
+    garbled.write_text("\n".join(text[:2] + [text[2].replace("e", "x", 1)] + text[3:]) + "\n")
+    with pytest.raises(MeasureError, match=":3: unreadable"):
+        measure.read_wrdata(garbled)
+
+    headless = tmp_path / "headless.dat"
+    headless.write_text("\n".join(text[1:]) + "\n")
+    with pytest.raises(MeasureError, match="wr_vecnames"):
+        measure.read_wrdata(headless)
+
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join(text[:2]) + "\n")
+    with pytest.raises(MeasureError, match="1 data rows"):
+        measure.read_wrdata(short)
+
+    value = time.copy()
+    value[2] = np.nan
+    path = write_wrdata(tmp_path / "nan.dat", ["time", "v(out)"], [time, value])
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.read_wrdata(path).vector("out")
+
+
+# command line
+
+def test_cli_ac(band_pass_file):
+    found = figures(run_cli("ac", band_pass_file, "--vector", "out"))
+    assert list(found) == ["gain_1k_db", "upper_edge_hz", "lower_edge_hz"]
+    reference, upper, lower = exact_edges(band_pass)
+    assert found["gain_1k_db"] == pytest.approx(reference, abs=0.02)
+    assert found["upper_edge_hz"] == pytest.approx(upper, rel=0.01)
+    assert found["lower_edge_hz"] == pytest.approx(lower, rel=0.01)
+
+
+def test_main_reads_gain_in_db(tmp_path, capsys):
+    frequency = np.logspace(0, 6, 121)
+    path = write_wrdata(tmp_path / "db.dat", ["frequency", "vdb(out)"],
+                        [frequency, measure.gain_db(band_pass(frequency))])
+    found = figures(run_main(capsys, "ac", path, "--vector", "vdb(out)"))
+    assert found["upper_edge_hz"] == pytest.approx(20e3, rel=0.03)
+    assert found["lower_edge_hz"] == pytest.approx(40.0, rel=0.03)
+
+
+def test_cli_failures(tmp_path, band_pass_file):
+    assert_cli_fails(run_cli("ac", tmp_path / "absent.dat", "--vector", "out"), "no such file")
+    assert_cli_fails(run_cli("ac", band_pass_file, "--vector", "v(ready)"), "no vector")
+
+    text = band_pass_file.read_text().splitlines()
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(text[:5] + ["1.0e+03 oops"] + text[5:]) + "\n")
+    assert_cli_fails(run_cli("ac", garbled, "--vector", "out"), ":6:")
+
+    frequency = np.logspace(1, 5, 41)
+    response = 10 / (1 + 1j * frequency / 20e3)
+    low_pass = write_wrdata(tmp_path / "lowpass.dat", ["frequency", "v(out)", "v(out)"],
+                            [frequency, response.real, response.imag])
+    assert_cli_fails(run_cli("ac", low_pass, "--vector", "out"), "lower edge")
+
+
+def test_main_failures(tmp_path, capsys, band_pass_file):
+    time, value = exponential(0.9, -0.5, 5e-3)
+    slow = write_wrdata(tmp_path / "slow.dat", ["time", "v(out)"], [time, value])
+    result = run_main(capsys, "settle", slow, "--vector", "out", "--start", 1e-3,
+                      "--tol", 1e-3, "--final", 0.9)
+    assert_cli_fails(result, "never settles")
+
+    result = run_main(capsys, "thd", band_pass_file, "--vector", "out", "--f0", 1e3,
+                      "--cycles", 5)
+    assert_cli_fails(result, "scale is frequency")
+
+    value[-1] = np.nan
+    broken = write_wrdata(tmp_path / "nan.dat", ["time", "v(out)"], [time, value])
+    result = run_main(capsys, "settle", broken, "--vector", "out", "--start", 1e-3,
+                      "--tol", 1e-3, "--final-from", 8e-3)
+    assert_cli_fails(result, "NaN")
+
+    with pytest.raises(SystemExit) as exit_info:
+        run_main(capsys, "settle", slow, "--vector", "out", "--start", "1m", "--tol", 1e-3,
+                 "--final", 0.9)
+    assert exit_info.value.code != 0
+    message = capsys.readouterr().err.strip()
+    assert len(message.splitlines()) == 1 and "--start" in message, message
+
+
+# real ngspice output
+
+DECK = """\
+band-pass and step for the measurement tests
+vin in 0 dc 0 ac 1 sin(0 0.5 1k)
+c1 in a 1u
+r1 a 0 3978.87
+e1 b 0 a 0 10
+r2 b out 7957.75
+c2 out 0 1n
+bsquare sq 0 v = v(in) + 0.2 * v(in) * v(in)
+vstep s 0 pulse(0 1 1m 1n 1n 1 2)
+r3 s x 1k
+c3 x 0 100n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1 1meg
+wrdata ac.dat v(out)
+tran 5u 20m 0 5u
+wrdata tran.dat v(sq) v(x)
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def ngspice_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ngspice")
+    (folder / "bench.sp").write_text(DECK)
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
+
+
+def test_ngspice_ac(ngspice_run):
+    found = figures(run_cli("ac", ngspice_run / "ac.dat", "--vector", "out"))
+    reference, upper, lower = exact_edges(band_pass)
+    assert found["gain_1k_db"] == pytest.approx(reference, abs=0.02)
+    assert found["upper_edge_hz"] == pytest.approx(upper, rel=0.01)
+    assert found["lower_edge_hz"] == pytest.approx(lower, rel=0.01)
+
+
+def test_ngspice_transient(ngspice_run):
+    path = ngspice_run / "tran.dat"
+    record = measure.read_wrdata(path)
+    assert record.scale_name == "time"
+    assert set(record.vectors) == {"v(sq)", "v(x)"}
+
+    # 0.2 v^2 of a 0.5 V tone is a 0.025 V second harmonic and 0.025 V of DC
+    found = figures(run_cli("thd", path, "--vector", "sq", "--f0", 1e3, "--cycles", 10))
+    assert found["thd_pct"] == pytest.approx(5.0, rel=0.01)
+    assert found["mean_v"] == pytest.approx(0.025, rel=0.01)
+
+    settle_us = 1e6 * 100e-6 * np.log(100)
+    found = figures(run_cli("settle", path, "--vector", "x", "--start", 1e-3, "--tol", 0.01,
+                            "--final-from", 15e-3))
+    assert found["settle_us"] == pytest.approx(settle_us, rel=0.01)
+
+    record = measure.read_wrdata(path)
+    seconds = measure.settling_time(record.scale, record.vector("x"), 1e-3, 0.01, 1.0)
+    assert 1e6 * seconds == pytest.approx(settle_us, rel=0.01)
