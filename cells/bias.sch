@@ -17,7 +17,7 @@ C {devices/opin.sym} 80 -630 0 0 {name=p10 lab=IREP}
 T {core} 240 -1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -900 0 0 {name=M3
 W=2
-L=4
+L=8
 nf=1
 mult=1
 ad=0.58 as=0.58
@@ -31,10 +31,10 @@ C {devices/lab_pin.sym} 280 -900 0 0 {name=l1 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 320 -900 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 -930 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 -870 0 1 {name=l4 sig_type=std_logic lab=vp}
-T {pmos mirror unit, long for matching} 240 -855 0 0 0.16 0.16 {}
+T {pmos unit, long for matching} 240 -855 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 -900 0 0 {name=M4
 W=2
-L=4
+L=8
 nf=1
 mult=1
 ad=0.58 as=0.58
@@ -48,32 +48,32 @@ C {devices/lab_pin.sym} 530 -900 0 0 {name=l5 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 570 -900 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 570 -930 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 570 -870 0 1 {name=l8 sig_type=std_logic lab=vn}
-T {pmos mirror unit, long for matching} 490 -855 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -590 0 0 {name=M11
-W=4
-L=4
+T {pmos unit, long for matching} 490 -855 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -590 0 0 {name=M1L
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 280 -590 0 0 {name=l9 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 320 -590 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -620 0 1 {name=l11 sig_type=std_logic lab=m1}
+C {devices/lab_pin.sym} 320 -620 0 1 {name=l11 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 320 -560 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {unit nmos stack, weak inversion} 240 -545 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -700 0 0 {name=M12
-W=4
-L=4
+T {nmos reference unit, stacked for output resistance} 240 -545 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -700 0 0 {name=M1U
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -81,33 +81,33 @@ spiceprefix=X
 C {devices/lab_pin.sym} 280 -700 0 0 {name=l13 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 320 -700 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 -730 0 1 {name=l15 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 320 -670 0 1 {name=l16 sig_type=std_logic lab=m1}
-T {upper half of the stack, output resistance} 240 -655 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 -590 0 0 {name=M2a1
-W=4
-L=4
+C {devices/lab_pin.sym} 320 -670 0 1 {name=l16 sig_type=std_logic lab=s1}
+T {upper half of the stack} 240 -655 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 -590 0 0 {name=M2AL
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 530 -590 0 0 {name=l17 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 570 -590 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 570 -620 0 1 {name=l19 sig_type=std_logic lab=m2a}
+C {devices/lab_pin.sym} 570 -620 0 1 {name=l19 sig_type=std_logic lab=s2a}
 C {devices/lab_pin.sym} 570 -560 0 1 {name=l20 sig_type=std_logic lab=vr}
-T {one of 4 units, ratio sets ut ln 4} 490 -545 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 -700 0 0 {name=M2a2
-W=4
-L=4
+T {one of 4 units, sets ut ln 4 across r} 490 -545 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 -700 0 0 {name=M2AU
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -115,33 +115,33 @@ spiceprefix=X
 C {devices/lab_pin.sym} 530 -700 0 0 {name=l21 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 570 -700 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 570 -730 0 1 {name=l23 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 570 -670 0 1 {name=l24 sig_type=std_logic lab=m2a}
-T {upper half of the stack, output resistance} 490 -655 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -590 0 0 {name=M2b1
-W=4
-L=4
+C {devices/lab_pin.sym} 570 -670 0 1 {name=l24 sig_type=std_logic lab=s2a}
+T {upper half of the stack} 490 -655 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -590 0 0 {name=M2BL
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 780 -590 0 0 {name=l25 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 820 -590 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 -620 0 1 {name=l27 sig_type=std_logic lab=m2b}
+C {devices/lab_pin.sym} 820 -620 0 1 {name=l27 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} 820 -560 0 1 {name=l28 sig_type=std_logic lab=vr}
-T {one of 4 units, ratio sets ut ln 4} 740 -545 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=M2b2
-W=4
-L=4
+T {one of 4 units, sets ut ln 4 across r} 740 -545 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=M2BU
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -149,33 +149,33 @@ spiceprefix=X
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l29 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 820 -700 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 -730 0 1 {name=l31 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 820 -670 0 1 {name=l32 sig_type=std_logic lab=m2b}
-T {upper half of the stack, output resistance} 740 -655 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 -590 0 0 {name=M2c1
-W=4
-L=4
+C {devices/lab_pin.sym} 820 -670 0 1 {name=l32 sig_type=std_logic lab=s2b}
+T {upper half of the stack} 740 -655 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 -590 0 0 {name=M2CL
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1030 -590 0 0 {name=l33 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 1070 -590 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1070 -620 0 1 {name=l35 sig_type=std_logic lab=m2c}
+C {devices/lab_pin.sym} 1070 -620 0 1 {name=l35 sig_type=std_logic lab=s2c}
 C {devices/lab_pin.sym} 1070 -560 0 1 {name=l36 sig_type=std_logic lab=vr}
-T {one of 4 units, ratio sets ut ln 4} 990 -545 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 -700 0 0 {name=M2c2
-W=4
-L=4
+T {one of 4 units, sets ut ln 4 across r} 990 -545 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 -700 0 0 {name=M2CU
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -183,33 +183,33 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1030 -700 0 0 {name=l37 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 1070 -700 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1070 -730 0 1 {name=l39 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1070 -670 0 1 {name=l40 sig_type=std_logic lab=m2c}
-T {upper half of the stack, output resistance} 990 -655 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -590 0 0 {name=M2d1
-W=4
-L=4
+C {devices/lab_pin.sym} 1070 -670 0 1 {name=l40 sig_type=std_logic lab=s2c}
+T {upper half of the stack} 990 -655 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -590 0 0 {name=M2DL
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 -590 0 0 {name=l41 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 1320 -590 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 -620 0 1 {name=l43 sig_type=std_logic lab=m2d}
+C {devices/lab_pin.sym} 1320 -620 0 1 {name=l43 sig_type=std_logic lab=s2d}
 C {devices/lab_pin.sym} 1320 -560 0 1 {name=l44 sig_type=std_logic lab=vr}
-T {one of 4 units, ratio sets ut ln 4} 1240 -545 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -700 0 0 {name=M2d2
-W=4
-L=4
+T {one of 4 units, sets ut ln 4 across r} 1240 -545 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -700 0 0 {name=M2DU
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -217,88 +217,88 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1280 -700 0 0 {name=l45 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 1320 -700 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -730 0 1 {name=l47 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1320 -670 0 1 {name=l48 sig_type=std_logic lab=m2d}
-T {upper half of the stack, output resistance} 1240 -655 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 1320 -670 0 1 {name=l48 sig_type=std_logic lab=s2d}
+T {upper half of the stack} 1240 -655 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -400 0 0 {name=R1
 W=0.35
-L=230
+L=252.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -430 0 1 {name=l49 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 300 -370 0 1 {name=l50 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {one of 8 segments, about 1.8 mohm in all} 240 -355 0 0 0.16 0.16 {}
+T {one of 8 segments, 2.0 megohm in all} 240 -355 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 550 -400 0 0 {name=R2
 W=0.35
-L=230
+L=252.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 550 -430 0 1 {name=l52 sig_type=std_logic lab=r1}
 C {devices/lab_pin.sym} 550 -370 0 1 {name=l53 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 530 -400 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {one of 8 segments, about 1.8 mohm in all} 490 -355 0 0 0.16 0.16 {}
+T {one of 8 segments, 2.0 megohm in all} 490 -355 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -400 0 0 {name=R3
 W=0.35
-L=230
+L=252.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 -430 0 1 {name=l55 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 800 -370 0 1 {name=l56 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l57 sig_type=std_logic lab=VSS}
-T {one of 8 segments, about 1.8 mohm in all} 740 -355 0 0 0.16 0.16 {}
+T {one of 8 segments, 2.0 megohm in all} 740 -355 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 1050 -400 0 0 {name=R4
 W=0.35
-L=230
+L=252.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1050 -430 0 1 {name=l58 sig_type=std_logic lab=r3}
 C {devices/lab_pin.sym} 1050 -370 0 1 {name=l59 sig_type=std_logic lab=r4}
 C {devices/lab_pin.sym} 1030 -400 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {one of 8 segments, about 1.8 mohm in all} 990 -355 0 0 0.16 0.16 {}
+T {one of 8 segments, 2.0 megohm in all} 990 -355 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -400 0 0 {name=R5
 W=0.35
-L=230
+L=252.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1300 -430 0 1 {name=l61 sig_type=std_logic lab=r4}
 C {devices/lab_pin.sym} 1300 -370 0 1 {name=l62 sig_type=std_logic lab=r5}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {one of 8 segments, about 1.8 mohm in all} 1240 -355 0 0 0.16 0.16 {}
+T {one of 8 segments, 2.0 megohm in all} 1240 -355 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 1550 -400 0 0 {name=R6
 W=0.35
-L=230
+L=252.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1550 -430 0 1 {name=l64 sig_type=std_logic lab=r5}
 C {devices/lab_pin.sym} 1550 -370 0 1 {name=l65 sig_type=std_logic lab=r6}
 C {devices/lab_pin.sym} 1530 -400 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {one of 8 segments, about 1.8 mohm in all} 1490 -355 0 0 0.16 0.16 {}
+T {one of 8 segments, 2.0 megohm in all} 1490 -355 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -400 0 0 {name=R7
 W=0.35
-L=230
+L=252.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 -430 0 1 {name=l67 sig_type=std_logic lab=r6}
 C {devices/lab_pin.sym} 1800 -370 0 1 {name=l68 sig_type=std_logic lab=r7}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l69 sig_type=std_logic lab=VSS}
-T {one of 8 segments, about 1.8 mohm in all} 1740 -355 0 0 0.16 0.16 {}
+T {one of 8 segments, 2.0 megohm in all} 1740 -355 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po.sym} 2050 -400 0 0 {name=R8
 W=0.35
-L=230
+L=252.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2050 -430 0 1 {name=l70 sig_type=std_logic lab=r7}
 C {devices/lab_pin.sym} 2050 -370 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2030 -400 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {one of 8 segments, about 1.8 mohm in all} 1990 -355 0 0 0.16 0.16 {}
+T {one of 8 segments, 2.0 megohm in all} 1990 -355 0 0 0.16 0.16 {}
 T {power-down clamps} 240 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=M5
 W=0.42
@@ -334,8 +334,7 @@ C {devices/lab_pin.sym} 570 -150 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 570 -180 0 1 {name=l79 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 570 -120 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {pulls nmos gates low, long for leakage} 490 -105 0 0 0.16 0.16 {}
-T {start-up} 840 -270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=M7
 W=0.42
 L=0.5
 nf=1
@@ -347,12 +346,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 -150 0 0 {name=l81 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 920 -150 0 1 {name=l82 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -180 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -120 0 1 {name=l84 sig_type=std_logic lab=sa}
-T {cuts injection path in power-down} 840 -105 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 -150 0 0 {name=M8
+C {devices/lab_pin.sym} 780 -150 0 0 {name=l81 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 820 -150 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 -180 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 -120 0 1 {name=l84 sig_type=std_logic lab=vq}
+T {pulls divider gate high, long for leakage} 740 -105 0 0 0.16 0.16 {}
+T {start-up} 1140 -270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=M8
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=l85 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l86 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 -180 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 -120 0 1 {name=l88 sig_type=std_logic lab=sa}
+T {cuts the injection path in power-down} 1140 -105 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -150 0 0 {name=M9
 W=0.42
 L=2
 nf=1
@@ -364,12 +381,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1130 -150 0 0 {name=l85 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1170 -150 0 1 {name=l86 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1170 -180 0 1 {name=l87 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 1170 -120 0 1 {name=l88 sig_type=std_logic lab=vn}
-T {injector, long so off leakage stays small} 1090 -105 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -150 0 0 {name=M9
+C {devices/lab_pin.sym} 1430 -150 0 0 {name=l89 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1470 -150 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1470 -180 0 1 {name=l91 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 1470 -120 0 1 {name=l92 sig_type=std_logic lab=vn}
+T {injector, long so off leakage stays small} 1390 -105 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -150 0 0 {name=M10
 W=0.42
 L=4
 nf=1
@@ -381,12 +398,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -150 0 0 {name=l89 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1420 -150 0 1 {name=l90 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 -180 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 -120 0 1 {name=l92 sig_type=std_logic lab=x}
-T {weak copy of core current charges x} 1340 -105 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 -150 0 0 {name=M10
+C {devices/lab_pin.sym} 1680 -150 0 0 {name=l93 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 1720 -150 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 -180 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 -120 0 1 {name=l96 sig_type=std_logic lab=x}
+T {weak copy of core current charges x} 1640 -105 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1950 -150 0 0 {name=M11
 W=0.42
 L=0.5
 nf=1
@@ -398,15 +415,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1630 -150 0 0 {name=l93 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1670 -150 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1670 -180 0 1 {name=l95 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1670 -120 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {resets x low in power-down} 1590 -105 0 0 0.16 0.16 {}
-T {outputs} 240 30 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=M11
+C {devices/lab_pin.sym} 1930 -150 0 0 {name=l97 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1970 -150 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1970 -180 0 1 {name=l99 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1970 -120 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {resets x low in power-down} 1890 -105 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -150 0 0 {name=M12
+W=2
+L=2
+nf=1
+mult=1
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2180 -150 0 0 {name=l101 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2220 -150 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 -180 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 -120 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {gate capacitor holds x low on a supply ramp} 2140 -105 0 0 0.16 0.16 {}
+T {outputs} 240 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M13
 W=16
-L=4
+L=8
 nf=8
 mult=1
 ad=2.32 as=2.9
@@ -416,14 +450,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 150 0 0 {name=l97 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 320 150 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 120 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 180 0 1 {name=l100 sig_type=std_logic lab=ITAIL}
-T {eight fingers of the pmos unit} 240 195 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 550 150 0 0 {name=M12
+C {devices/lab_pin.sym} 280 200 0 0 {name=l105 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l108 sig_type=std_logic lab=ITAIL}
+T {eight fingers of the pmos unit} 240 245 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 550 200 0 0 {name=M14
 W=4
-L=4
+L=8
 nf=2
 mult=1
 ad=0.58 as=1.16
@@ -433,14 +467,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 530 150 0 0 {name=l101 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 570 150 0 1 {name=l102 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 570 120 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 570 180 0 1 {name=l104 sig_type=std_logic lab=IABP}
-T {two fingers of the pmos unit} 490 195 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=M13
+C {devices/lab_pin.sym} 530 200 0 0 {name=l109 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 570 200 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 570 170 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 570 230 0 1 {name=l112 sig_type=std_logic lab=IABP}
+T {two fingers of the pmos unit} 490 245 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M15
 W=2
-L=4
+L=8
 nf=1
 mult=1
 ad=0.58 as=0.58
@@ -450,31 +484,117 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 150 0 0 {name=l105 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 820 150 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 120 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 180 0 1 {name=l108 sig_type=std_logic lab=IREFN}
-T {one pmos unit} 740 195 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 150 0 0 {name=M14
+C {devices/lab_pin.sym} 780 200 0 0 {name=l113 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 820 200 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 170 0 1 {name=l115 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 230 0 1 {name=l116 sig_type=std_logic lab=IREFN}
+T {one pmos unit} 740 245 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=M16L
+W=4
+L=8
+nf=2
+mult=1
+ad=0.58 as=1.16
+pd=4.58 ps=9.16
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 560 0 0 {name=l117 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 320 560 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 530 0 1 {name=l119 sig_type=std_logic lab=s16}
+C {devices/lab_pin.sym} 320 590 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {two fingers of the nmos unit} 240 605 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=M16U
+W=4
+L=8
+nf=2
+mult=1
+ad=0.58 as=1.16
+pd=4.58 ps=9.16
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 450 0 0 {name=l121 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 420 0 1 {name=l123 sig_type=std_logic lab=IABN}
+C {devices/lab_pin.sym} 320 480 0 1 {name=l124 sig_type=std_logic lab=s16}
+T {upper half of the stack} 240 495 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 560 0 0 {name=M17L
 W=2
-L=4
+L=8
 nf=1
 mult=1
 ad=0.58 as=0.58
 pd=4.58 ps=4.58
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1030 150 0 0 {name=l109 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 1070 150 0 1 {name=l110 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1070 120 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1070 180 0 1 {name=l112 sig_type=std_logic lab=IREP}
-T {one unit against five in m18} 990 195 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 150 0 0 {name=M18
+C {devices/lab_pin.sym} 530 560 0 0 {name=l125 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 570 560 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 570 530 0 1 {name=l127 sig_type=std_logic lab=s17}
+C {devices/lab_pin.sym} 570 590 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {one nmos unit} 490 605 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 450 0 0 {name=M17U
+W=2
+L=8
+nf=1
+mult=1
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 530 450 0 0 {name=l129 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 570 450 0 1 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 570 420 0 1 {name=l131 sig_type=std_logic lab=IREFP}
+C {devices/lab_pin.sym} 570 480 0 1 {name=l132 sig_type=std_logic lab=s17}
+T {upper half of the stack} 490 495 0 0 0.16 0.16 {}
+T {divide by five} 1140 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 560 0 0 {name=M18L
+W=2
+L=8
+nf=1
+mult=1
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 560 0 0 {name=l133 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 1220 560 0 1 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 530 0 1 {name=l135 sig_type=std_logic lab=s18}
+C {devices/lab_pin.sym} 1220 590 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {one nmos unit feeds the divider} 1140 605 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 450 0 0 {name=M18U
+W=2
+L=8
+nf=1
+mult=1
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 450 0 0 {name=l137 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 1220 450 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 420 0 1 {name=l139 sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1220 480 0 1 {name=l140 sig_type=std_logic lab=s18}
+T {upper half of the stack} 1140 495 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 200 0 0 {name=M19
 W=10
-L=4
+L=8
 nf=5
 mult=1
 ad=1.74 as=1.74
@@ -484,171 +604,69 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 150 0 0 {name=l113 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 1320 150 0 1 {name=l114 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 120 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 180 0 1 {name=l116 sig_type=std_logic lab=vq}
-T {five fingers, divides the unit current by five} 1240 195 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 510 0 0 {name=M171
-W=4
-L=4
+C {devices/lab_pin.sym} 1430 200 0 0 {name=l141 sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1470 200 0 1 {name=l142 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1470 170 0 1 {name=l143 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1470 230 0 1 {name=l144 sig_type=std_logic lab=vq}
+T {five fingers of the pmos unit} 1390 245 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=M20
+W=2
+L=8
 nf=1
 mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1530 510 0 0 {name=l117 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 1570 510 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1570 480 0 1 {name=l119 sig_type=std_logic lab=m17}
-C {devices/lab_pin.sym} 1570 540 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {one nmos unit feeds the divider} 1490 555 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 400 0 0 {name=M172
-W=4
-L=4
-nf=1
-mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1530 400 0 0 {name=l121 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 1570 400 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1570 370 0 1 {name=l123 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 1570 430 0 1 {name=l124 sig_type=std_logic lab=m17}
-T {upper half of the stack, output resistance} 1490 445 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 150 0 0 {name=M19
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.690476 nrs=0.690476
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 150 0 0 {name=l125 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1820 150 0 1 {name=l126 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 120 0 1 {name=l127 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 180 0 1 {name=l128 sig_type=std_logic lab=vq}
-T {pulls divider gate high in power-down} 1740 195 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 510 0 0 {name=M151
-W=8
-L=4
-nf=2
-mult=1
-ad=1.16 as=2.32
-pd=8.58 ps=17.16
-nrd=0.03625 nrs=0.03625
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 280 510 0 0 {name=l129 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 320 510 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 480 0 1 {name=l131 sig_type=std_logic lab=m15}
-C {devices/lab_pin.sym} 320 540 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {two fingers of the nmos unit} 240 555 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M152
-W=8
-L=4
-nf=2
-mult=1
-ad=1.16 as=2.32
-pd=8.58 ps=17.16
-nrd=0.03625 nrs=0.03625
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l133 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l135 sig_type=std_logic lab=IABN}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l136 sig_type=std_logic lab=m15}
-T {upper half of the stack, output resistance} 240 445 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 510 0 0 {name=M161
-W=4
-L=4
-nf=1
-mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 530 510 0 0 {name=l137 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 570 510 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 570 480 0 1 {name=l139 sig_type=std_logic lab=m16}
-C {devices/lab_pin.sym} 570 540 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {one nmos unit} 490 555 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 400 0 0 {name=M162
-W=4
-L=4
-nf=1
-mult=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
-nrd=0.0725 nrs=0.0725
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 530 400 0 0 {name=l141 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 570 400 0 1 {name=l142 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 570 370 0 1 {name=l143 sig_type=std_logic lab=IREFP}
-C {devices/lab_pin.sym} 570 430 0 1 {name=l144 sig_type=std_logic lab=m16}
-T {upper half of the stack, output resistance} 490 445 0 0 0.16 0.16 {}
-T {wire loads} 840 580 0 0 0.3 0.3 {}
-T {estimated wire loads, not devices} 840 620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 700 0 0 {name=C1
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l145 sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1720 200 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 170 0 1 {name=l147 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 230 0 1 {name=l148 sig_type=std_logic lab=IREP}
+T {one pmos unit against five in m19} 1640 245 0 0 0.16 0.16 {}
+T {wire loads} 1140 780 0 0 0.3 0.3 {}
+T {estimated wire loads of the main nets} 1140 820 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 900 0 0 {name=C1
 m=1
 value=10f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 900 670 0 1 {name=l145 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 900 730 0 1 {name=l146 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1020 700 0 0 {name=C2
+C {devices/lab_pin.sym} 1200 870 0 1 {name=l149 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 1200 930 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1320 900 0 0 {name=C2
 m=1
 value=5f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 1020 670 0 1 {name=l147 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 1020 730 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1140 700 0 0 {name=C3
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1140 670 0 1 {name=l149 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 1140 730 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 700 0 0 {name=C4
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1260 670 0 1 {name=l151 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1260 730 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1380 700 0 0 {name=C5
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1380 670 0 1 {name=l153 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 1380 730 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1500 700 0 0 {name=C6
+C {devices/lab_pin.sym} 1320 870 0 1 {name=l151 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 1320 930 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1440 900 0 0 {name=C3
 m=1
 value=3f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 1500 670 0 1 {name=l155 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 1500 730 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 870 0 1 {name=l153 sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 1440 930 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1560 900 0 0 {name=C4
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 1560 870 0 1 {name=l155 sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1560 930 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1680 900 0 0 {name=C5
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 1680 870 0 1 {name=l157 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1680 930 0 1 {name=l158 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1800 900 0 0 {name=C6
+m=1
+value=1f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 1800 870 0 1 {name=l159 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 1800 930 0 1 {name=l160 sig_type=std_logic lab=VSS}

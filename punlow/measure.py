@@ -26,6 +26,16 @@ class Distortion(NamedTuple):
     mean_v: float
 
 
+class Wake(NamedTuple):
+    wake_us: float
+    ready_us: float
+    release_us: float
+    out_held_v: float
+    release_error_mv: float
+    ready_error_mv: float
+    late_error_mv: float
+
+
 class Record:
     """Columns of one ngspice wrdata file, keyed by vector name."""
 
@@ -249,52 +259,122 @@ def settling_time(time, value, start, tolerance, final):
     return max(float(entry - start), 0.0)
 
 
-def harmonic_distortion(time, value, fundamental_hz, cycles, harmonics=10):
-    """THD in percent and mean over the last whole cycles of a tone."""
+def _last_cycles(time, value, fundamental_hz, cycles, needed, what):
+    """The last whole cycles of a record, resampled on a uniform grid."""
     # scipy is imported here because it doubles the start-up time of the other commands
     from scipy.interpolate import CubicSpline
 
-    time, value = _real_series(time, value, "thd", 2)
     if not fundamental_hz > 0:
-        raise MeasureError(f"thd: fundamental {fundamental_hz:g} Hz must be positive")
+        raise MeasureError(f"{what}: fundamental {fundamental_hz:g} Hz must be positive")
     if cycles < 1:
-        raise MeasureError(f"thd: {cycles} cycles asked, need at least 1")
-    if harmonics < 2:
-        raise MeasureError(f"thd: harmonics up to {harmonics} asked, need at least 2")
+        raise MeasureError(f"{what}: {cycles} cycles asked, need at least 1")
 
     span = cycles / fundamental_hz
     end = time[-1]
     begin = end - span
     if begin < time[0]:
         raise MeasureError(
-            f"thd: record of {end - time[0]:.4g} s is shorter than {cycles} cycles "
+            f"{what}: record of {end - time[0]:.4g} s is shorter than {cycles} cycles "
             f"of {fundamental_hz:g} Hz")
 
-    needed = cycles * SAMPLES_PER_HARMONIC * harmonics
     available = np.count_nonzero(time >= begin)
     if available < needed:
         raise MeasureError(
-            f"thd: {available} points in the last {cycles} cycles, need at least {needed}")
+            f"{what}: {available} points in the last {cycles} cycles, need at least {needed}")
 
     # the spline needs strictly rising time, so a repeated time point keeps its last value
     first = max(int(np.searchsorted(time, begin, side="right")) - 1, 0)
     window_time = time[first:]
     window_value = value[first:]
     keep = np.append(np.diff(window_time) > 0, True)
-    window_time = window_time[keep]
-    window_value = window_value[keep]
 
-    points = cycles * max(RESAMPLE_PER_CYCLE, 4 * harmonics)
+    points = cycles * RESAMPLE_PER_CYCLE
     grid = begin + np.arange(points) * (span / points)
-    uniform = CubicSpline(window_time, window_value)(grid)
+    return CubicSpline(window_time[keep], window_value[keep])(grid)
 
-    spectrum = np.fft.rfft(uniform) / points
+
+def harmonic_distortion(time, value, fundamental_hz, cycles, harmonics=10):
+    """THD in percent and mean over the last whole cycles of a tone."""
+    time, value = _real_series(time, value, "thd", 2)
+    if harmonics < 2:
+        raise MeasureError(f"thd: harmonics up to {harmonics} asked, need at least 2")
+    if 2 * harmonics >= RESAMPLE_PER_CYCLE:
+        raise MeasureError(f"thd: {harmonics} harmonics need a finer resampling grid")
+
+    needed = max(cycles, 1) * SAMPLES_PER_HARMONIC * harmonics
+    uniform = _last_cycles(time, value, fundamental_hz, cycles, needed, "thd")
+
+    spectrum = np.fft.rfft(uniform) / len(uniform)
     fundamental = np.abs(spectrum[cycles])
     if not fundamental > 0:
         raise MeasureError(f"thd: no tone at {fundamental_hz:g} Hz")
     harmonic_bins = cycles * np.arange(2, harmonics + 1)
     distortion = np.sqrt(np.sum(np.abs(spectrum[harmonic_bins]) ** 2))
     return Distortion(float(100 * distortion / fundamental), float(spectrum[0].real))
+
+
+def tone_gain(time, source, response, fundamental_hz, cycles):
+    """Gain in dB from source to response at the fundamental, over the last whole cycles."""
+    time, source = _real_series(time, source, "tone", 2)
+    _, response = _real_series(time, response, "tone", 2)
+    needed = max(cycles, 1) * SAMPLES_PER_HARMONIC * 4
+    amplitudes = []
+    for signal, name in ((source, "input"), (response, "output")):
+        uniform = _last_cycles(time, signal, fundamental_hz, cycles, needed, "tone")
+        amplitude = np.abs(np.fft.rfft(uniform)[cycles])
+        if not amplitude > 0:
+            raise MeasureError(f"tone: no {name} tone at {fundamental_hz:g} Hz")
+        amplitudes.append(amplitude)
+    return float(20 * np.log10(amplitudes[1] / amplitudes[0]))
+
+
+def crossing(time, value, level, after, rising):
+    """First time after a given time at which value crosses level in the given direction."""
+    time, value = _real_series(time, value, "crossing", 2)
+    later = np.flatnonzero(time >= after)
+    if len(later) == 0:
+        return None
+    begin = max(later[0] - 1, 0)
+    below = value[begin:] < level
+    change = np.flatnonzero(below[:-1] & ~below[1:]) if rising else np.flatnonzero(~below[:-1] & below[1:])
+    for index in change + begin:
+        t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+        moment = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+        if moment >= after:
+            return float(moment)
+    return None
+
+
+def wake_time(time, out, ready, preset, en_time, level, tolerance, late=2e-3):
+    """Wake-up figures from EN rising: READY high and OUT within tolerance of its preset value."""
+    time, out = _real_series(time, out, "wake", 2)
+    release = crossing(time, preset, level, en_time, rising=False)
+    if release is None:
+        raise MeasureError(f"wake: the preset never falls below {level:g} V after {en_time:g} s")
+    ready_time = crossing(time, ready, level, en_time, rising=True)
+    if ready_time is None:
+        raise MeasureError(f"wake: READY never rises above {level:g} V after {en_time:g} s")
+    if time[-1] < ready_time + late:
+        raise MeasureError(
+            f"wake: the record ends {(time[-1] - ready_time) * 1e3:.3g} ms after READY, "
+            f"{late * 1e3:g} ms are needed")
+
+    # the value held by the preset loop just before release is the settled value
+    held = float(np.interp(release, time, out))
+    settle = en_time + settling_time(time, out, en_time, tolerance, held)
+
+    def error_at(moment):
+        return 1e3 * (float(np.interp(moment, time, out)) - held)
+
+    return Wake(
+        wake_us=1e6 * (max(settle, ready_time) - en_time),
+        ready_us=1e6 * (ready_time - en_time),
+        release_us=1e6 * (release - en_time),
+        out_held_v=held,
+        release_error_mv=max(
+            (error_at(moment) for moment in np.linspace(release, ready_time, 50)), key=abs),
+        ready_error_mv=error_at(ready_time),
+        late_error_mv=error_at(ready_time + late))
 
 
 def _scale_check(record, expected):
@@ -333,6 +413,24 @@ def _run_thd(arguments):
     value = record.vector(arguments.vector)
     result = harmonic_distortion(
         record.scale, value, arguments.f0, arguments.cycles, arguments.harmonics)
+    return result._asdict()
+
+
+def _run_tone(arguments):
+    record = read_wrdata(arguments.file)
+    _scale_check(record, "time")
+    source = record.vector(arguments.input)
+    response = record.vector(arguments.output)
+    gain = tone_gain(record.scale, source, response, arguments.f0, arguments.cycles)
+    return {"tone_gain_db": gain}
+
+
+def _run_wake(arguments):
+    record = read_wrdata(arguments.file)
+    _scale_check(record, "time")
+    result = wake_time(
+        record.scale, record.vector(arguments.out), record.vector(arguments.ready),
+        record.vector(arguments.preset), arguments.en_time, arguments.level, arguments.tol)
     return result._asdict()
 
 
@@ -375,6 +473,24 @@ def _parser():
     thd.add_argument("--cycles", type=int, required=True)
     thd.add_argument("--harmonics", type=int, default=10)
     thd.set_defaults(run=_run_thd)
+
+    tone = commands.add_parser("tone", help="gain at the fundamental of a tone")
+    tone.add_argument("file")
+    tone.add_argument("--input", required=True)
+    tone.add_argument("--output", required=True)
+    tone.add_argument("--f0", type=number, required=True, help="fundamental in Hz")
+    tone.add_argument("--cycles", type=int, required=True)
+    tone.set_defaults(run=_run_tone)
+
+    wake = commands.add_parser("wake", help="wake-up time and OUT against its preset value")
+    wake.add_argument("file")
+    wake.add_argument("--out", required=True)
+    wake.add_argument("--ready", required=True)
+    wake.add_argument("--preset", required=True)
+    wake.add_argument("--en-time", type=number, required=True, help="seconds, EN rising")
+    wake.add_argument("--level", type=number, required=True, help="logic threshold in volts")
+    wake.add_argument("--tol", type=number, required=True, help="volts either side")
+    wake.set_defaults(run=_run_wake)
 
     return parser
 

@@ -442,3 +442,93 @@ def test_ngspice_transient(ngspice_run):
     record = measure.read_wrdata(path)
     seconds = measure.settling_time(record.scale, record.vector("x"), 1e-3, 0.01, 1.0)
     assert 1e6 * seconds == pytest.approx(settle_us, rel=0.01)
+
+
+# tone gain
+
+def two_tones(gain, phase=0.7, stop=20e-3, points=40001):
+    time = np.linspace(0.0, stop, points)
+    source = 0.9 + 0.05 * np.sin(2 * np.pi * 1e3 * time)
+    response = 0.9 + gain * 0.05 * np.sin(2 * np.pi * 1e3 * time + phase)
+    return time, source, response
+
+
+@pytest.mark.parametrize("gain", [10.0, 5.0, 0.5])
+def test_tone_gain(gain):
+    time, source, response = two_tones(gain)
+    assert measure.tone_gain(time, source, response, 1e3, 10) == pytest.approx(20 * np.log10(gain), abs=0.01)
+
+
+def test_tone_gain_ignores_harmonics_and_early_step():
+    time, source, response = two_tones(10.0)
+    response = response + 0.05 * np.sin(2 * np.pi * 2e3 * time) + np.where(time < 5e-3, 0.3, 0.0)
+    assert measure.tone_gain(time, source, response, 1e3, 10) == pytest.approx(20.0, abs=0.01)
+
+
+def test_tone_without_input_fails():
+    time, source, response = two_tones(10.0)
+    with pytest.raises(MeasureError, match="no input tone"):
+        measure.tone_gain(time, np.full_like(time, 0.9), response, 1e3, 10)
+
+
+def test_cli_tone(tmp_path):
+    time, source, response = two_tones(3.0)
+    path = write_wrdata(tmp_path / "tone.dat", ["time", "v(in)", "v(out)"], [time, source, response])
+    assert figures(run_cli("tone", path, "--input", "in", "--output", "out", "--f0", "1000", "--cycles", "10")) == \
+        pytest.approx({"tone_gain_db": 20 * np.log10(3.0)}, abs=0.01)
+    assert_cli_fails(run_cli("tone", path, "--input", "in", "--output", "nothing", "--f0", "1000", "--cycles", "10"),
+                     "no vector nothing")
+
+
+# wake
+
+def wake_record(release=250e-6, ready=280e-6, step=0.004, tau=20e-6, stop=2.5e-3, points=50001):
+    """OUT slews to 0.9 V from EN at 50 us, then takes a step at release that decays."""
+    time = np.linspace(0.0, stop, points)
+    out = np.clip((time - 100e-6) * 0.9 / 50e-6, 0.0, 0.9)
+    out = out + np.where(time > release, step * np.exp(-(time - release) / tau), 0.0)
+    preset = np.where(time < release, 1.8, 0.0)
+    high = np.where(time < ready, 0.0, 1.8)
+    return time, out, high, preset
+
+
+def test_wake_is_ready_when_out_stays_in_band():
+    time, out, ready, preset = wake_record(step=0.004)
+    result = measure.wake_time(time, out, ready, preset, 50e-6, 0.9, 0.005)
+    assert result.ready_us == pytest.approx(230, abs=0.5)
+    assert result.wake_us == pytest.approx(230, abs=0.5)
+    assert result.release_us == pytest.approx(200, abs=0.5)
+    assert result.release_error_mv == pytest.approx(4.0, abs=0.2)
+    assert abs(result.late_error_mv) < 0.01
+
+
+@pytest.mark.parametrize("step, expected_us", [(0.010, 200 + 20 * np.log(2)), (-0.020, 200 + 20 * np.log(4))])
+def test_wake_waits_for_out(step, expected_us):
+    time, out, ready, preset = wake_record(ready=255e-6, step=step)
+    result = measure.wake_time(time, out, ready, preset, 50e-6, 0.9, 0.005)
+    assert result.ready_us == pytest.approx(205, abs=0.5)
+    assert result.wake_us == pytest.approx(expected_us, abs=0.5)
+    assert np.sign(result.release_error_mv) == np.sign(step)
+
+
+def test_wake_failures():
+    time, out, ready, preset = wake_record()
+    with pytest.raises(MeasureError, match="READY never rises"):
+        measure.wake_time(time, out, np.zeros_like(time), preset, 50e-6, 0.9, 0.005)
+    with pytest.raises(MeasureError, match="preset never falls"):
+        measure.wake_time(time, out, ready, np.full_like(time, 1.8), 50e-6, 0.9, 0.005)
+    short = time < 1e-3
+    with pytest.raises(MeasureError, match="ms are needed"):
+        measure.wake_time(time[short], out[short], ready[short], preset[short], 50e-6, 0.9, 0.005)
+
+
+def test_cli_wake(tmp_path):
+    time, out, ready, preset = wake_record()
+    path = write_wrdata(tmp_path / "wake.dat", ["time", "v(out)", "v(ready)", "v(preset)"], [time, out, ready, preset])
+    found = figures(run_cli("wake", path, "--out", "out", "--ready", "ready", "--preset", "preset",
+                            "--en-time", "50e-6", "--level", "0.9", "--tol", "0.005"))
+    assert found["wake_us"] == pytest.approx(230, abs=0.5)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(path.read_text().replace("e-0", "x-0", 1))
+    assert_cli_fails(run_cli("wake", garbled, "--out", "out", "--ready", "ready", "--preset", "preset",
+                             "--en-time", "50e-6", "--level", "0.9", "--tol", "0.005"))

@@ -1,0 +1,10 @@
+* sequencer outputs held at their values after wake, fed like a cell output
+
+vbias_en bias_en_source 0 {vdd*bias_on}
+rbias_en bias_en_source seq_bias_en 1k
+vpreset preset_source 0 {vdd*preset_on}
+rpreset preset_source seq_preset 1k
+vready ready_source 0 {vdd*bias_on*(1-preset_on)}
+rready ready_source seq_ready 1k
+cready ready 0 5f
+xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_preset seq_ready punlow
