@@ -3,7 +3,10 @@ XSCHEMRC := cells/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/sequencer_cosim.so
 
-.PHONY: all netlists cosim
+CONFIG := signoff/punlow.toml
+PYTHON ?= python3
+
+.PHONY: all netlists cosim test measure-tests signoff top headroom
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -21,3 +24,17 @@ $(COSIM): rtl/sequencer_cosim.v rtl/sequencer.sv
 	rm -rf $@ build/cosim/sequencer_cosim_obj_dir
 	cd build/cosim && ngspice -- vlnggen -sv --top-module sequencer_cosim --build-jobs 1 ../../rtl/sequencer_cosim.v ../../rtl/sequencer.sv
 	@test -s $@ || { echo "vlnggen built no $@"; exit 1; }
+
+measure-tests:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: measure-tests signoff
+
+top: all
+	signoff sim $(CONFIG) top --corner tt
+
+headroom: all
+	signoff sim $(CONFIG) headroom --corner ss_cold

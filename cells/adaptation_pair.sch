@@ -145,10 +145,10 @@ C {devices/capa.sym} 900 1100 0 0 {name=C2 m=1 value=2f footprint=1206 device="w
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l87 sig_type=std_logic lab=GI}
 C {devices/lab_pin.sym} 900 1130 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {estimated wire load} 960 1050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 1100 0 0 {name=C3 m=1 value=1f footprint=1206 device="wire load"}
+C {devices/capa.sym} 1300 1100 0 0 {name=C3 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1300 1070 0 1 {name=l89 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 1300 1130 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1360 1050 0 0 0.2 0.2 {}
+T {estimated n-well, tap and wire on s} 1360 1050 0 0 0.2 0.2 {}
 C {devices/capa.sym} 100 1300 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 100 1270 0 1 {name=l91 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 100 1330 0 1 {name=l92 sig_type=std_logic lab=VSS}
