@@ -1,0 +1,76 @@
+Design notes
+============
+
+Each entry is a failure met while the first complete circuit was brought up,
+with its cause and the fix that the design now carries. Figures are from
+schematic simulations at the corner named.
+
+Adaptation pair leaked at ff_hot
+--------------------------------
+With pfet_01v8_lvt in the pair and its replicas, the lower edge rose to
+675 Hz at ff_hot. The replica diode settled at a V_SG of 0.6 mV, because an
+lvt device of 0.5 um by 2 um passes more than 6 pA at V_SG = 0 at ff_hot, so
+the pair sat fully on. The pair and replicas are now pfet_01v8, whose V_SG at
+6 pA is 0.37 V at ff_hot and 0.57 V at ss_cold. The replica sinks keep more
+than 200 mV of margin at ss_cold with the higher threshold.
+
+Replica ratio set by unit devices
+---------------------------------
+A replica drawn as one wide device (W = 100 um in 200 fingers) carried only
+19 to 100 times the current of one 0.5 um pair device instead of 200, because
+the kit's narrow-width behaviour differs between the two shapes. The replica
+is now 200 copies of the pair device itself, so the ratio holds by
+construction.
+
+Preset switch leaked into FG at the positive peak
+-------------------------------------------------
+A single transmission gate with an lvt pfet passed 0.5 nA into FG at ff_hot
+when OUT reached 1.83 V, since the pfet then had only 0.15 V of reverse gate
+drive. OUT's mean walked 120 mV down during the THD run and clipped. The
+switch is now two transmission gates in series whose middle node is held at
+VREF while the switch is open, so the inner gate has almost no voltage across
+it. The leakage into FG fell to a constant 0.2 pA and the walk to 3 mV.
+
+Preset loop margin at ss_cold
+-----------------------------
+With the series switch the preset loop had 47.5 deg at ss_cold. The switch
+devices were doubled in width and the nulling resistor raised from 56 kohm to
+150 kohm, which puts a left-half-plane zero near 1 MHz. The margin is now
+above 65 deg at every corner.
+
+Output pfet leaked in power-down
+--------------------------------
+The lvt output pfet (36 um) drew 20 nA at ff_hot with its gate at VDD. A
+pfet_01v8 output fixed the leakage but moved the class-AB reference node to
+35 mV at ss_cold, below what its current sink needs. The output pfet stays
+lvt behind a pfet_01v8 header that is off in power-down. The header drops
+0.2 mV at the quiescent current, and the core's power-down current at ff_hot
+is 4 nA.
+
+Noise analysis fell back to a transient operating point
+-------------------------------------------------------
+The first noise runs gave 0.1 to 57 uVrms across the corners. The operating
+point of the noise analysis failed and ngspice fell back to a transient
+operating point, which left FG and OUT at different places from run to run.
+The cause was nrd = nrs = 0 on every MOSFET of the core cells, which makes the
+kit's models reset their source and drain conductance to 1e3 S with a warning.
+The cells now carry nrd = nrs = 0.29 um / W per finger and the noise
+operating point converges at every corner. ngspice's own input-referred
+figure still disagrees with the ac gain of the circuit, so the noise bench
+refers the output noise to IN through a separate ac run.
+
+Bias divider
+------------
+Five pfet units in series divided the bias current by 3.9 instead of 5, so
+the 5 nA replica reference comes from a branch of its own: one nfet unit feeds
+a five-finger pfet diode, which one pfet unit copies. The branch costs one
+unit current. The bias resistor came out at 2.0 Mohm, not 1.5 Mohm, because
+the nfet units of the beta multiplier run in moderate inversion and the
+voltage across the resistor is 50 mV rather than U_T ln 4.
+
+Bias start-up node
+------------------
+During a 10 us supply ramp with EN high, the start-up node floated up and
+disabled the injector, and the bias took 116 us to start at ss_cold. An nfet
+capacitor now holds that node low while the supply ramps, and the start
+takes 8 to 13 us.

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below is a failing case, worked by
+hand, with the fix that the design carries and the test or run that covers it.
+Cases C1 to C3 come from a second reading of the plan and were each checked
+by the shortest simulation that shows them, except C3, whose cell is not
+built. Rows marked *not built* are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - Pair gates shifted from S by an nfet follower: in the THD test the
+       limiting current grows 40 to 100 times in one half-cycle and OUT's DC
+       settles 0.5 V low.
+     - high
+     - Each pair gate hangs from a diode replica of the pair's own device on
+       OUT or VREF, with the replica's well on its own source and the pair's
+       well on S, so no device sees body effect.
+     - ``thd`` bench prints OUT's mean minus VREF at every corner; ``pair``
+       bench prints both saturation currents over the full swing.
+   * - R2
+     - With the follower shift, f_L moves 2.4 to 14 times from tt to ff_hot.
+     - high
+     - I_a is the replica current (a trimmed bias copy) divided by 200 unit
+       devices, so f_L follows 1/(R C2).
+     - ``ac`` bench at every corner. The model record of f_L from 0 to 70 C
+       is not built.
+   * - R3
+     - Preset loop with a long nfet switch has 26 to 37 deg of margin.
+     - high
+     - Transmission gates with L = 0.5 um, two in series with the middle
+       node held at VREF while open, wide enough that the preset loop keeps
+       more than 60 deg.
+     - ``stability`` bench with the real switch, its standard-cell drivers and
+       C1 in the loop at every corner. The R_on sweep target is not built.
+   * - R4
+     - pfet_01v8 stacks do not fit under 0.81 V at ss_cold.
+     - high
+     - Input pair, class-AB control and output pfet are lvt; every stacked
+       branch keeps at least 50 mV beyond saturation at ss_cold.
+     - ``make headroom`` prints V_DS - V_DSsat of fifteen stacked devices at
+       ss_cold; ``ac`` and ``quiescent`` benches.
+   * - R5
+     - With EN tied high during a VDD ramp READY can power up high.
+     - high
+     - A por cell joins EN in the sequencer's clear. *Not built.*
+     - Icarus reset test and a VDD-ramp bench. *Not built.*
+   * - R6
+     - An FG error at release reaches OUT times 11.5 and decays over 4 ms.
+     - medium
+     - Five preset cycles, READY one edge later, dummies on FG.
+     - ``wake`` bench prints OUT against the preset value at release, at
+       READY and 2 ms later, at every corner.
+   * - R7
+     - Pair mismatch rectifies a full-swing tone and walks OUT's DC.
+     - medium
+     - Not yet met: the pair is 1 um2 per device, chosen for THD (case C2),
+       and the walk under mismatch is larger than 60 mV.
+     - A 12-sample mismatch run of the ``thd`` bench gave a walk of 55 mV
+       sigma over 30 ms. The 0.5 s model record is not built.
+   * - R8
+     - ngspice's default gmin puts 2.7 pA on FG against I_a of 6 pA.
+     - medium
+     - gmin is 1e-15 S in the project's spice options; benches print OUT
+       minus VREF and the pair current at the operating point.
+     - ``ac`` and ``offset`` benches. The planted 1 pA case on FG is not
+       built.
+   * - R9
+     - The input slope tracked is limited to I_a / C1.
+     - medium
+     - To be stated in the datasheet. *Not built.*
+     - Model ramp record. *Not built.*
+   * - R10
+     - The quiescent margin absorbs little translinear error.
+     - medium
+     - Output and reference devices share type, length and finger width.
+     - ``quiescent`` bench prints the output-branch current.
+   * - R11
+     - The locked limits are of kind models, which runs no DRC or LVS.
+     - high
+     - A kind analog configuration comes with the drawn core. *Not built.*
+     - ``signoff run --only lock``.
+   * - C1
+     - The n-well on S stores charge that is dumped into FG each time OUT
+       falls through VREF, so a 10 kHz ripple walks OUT's DC down.
+     - high
+     - Still open. Wells on VDD were simulated and are worse, because the
+       replicas' gate-to-well capacitance must then be slewed by the replica
+       current. The S node is kept small and carries a 3 fF estimate.
+     - ``thd`` bench at 10 kHz with 0.66 V amplitude at tt, run outside CI:
+       walk +10, -45, -260 and -486 mV for 1, 3, 10 and 20 fF on S; wells
+       on VDD, -260 mV.
+   * - C2
+     - Pair area bought for matching adds gate capacitance to C2 on one half
+       of the swing and breaks THD.
+     - medium
+     - Held for THD (0.2% at every corner with 1 um2 devices). The clamp of
+       the FG-side gate and the larger pair that matching needs are open,
+       with R7.
+     - ``thd`` bench at every corner; 12-sample mismatch run above.
+   * - C3
+     - With EN tied high and a 100 ms VDD ramp, READY rises while OUT heads
+       for a rail because VREF keeps moving.
+     - high
+     - After a por release the preset must last long enough to cover the
+       longest stated VDD ramp; five cycles stay for wakes by EN. *Not
+       built*, with the por cell.
+     - Whole-circuit bench with EN tied high and a VDD ramp. *Not built.*
