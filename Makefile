@@ -6,7 +6,7 @@ COSIM := build/cosim/sequencer_cosim.so
 CONFIG := signoff/punlow.toml
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test measure-tests signoff top headroom
+.PHONY: all netlists cosim test measure-tests signoff top headroom crossings ron
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -36,5 +36,22 @@ test: measure-tests signoff
 top: all
 	signoff sim $(CONFIG) top --corner tt
 
+ron: all
+	signoff sim $(CONFIG) ron --corner ss_cold
+
 headroom: all
 	signoff sim $(CONFIG) headroom --corner ss_cold
+
+CROSSINGS := ss_hot ff_cold ff_low_supply ss_high_supply ss_passives_low ff_passives_high
+CROSSING_BENCHES := ac stability startup powerdown thd wake
+
+# each block's shortest bench at the crossings of the supply, temperature and process ranges
+crossings: all
+	@mkdir -p build/crossings ron
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim tests/cases/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1 & \
+	done; wait; done
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  head -1 build/crossings/$$bench.$$corner.log; grep -h "^row .*not met\|^row .*fail" build/crossings/$$bench.$$corner.log || true; \
+	done; done

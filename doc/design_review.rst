@@ -41,7 +41,8 @@ built. Rows marked *not built* are listed in ``signoff/pending``.
        node held at VREF while open, wide enough that the preset loop keeps
        more than 60 deg.
      - ``stability`` bench with the real switch, its standard-cell drivers and
-       C1 in the loop at every corner. The R_on sweep target is not built.
+       C1 in the loop at every corner; ``ron`` bench (row ``preset_ron``)
+       sweeps the closed switch over the output range at every corner.
    * - R4
      - pfet_01v8 stacks do not fit under 0.81 V at ss_cold.
      - high
@@ -72,8 +73,9 @@ built. Rows marked *not built* are listed in ``signoff/pending``.
      - medium
      - gmin is 1e-15 S in the project's spice options; benches print OUT
        minus VREF and the pair current at the operating point.
-     - ``ac`` and ``offset`` benches. The planted 1 pA case on FG is not
-       built.
+     - ``ac`` bench, row ``operating_offset`` (OUT minus VREF within 5 mV at
+       the operating point); the planted fault ``fg_leak`` puts 1 pA on FG
+       and must fail that row.
    * - R9
      - The input slope tracked is limited to I_a / C1.
      - medium
@@ -96,9 +98,10 @@ built. Rows marked *not built* are listed in ``signoff/pending``.
      - Still open. Wells on VDD were simulated and are worse, because the
        replicas' gate-to-well capacitance must then be slewed by the replica
        current. The S node is kept small and carries a 3 fF estimate.
-     - ``thd`` bench at 10 kHz with 0.66 V amplitude at tt, run outside CI:
-       walk +10, -45, -260 and -486 mV for 1, 3, 10 and 20 fF on S; wells
-       on VDD, -260 mV.
+     - ``ripple`` bench (row ``ripple_walk``, within 60 mV), a 10 kHz ripple
+       of 0.66 V amplitude, listed as a miss: -126 mV at ff_hot. Outside
+       CI at tt: +10, -45, -260 and -486 mV for 1, 3, 10 and 20 fF on S,
+       and -260 mV with wells on VDD.
    * - C2
      - Pair area bought for matching adds gate capacitance to C2 on one half
        of the swing and breaks THD.
