@@ -6,7 +6,7 @@ COSIM := build/cosim/sequencer_cosim.so
 CONFIG := signoff/punlow.toml
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test measure-tests signoff top headroom crossings ron
+.PHONY: all netlists cosim test measure-tests signoff top headroom crossings ron leakage
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -47,7 +47,7 @@ CROSSING_BENCHES := ac stability startup powerdown thd wake
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 crossings: all
-	@mkdir -p build/crossings ron
+	@mkdir -p build/crossings ron leakage
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  signoff sim tests/cases/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
 	    > build/crossings/$$bench.$$corner.log 2>&1 & \
@@ -55,3 +55,17 @@ crossings: all
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  head -1 build/crossings/$$bench.$$corner.log; grep -h "^row .*not met\|^row .*fail" build/crossings/$$bench.$$corner.log || true; \
 	done; done
+
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+INTERFACE_CELLS := --cell sky130_fd_sc_hd__buf_1=3 --cell sky130_fd_sc_hd__inv_1=2
+
+build/sequencer/stat.txt: rtl/sequencer.sv
+	@mkdir -p build/sequencer
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/sequencer.sv; synth -top sequencer; \
+	  dfflibmap -liberty $(LIBERTY)/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+	  abc -liberty $(LIBERTY)/sky130_fd_sc_hd__tt_025C_1v80.lib; opt_clean; tee -o $@ stat"
+
+# leakage of the sequencer and interface cells on VDDD, from the kit's Liberty
+leakage: build/sequencer/stat.txt
+	@for corner in tt_025C_1v80 ff_100C_1v95; do echo "$$corner"; \
+	  $(PYTHON) -m punlow.liberty $(LIBERTY)/sky130_fd_sc_hd__$$corner.lib --stat $< $(INTERFACE_CELLS); done

@@ -74,3 +74,38 @@ During a 10 us supply ramp with EN high, the start-up node floated up and
 disabled the injector, and the bias took 116 us to start at ss_cold. An nfet
 capacitor now holds that node low while the supply ramps, and the start
 takes 8 to 13 us.
+
+OUT's mean walks under a 10 kHz ripple (open)
+---------------------------------------------
+A 10 kHz ripple that swings OUT 0.66 V either side of VREF walks OUT's mean
+down, -126 mV at ff_hot with the 3 fF estimated on S, against the 60 mV
+that the swing margin allows. When OUT falls through VREF, the OUT-side pair
+device limits its current, so S lags about 0.1 V above VREF, and the charge
+held on S then flows into FG through the FG-side device as its gate follows
+OUT down. The walk scales with the capacitance on S: +10, -45, -260 and
+-486 mV at tt for 1, 3, 10 and 20 fF. Three changes were simulated with the
+``ripple`` bench, and none met the row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ff_hot
+     - Side effect
+   * - Pair and replica wells on VDD, 1 fF on S
+     - -260 mV
+     -
+     - the replicas' gate-to-well capacitance must be slewed by the replica
+       current, so the FG-side gate lags OUT
+   * - Pair and replica length 1 um instead of 2 um
+     - -90 mV
+     - -107 mV
+     - none found
+   * - Replica of 140 units instead of 200 (I_a 1.43 times larger)
+     - -44 mV
+     - -111 mV
+     - lower edge 90 Hz at ff_hot
+
+The design keeps the wells on S, 2 um devices and 200 replica units. The row
+``ripple_walk`` stays listed as a miss.

@@ -53,6 +53,13 @@ extracted layout, and the specification's binding rows are not signed off.
 | Phase margin, gain 10 | at least 45 deg | 89.8 | 90.0 | 89.7 | schematic, bench stability |
 | Phase margin, preset closed | at least 45 deg | 70.5 | 66.8 | 70.4 | schematic, bench stability |
 | Bias start-up | at most 60 us | 14.9 us | 15.7 us | 13.3 us | schematic, bench startup |
+| Preset switch R_on, largest (project row) | at most 80 kohm | 11.2 | 35.6 | 7.1 | schematic, bench ron |
+| OUT - VREF at the operating point (project row) | within 5 mV | -0.56 | -0.37 | 1.99 | schematic, bench ac |
+| OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -45 | +32 | **-126, not met** | schematic, bench ripple |
+
+The datasheet (doc/datasheet.rst) has the curves, the sequencer's leakage and
+the conditions; doc/verification.rst describes the benches and the corner
+crossings.
 
 The model row, the sequencer's testbench, reset test and flow rows, the por
 cell, the model and the layout are not built yet. They stand in
@@ -101,4 +108,9 @@ signoff/):
 
     make test
 
-`make headroom` prints V_DS - V_DSsat of every stacked branch at ss_cold.
+Other targets: `make headroom` prints V_DS - V_DSsat of every stacked branch
+at ss_cold, `make ron` the preset switch's on-resistance, `make crossings`
+runs the block benches at six crossings of the ranges, and `make leakage`
+sums the sequencer's leakage from the kit's Liberty.
+
+Python packages come from requirements.txt (numpy, scipy, matplotlib, pytest).
