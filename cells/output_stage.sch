@@ -70,7 +70,7 @@ T {translinear reference for mfn} 160 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 500 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 470 0 1 {name=l37 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 500 530 0 1 {name=l38 sig_type=std_logic lab=CZ}
-T {miller cap 1.4 pF, gbw 230 kHz} 560 450 0 0 0.2 0.2 {}
+T {miller cap 1.4 pF, gbw about 200 kHz} 560 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RZ W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 470 0 1 {name=l39 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 900 530 0 1 {name=l40 sig_type=std_logic lab=OUT}

@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l1 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=PRESET}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l3 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {inner gate, r_on with mso pair under 40 kohm} 160 50 0 0 0.2 0.2 {}
+T {inner gate, both gates 36 kohm at ss_cold} 160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 100 0 0 {name=MSP1 L=0.5 W=3.36 nf=2 mult=1 ad=0.4872 as=0.9744 pd=3.94 ps=7.88 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l5 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=PRESETB}

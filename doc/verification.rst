@@ -55,6 +55,11 @@ Benches
      - tone_gain_db
      - power-down, wake by the sequencer, then 20 mV at 1 kHz on IN from
        400 us; gain of the fundamental over 5 cycles by ``punlow.measure tone``
+   * - cosim_order
+     - sequence_errors
+     - the sequencer alone in d_cosim behind kit buffers: edges 2, 7 and 8
+       after EN, and the clear at once when EN falls, which also checks the
+       wrapper's vector bit order
    * - ron
      - ron_max_kohm
      - closed preset switch swept over the output range

@@ -55,6 +55,7 @@ extracted layout, and the specification's binding rows are not signed off.
 | Bias start-up | at most 60 us | 14.9 us | 15.7 us | 13.3 us | schematic, bench startup |
 | Preset switch R_on, largest (project row) | at most 80 kohm | 11.2 | 35.6 | 7.1 | schematic, bench ron |
 | OUT - VREF at the operating point (project row) | within 5 mV | -0.56 | -0.37 | 1.99 | schematic, bench ac |
+| Sequencer in d_cosim, edges and bit order (project row) | 0 errors | 0 | | | RTL in d_cosim, bench cosim_order |
 | OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -45 | +32 | **-126, not met** | schematic, bench ripple |
 
 The datasheet (doc/datasheet.rst) has the curves, the sequencer's leakage and
