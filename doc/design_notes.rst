@@ -54,10 +54,9 @@ point of the noise analysis failed and ngspice fell back to a transient
 operating point, which left FG and OUT at different places from run to run.
 The cause was nrd = nrs = 0 on every MOSFET of the core cells, which makes the
 kit's models reset their source and drain conductance to 1e3 S with a warning.
-The cells now carry nrd = nrs = 0.29 um / W per finger and the noise
-operating point converges at every corner. ngspice's own input-referred
-figure still disagrees with the ac gain of the circuit, so the noise bench
-refers the output noise to IN through a separate ac run.
+The cells now carry nrd = nrs = 0.29 um / W per finger, the noise operating
+point converges at every corner, and ngspice's input-referred density at
+1 kHz equals the output density divided by the ac gain.
 
 Bias divider
 ------------

@@ -29,8 +29,7 @@ Benches
        double injection (T = (Tv Ti - 1) / (Tv + Ti + 2))
    * - noise
      - input_noise_uvrms
-     - ``.noise`` output density referred to IN through an ac run, integrated
-       from 100 Hz to 10 kHz
+     - ``.noise`` from 100 Hz to 10 kHz, input-referred total
    * - offset
      - offset_mv
      - operating point, one mismatch sample a run, 30 samples
