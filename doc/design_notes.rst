@@ -2,8 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while the first complete circuit was brought up,
-with its cause and the fix that the design now carries. Figures are from
-schematic simulations at the corner named.
+with its cause and the fix that the design now carries. Unless a bench is
+named, the figures come from development runs outside CI, in which the core
+cells were fed by ideal bias currents of the planned values, at the corner
+named. Figures of the bias cell come from its own start-up bench and hand
+runs of the bias alone.
 
 Adaptation pair leaked at ff_hot
 --------------------------------

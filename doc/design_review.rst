@@ -66,8 +66,9 @@ built. Rows marked *not built* are listed in ``signoff/pending``.
      - medium
      - Not yet met: the pair is 1 um2 per device, chosen for THD (case C2),
        and the walk under mismatch is larger than 60 mV.
-     - A 12-sample mismatch run of the ``thd`` bench gave a walk of 55 mV
-       sigma over 30 ms. The 0.5 s model record is not built.
+     - A 12-sample mismatch run of the ``thd`` bench at tt (``signoff sim``
+       with ``--samples 12``, outside CI) gave a walk of 55 mV sigma over
+       30 ms. The 0.5 s model record is not built.
    * - R8
      - ngspice's default gmin puts 2.7 pA on FG against I_a of 6 pA.
      - medium
