@@ -11,7 +11,7 @@ rin in_source in 1k
 .control
 set num_threads=1
 save i(vdd) v(out)
-* a transient, so that the sequencer cells settle as after a real power-down
+* a transient, because an operating point that fails turns silently into one
 tran 1u 400u
 meas tran supply_current avg i(vdd) from=300u to=400u
 let idd_na = -1e9*supply_current

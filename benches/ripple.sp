@@ -6,7 +6,8 @@ punlow ripple: OUT's mean under a 10 kHz ripple that swings OUT by 0.66 V
 .param vdd=1.8 bias_on=1 preset_on=0
 .include static_control.inc
 
-* 9.5 is the gain at 10 kHz, so that OUT swings 0.66 V either side of VREF
+* 9.5 is the gain at 10 kHz at tt, so that OUT swings about 0.66 V either side of VREF there;
+* the slower corners swing less, and the bench prints the swing
 vin in_source 0 sin({vdd/2} {0.66/9.5} 10k 0 0 0)
 rin in_source in 1k
 
