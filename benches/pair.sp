@@ -11,7 +11,7 @@ rbias_en bias_en_source seq_bias_en 1k
 xen seq_bias_en 0 0 vddd vddd en sky130_fd_sc_hd__buf_1
 xenb seq_bias_en 0 0 vddd vddd enb sky130_fd_sc_hd__inv_1
 xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
-xadapt 0 fg out vref irep trim0 trim1 adaptation_pair
+xadapt 0 fg out vref irep trim0 trim1 0 adaptation_pair
 
 * next-stage loads of the other bias outputs
 xtail1 tail_a vref itail itail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32

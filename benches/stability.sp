@@ -1,18 +1,15 @@
 punlow stability: loop gain with gain-10 feedback and with the preset closed
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/core.spice
 .include fixture.inc
 .include load.inc
 .param vdd=1.8 preset_on=0
 vin in_source 0 {vdd/2}
 rin in_source in 1k
 
-* core cells wired as in the core, with the loop broken at OUT between the output stage and the feedback network
+* core with the loop broken between the output stage (out) and the feedback side (feedback)
 xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
-xpair 0 itail vref fg iabn input_pair
-xout vdd 0 iabn out iabp irefp irefn en enb output_stage
-xadapt 0 fg feedback vref irep trim0 trim1 adaptation_pair
-xpreset vdd 0 fg feedback vref preset presetb preset_switch
-xcaps in fg feedback 0 cap_array
+xcore vdd 0 in vref out feedback itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 0 core
 vinject feedback out dc 0 ac 1
 iinject 0 out dc 0 ac 0
 

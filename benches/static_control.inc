@@ -6,5 +6,7 @@ vpreset preset_source 0 {vdd*preset_on}
 rpreset preset_source seq_preset 1k
 vready ready_source 0 {vdd*bias_on*(1-preset_on)}
 rready ready_source seq_ready 1k
+vboost boost_source 0 0
+rboost boost_source seq_boost 1k
 cready ready 0 5f
-xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_preset seq_ready punlow
+xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_preset seq_ready seq_boost punlow

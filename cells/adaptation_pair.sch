@@ -11,6 +11,7 @@ C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=VREF}
 C {devices/ipin.sym} -200 80 0 0 {name=p4 lab=IREP}
 C {devices/ipin.sym} -200 100 0 0 {name=p5 lab=TRIM0}
 C {devices/ipin.sym} -200 120 0 0 {name=p6 lab=TRIM1}
+C {devices/ipin.sym} -200 140 0 0 {name=p7 lab=BOOST}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MT L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l1 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=GT}
@@ -59,24 +60,24 @@ C {devices/lab_pin.sym} 1280 300 0 0 {name=l30 sig_type=std_logic lab=TRIM0}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l31 sig_type=std_logic lab=GT1}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {trim switch, long for low leakage} 1360 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MST2 L=8 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MST2 L=8 W=1 nf=1 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 470 0 1 {name=l33 sig_type=std_logic lab=GT2}
 C {devices/lab_pin.sym} 80 500 0 0 {name=l34 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 120 530 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 500 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {two units, code 1x} 160 450 0 0 0.2 0.2 {}
+T {three units, code 1x} 160 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MWT2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 470 0 1 {name=l37 sig_type=std_logic lab=GT}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l38 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l39 sig_type=std_logic lab=GT2}
 C {devices/lab_pin.sym} 520 500 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {trim switch} 560 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MST3 L=8 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MST3 L=8 W=1 nf=1 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l41 sig_type=std_logic lab=GT3}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l42 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 920 530 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {four units, code 11 only} 960 450 0 0 0.2 0.2 {}
+T {three more, code 11 gives 8} 960 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=MWT3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 470 0 1 {name=l45 sig_type=std_logic lab=GT4}
 C {devices/lab_pin.sym} 1280 500 0 0 {name=l46 sig_type=std_logic lab=TRIM0}
@@ -107,24 +108,24 @@ C {devices/lab_pin.sym} 1280 700 0 0 {name=l62 sig_type=std_logic lab=TRIM0}
 C {devices/lab_pin.sym} 1320 730 0 1 {name=l63 sig_type=std_logic lab=GI1}
 C {devices/lab_pin.sym} 1320 700 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {trim switch, long for low leakage} 1360 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 900 0 0 {name=MSI2 L=8 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 900 0 0 {name=MSI2 L=8 W=1 nf=1 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 870 0 1 {name=l65 sig_type=std_logic lab=GI2}
 C {devices/lab_pin.sym} 80 900 0 0 {name=l66 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 120 930 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 900 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {two units, code 1x} 160 850 0 0 0.2 0.2 {}
+T {three units, code 1x} 160 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=MWI2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l69 sig_type=std_logic lab=GI}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l70 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l71 sig_type=std_logic lab=GI2}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {trim switch} 560 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MSI3 L=8 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MSI3 L=8 W=1 nf=1 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 870 0 1 {name=l73 sig_type=std_logic lab=GI3}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l74 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 920 930 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 900 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {four units, code 11 only} 960 850 0 0 0.2 0.2 {}
+T {three more, code 11 gives 8} 960 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 900 0 0 {name=MWI3 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 870 0 1 {name=l77 sig_type=std_logic lab=GI4}
 C {devices/lab_pin.sym} 1280 900 0 0 {name=l78 sig_type=std_logic lab=TRIM0}
@@ -137,19 +138,27 @@ C {devices/lab_pin.sym} 80 1100 0 0 {name=l82 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 120 1130 0 1 {name=l83 sig_type=std_logic lab=GI4}
 C {devices/lab_pin.sym} 120 1100 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {series pair decodes 11} 160 1050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 1100 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 1070 0 1 {name=l85 sig_type=std_logic lab=GT}
-C {devices/lab_pin.sym} 500 1130 0 1 {name=l86 sig_type=std_logic lab=VSS}
-T {estimated wire load} 560 1050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1100 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 1070 0 1 {name=l87 sig_type=std_logic lab=GI}
-C {devices/lab_pin.sym} 900 1130 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {estimated wire load} 960 1050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 1100 0 0 {name=C3 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 1070 0 1 {name=l89 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 1300 1130 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {estimated n-well, tap and wire on s} 1360 1050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 1300 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 1270 0 1 {name=l91 sig_type=std_logic lab=IREP}
-C {devices/lab_pin.sym} 100 1330 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {estimated wire load} 160 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MSTB L=8 W=1 nf=1 mult=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1270 0 1 {name=l200 sig_type=std_logic lab=GTB}
+C {devices/lab_pin.sym} 80 1300 0 0 {name=l201 sig_type=std_logic lab=IREP}
+C {devices/lab_pin.sym} 120 1330 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 1300 0 1 {name=l203 sig_type=std_logic lab=VSS}
+T {boost units, after release only} 160 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MWTB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1270 0 1 {name=l204 sig_type=std_logic lab=GT}
+C {devices/lab_pin.sym} 480 1300 0 0 {name=l205 sig_type=std_logic lab=BOOST}
+C {devices/lab_pin.sym} 520 1330 0 1 {name=l206 sig_type=std_logic lab=GTB}
+C {devices/lab_pin.sym} 520 1300 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {boost switch} 560 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MSIB L=8 W=1 nf=1 mult=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1270 0 1 {name=l208 sig_type=std_logic lab=GIB}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l209 sig_type=std_logic lab=IREP}
+C {devices/lab_pin.sym} 920 1330 0 1 {name=l210 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1300 0 1 {name=l211 sig_type=std_logic lab=VSS}
+T {boost units, after release only} 960 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=MWIB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1270 0 1 {name=l212 sig_type=std_logic lab=GI}
+C {devices/lab_pin.sym} 1280 1300 0 0 {name=l213 sig_type=std_logic lab=BOOST}
+C {devices/lab_pin.sym} 1320 1330 0 1 {name=l214 sig_type=std_logic lab=GIB}
+C {devices/lab_pin.sym} 1320 1300 0 1 {name=l215 sig_type=std_logic lab=VSS}
+T {boost switch} 1360 1250 0 0 0.2 0.2 {}

@@ -32,5 +32,8 @@ T {TRIM0} 75 24 0 1 0.2 0.2 {}
 B 5 117.5 47.5 122.5 52.5 {name=TRIM1 dir=in}
 L 7 80 50 120 50 {}
 T {TRIM1} 75 44 0 1 0.2 0.2 {}
+B 5 117.5 67.5 122.5 72.5 {name=BOOST dir=in}
+L 7 80 70 120 70 {}
+T {BOOST} 75 64 0 1 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.3 0.3 {}
 T {@name} -40 100 0 0 0.2 0.2 {}

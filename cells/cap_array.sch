@@ -152,15 +152,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1100 0 0 {name=CD_13 model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 2100 1070 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2100 1130 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {ring dummy} 2160 1050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 1300 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 1270 0 1 {name=l73 sig_type=std_logic lab=FG}
-C {devices/lab_pin.sym} 100 1330 0 1 {name=l74 sig_type=std_logic lab=VSS}
-T {estimated wire load, fg across the array} 160 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 1300 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 1270 0 1 {name=l75 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 500 1330 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {estimated wire load} 560 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1300 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 1270 0 1 {name=l77 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 900 1330 0 1 {name=l78 sig_type=std_logic lab=VSS}
-T {estimated wire load} 960 1250 0 0 0.2 0.2 {}

@@ -33,15 +33,3 @@ C {devices/lab_pin.sym} 1280 100 0 0 {name=l14 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {matched to m3} 1360 50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 300 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 270 0 1 {name=l17 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 100 330 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {estimated wire load} 160 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 300 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 270 0 1 {name=l19 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 500 330 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {estimated wire load} 560 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 300 0 0 {name=C3 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 270 0 1 {name=l21 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 900 330 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {estimated wire load} 960 250 0 0 0.2 0.2 {}

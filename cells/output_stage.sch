@@ -94,19 +94,3 @@ C {devices/lab_pin.sym} 480 700 0 0 {name=l51 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 520 730 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 700 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {holds OUT low in power-down} 560 650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 700 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 670 0 1 {name=l54 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 900 730 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {estimated wire load} 960 650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 700 0 0 {name=C2 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 670 0 1 {name=l56 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1300 730 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1360 650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 900 0 0 {name=C3 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 870 0 1 {name=l58 sig_type=std_logic lab=IABP}
-C {devices/lab_pin.sym} 100 930 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {estimated wire load} 160 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 900 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 500 870 0 1 {name=l60 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 500 930 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {estimated wire load} 560 850 0 0 0.2 0.2 {}

@@ -59,7 +59,3 @@ C {devices/lab_pin.sym} 1280 300 0 0 {name=l30 sig_type=std_logic lab=PRESET}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l31 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {half-size dummy of msp1} 1360 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 500 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 470 0 1 {name=l33 sig_type=std_logic lab=M}
-C {devices/lab_pin.sym} 100 530 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {estimated wire load} 160 450 0 0 0.2 0.2 {}

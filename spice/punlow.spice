@@ -3,8 +3,8 @@
 .include core.spice
 
 * VDDD feeds the sequencer's standard cells, so VDD carries the analog current alone
-.subckt punlow VDD VSS VDDD IN VREF OUT READY TRIM0 TRIM1 SEQ_BIAS_EN SEQ_PRESET SEQ_READY
-xcore VDD VSS IN VREF OUT ITAIL IABP IABN IREFP IREFN IREP EN ENB PRESET PRESETB TRIM0 TRIM1 core
+.subckt punlow VDD VSS VDDD IN VREF OUT READY TRIM0 TRIM1 SEQ_BIAS_EN SEQ_PRESET SEQ_READY SEQ_BOOST
+xcore VDD VSS IN VREF OUT OUT ITAIL IABP IABN IREFP IREFN IREP EN ENB PRESET PRESETB TRIM0 TRIM1 BOOST core
 xbias VDD VSS EN ENB ITAIL IABP IABN IREFP IREFN IREP bias
 
 * interface buffers
@@ -12,5 +12,6 @@ xen SEQ_BIAS_EN VSS VSS VDDD VDDD EN sky130_fd_sc_hd__buf_1
 xenb SEQ_BIAS_EN VSS VSS VDDD VDDD ENB sky130_fd_sc_hd__inv_1
 xpreset SEQ_PRESET VSS VSS VDDD VDDD PRESET sky130_fd_sc_hd__buf_1
 xpresetb SEQ_PRESET VSS VSS VDDD VDDD PRESETB sky130_fd_sc_hd__inv_1
+xboost SEQ_BOOST VSS VSS VDDD VDDD BOOST sky130_fd_sc_hd__buf_1
 xready SEQ_READY VSS VSS VDDD VDDD READY sky130_fd_sc_hd__buf_1
 .ends punlow
