@@ -2,12 +2,15 @@ CELLS := bias input_pair output_stage adaptation_pair preset_switch cap_array
 XSCHEMRC := cells/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/sequencer_cosim.so
+CORE_LEAVES := input_pair output_stage adaptation_pair preset_switch cap_array
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 CONFIG := signoff/punlow.toml
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test measure-tests signoff top headroom crossings ron leakage
-all: netlists cosim
+.PHONY: all netlists cosim test measure-tests signoff top headroom crossings ron leakage layout layout-png
+all: netlists build/xschem/core.spice layout cosim
 
 netlists: $(NETLISTS)
 
@@ -15,6 +18,22 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# the core with its leaves as subcircuits, for LVS and the core's own benches
+build/xschem/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice > $@
+
+layout: build/layout/core.mag
+
+# magic returns 0 after a Tcl error, so the script's outputs are removed first and checked after
+build/layout/core.mag: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/core.mag build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@test -s build/layout/core.mag -a -s build/layout/core.gds || { grep -i error build/layout/core.log; echo "magic wrote no layout"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core_layout.png
 
 cosim: $(COSIM)
 

@@ -99,7 +99,7 @@ T {c2 unit} 1360 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 700 0 0 {name=CD_0 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 670 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 730 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {ring dummy, shorted} 1760 650 0 0 0.2 0.2 {}
+T {ring dummy, 30 around the 2 x 11 core, plates shorted} 1760 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 700 0 0 {name=CD_1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 670 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2100 730 0 1 {name=l48 sig_type=std_logic lab=VSS}
@@ -152,3 +152,67 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1100 0 0 {name=CD_13 model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 2100 1070 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2100 1130 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {ring dummy} 2160 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1300 0 0 {name=CD_14 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1270 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 1330 0 1 {name=l74 sig_type=std_logic lab=VSS}
+T {ring dummy} 160 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1300 0 0 {name=CD_15 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1270 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 1330 0 1 {name=l76 sig_type=std_logic lab=VSS}
+T {ring dummy} 560 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=CD_16 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1270 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 1330 0 1 {name=l78 sig_type=std_logic lab=VSS}
+T {ring dummy} 960 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1300 0 0 {name=CD_17 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1270 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1330 0 1 {name=l80 sig_type=std_logic lab=VSS}
+T {ring dummy} 1360 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1300 0 0 {name=CD_18 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1270 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 1330 0 1 {name=l82 sig_type=std_logic lab=VSS}
+T {ring dummy} 1760 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1300 0 0 {name=CD_19 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1270 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 1330 0 1 {name=l84 sig_type=std_logic lab=VSS}
+T {ring dummy} 2160 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1500 0 0 {name=CD_20 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1470 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 1530 0 1 {name=l86 sig_type=std_logic lab=VSS}
+T {ring dummy} 160 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1500 0 0 {name=CD_21 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1470 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 1530 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {ring dummy} 560 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1500 0 0 {name=CD_22 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1470 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 1530 0 1 {name=l90 sig_type=std_logic lab=VSS}
+T {ring dummy} 960 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1500 0 0 {name=CD_23 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1470 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1530 0 1 {name=l92 sig_type=std_logic lab=VSS}
+T {ring dummy} 1360 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1500 0 0 {name=CD_24 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1470 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 1530 0 1 {name=l94 sig_type=std_logic lab=VSS}
+T {ring dummy} 1760 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1500 0 0 {name=CD_25 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1470 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 1530 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {ring dummy} 2160 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1700 0 0 {name=CD_26 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1670 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 1730 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {ring dummy} 160 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1700 0 0 {name=CD_27 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1670 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 1730 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {ring dummy} 560 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1700 0 0 {name=CD_28 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1670 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 1730 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {ring dummy} 960 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1700 0 0 {name=CD_29 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1670 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1730 0 1 {name=l104 sig_type=std_logic lab=VSS}
+T {ring dummy} 1360 1650 0 0 0.2 0.2 {}
