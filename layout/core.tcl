@@ -14,7 +14,7 @@ set adapt_w 0.5
 set adapt_l 2
 set replica_count 200
 set replica_columns 20
-set adapt_source_w 1.0
+set adapt_source_w 1.08
 
 # replica sinks and trim switches
 set sink_w 1
@@ -459,23 +459,25 @@ lassign [replica_block mri $mri_y $group_x $adapt_w $adapt_l $replica_rows $repl
 set pair_width [expr {0.68 + 2 * $adapt_l + $adapt_source_w}]
 set px [on_grid [expr {($group_x + $group_right - $pair_width) / 2.0}]]
 set yd [expr {$y + 1.2}]
-rect pdiff $px $yd [expr {$px + $pair_width}] [expr {$yd + $adapt_w}]
+# S is a butted well tie between the two sources, so its well is no larger than the pair
+set xs [expr {$px + 0.34 + $adapt_l}]
+set xt [expr {$xs + $adapt_source_w - 0.34}]
+rect pdiff $px $yd [expr {$xs + 0.34}] [expr {$yd + $adapt_w}]
+rect nsd [expr {$xs + 0.34}] $yd $xt [expr {$yd + $adapt_w}]
+rect pdiff $xt $yd [expr {$px + $pair_width}] [expr {$yd + $adapt_w}]
 set x_fg [column pfet $px $yd $adapt_w 0.34]
 set xg [expr {$px + 0.34}]
 lassign [gate pfet $xg $yd $adapt_w $adapt_l top] gy0 gy1
 set x_gt [expr {$xg + $adapt_l / 2.0}]
-set xs [expr {$xg + $adapt_l}]
-set x_s [column pfet $xs $yd $adapt_w $adapt_source_w 0]
+column pfet $xs $yd $adapt_w 0.34 0
+column ntap [expr {$xs + 0.34}] $yd $adapt_w [expr {$adapt_source_w - 0.68}] 0
+column pfet $xt $yd $adapt_w 0.34 0
+rect li [expr {$xs + 0.085}] [expr {$yd + 0.06}] [expr {$xt + 0.255}] [expr {$yd + $adapt_w - 0.06}]
 set xg [expr {$xs + $adapt_source_w}]
 lassign [gate pfet $xg $yd $adapt_w $adapt_l bottom] iy0 iy1
 set x_gi [expr {$xg + $adapt_l / 2.0}]
 set x_out [column pfet [expr {$xg + $adapt_l}] $yd $adapt_w 0.34]
-
-# well tie of S under its own source, so S is one contact and a small well
-rect nsd [expr {$x_s - 0.25}] [expr {$yd - 0.75}] [expr {$x_s + 0.25}] [expr {$yd - 0.27}]
-rect nsc [expr {$x_s - 0.085}] [expr {$yd - 0.595}] [expr {$x_s + 0.085}] [expr {$yd - 0.425}]
-rect li [expr {$x_s - 0.085}] [expr {$yd - 0.675}] [expr {$x_s + 0.085}] [expr {$yd + 0.06}]
-rect nwell [expr {$px - 0.18}] [expr {$yd - 0.93}] [expr {$px + $pair_width + 0.18}] [expr {$yd + $adapt_w + 0.18}]
+rect nwell [expr {$px - 0.18}] [expr {$yd - 0.18}] [expr {$px + $pair_width + 0.18}] [expr {$yd + $adapt_w + 0.18}]
 
 foreach {xm sy0 sy1} [list $x_gt $gy0 $gy1 $x_gi $iy0 $iy1] {
     rect li [expr {$xm - 0.33}] [expr {$sy0 - 0.01}] [expr {$xm + 0.33}] [expr {$sy1 + 0.01}]
