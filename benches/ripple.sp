@@ -14,11 +14,12 @@ rin in_source in 1k
 .control
 set num_threads=1
 save v(out) v(vref)
-tran 0.2u 20m 0 0.2u
-meas tran out_mean avg v(out) from=15m to=20m
-meas tran vref_mean avg v(vref) from=15m to=20m
-meas tran out_high max v(out) from=15m to=20m
-meas tran out_low min v(out) from=15m to=20m
+* OUT's mean settles with a time constant near 15 ms, so the record runs 60 ms
+tran 0.2u 60m 0 0.5u
+meas tran out_mean avg v(out) from=55m to=60m
+meas tran vref_mean avg v(vref) from=55m to=60m
+meas tran out_high max v(out) from=55m to=60m
+meas tran out_low min v(out) from=55m to=60m
 let ripple_walk_mv = 1000*(out_mean - vref_mean)
 let ripple_swing_v = out_high - out_low
 print ripple_walk_mv ripple_swing_v

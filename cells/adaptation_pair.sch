@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 120 330 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 300 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {8 units take 5 nA} 160 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MST0 L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 270 0 1 {name=l21 sig_type=std_logic lab=GT}
+C {devices/lab_pin.sym} 520 270 0 1 {name=l21 sig_type=std_logic lab=GTC}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l22 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 920 330 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {one unit, code x1} 960 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MWT1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 270 0 1 {name=l29 sig_type=std_logic lab=GT}
+C {devices/lab_pin.sym} 1320 270 0 1 {name=l29 sig_type=std_logic lab=GTC}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l30 sig_type=std_logic lab=TRIM0}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l31 sig_type=std_logic lab=GT1}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l32 sig_type=std_logic lab=VSS}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 120 530 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 500 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {three units, code 1x} 160 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MWT2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 470 0 1 {name=l37 sig_type=std_logic lab=GT}
+C {devices/lab_pin.sym} 520 470 0 1 {name=l37 sig_type=std_logic lab=GTC}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l38 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l39 sig_type=std_logic lab=GT2}
 C {devices/lab_pin.sym} 520 500 0 1 {name=l40 sig_type=std_logic lab=VSS}
@@ -85,13 +85,13 @@ C {devices/lab_pin.sym} 1320 530 0 1 {name=l47 sig_type=std_logic lab=GT3}
 C {devices/lab_pin.sym} 1320 500 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {series pair decodes 11} 1360 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 700 0 0 {name=MWT4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 670 0 1 {name=l49 sig_type=std_logic lab=GT}
+C {devices/lab_pin.sym} 120 670 0 1 {name=l49 sig_type=std_logic lab=GTC}
 C {devices/lab_pin.sym} 80 700 0 0 {name=l50 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 120 730 0 1 {name=l51 sig_type=std_logic lab=GT4}
 C {devices/lab_pin.sym} 120 700 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {series pair decodes 11} 160 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MSI0 L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 670 0 1 {name=l53 sig_type=std_logic lab=GI}
+C {devices/lab_pin.sym} 520 670 0 1 {name=l53 sig_type=std_logic lab=GIC}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l54 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 520 730 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 700 0 1 {name=l56 sig_type=std_logic lab=VSS}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 920 730 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 700 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {one unit, code x1} 960 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=MWI1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 670 0 1 {name=l61 sig_type=std_logic lab=GI}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l61 sig_type=std_logic lab=GIC}
 C {devices/lab_pin.sym} 1280 700 0 0 {name=l62 sig_type=std_logic lab=TRIM0}
 C {devices/lab_pin.sym} 1320 730 0 1 {name=l63 sig_type=std_logic lab=GI1}
 C {devices/lab_pin.sym} 1320 700 0 1 {name=l64 sig_type=std_logic lab=VSS}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 120 930 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 900 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {three units, code 1x} 160 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=MWI2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 870 0 1 {name=l69 sig_type=std_logic lab=GI}
+C {devices/lab_pin.sym} 520 870 0 1 {name=l69 sig_type=std_logic lab=GIC}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l70 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l71 sig_type=std_logic lab=GI2}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l72 sig_type=std_logic lab=VSS}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 1320 930 0 1 {name=l79 sig_type=std_logic lab=GI3}
 C {devices/lab_pin.sym} 1320 900 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {series pair decodes 11} 1360 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=MWI4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1070 0 1 {name=l81 sig_type=std_logic lab=GI}
+C {devices/lab_pin.sym} 120 1070 0 1 {name=l81 sig_type=std_logic lab=GIC}
 C {devices/lab_pin.sym} 80 1100 0 0 {name=l82 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 120 1130 0 1 {name=l83 sig_type=std_logic lab=GI4}
 C {devices/lab_pin.sym} 120 1100 0 1 {name=l84 sig_type=std_logic lab=VSS}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 120 1330 0 1 {name=l202 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1300 0 1 {name=l203 sig_type=std_logic lab=VSS}
 T {boost units, after release only} 160 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MWTB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1270 0 1 {name=l204 sig_type=std_logic lab=GT}
+C {devices/lab_pin.sym} 520 1270 0 1 {name=l204 sig_type=std_logic lab=GTC}
 C {devices/lab_pin.sym} 480 1300 0 0 {name=l205 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} 520 1330 0 1 {name=l206 sig_type=std_logic lab=GTB}
 C {devices/lab_pin.sym} 520 1300 0 1 {name=l207 sig_type=std_logic lab=VSS}
@@ -157,8 +157,20 @@ C {devices/lab_pin.sym} 920 1330 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1300 0 1 {name=l211 sig_type=std_logic lab=VSS}
 T {boost units, after release only} 960 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=MWIB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1270 0 1 {name=l212 sig_type=std_logic lab=GI}
+C {devices/lab_pin.sym} 1320 1270 0 1 {name=l212 sig_type=std_logic lab=GIC}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=l213 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} 1320 1330 0 1 {name=l214 sig_type=std_logic lab=GIB}
 C {devices/lab_pin.sym} 1320 1300 0 1 {name=l215 sig_type=std_logic lab=VSS}
 T {boost switch} 1360 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1500 0 0 {name=MCT L=1 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1470 0 1 {name=l216 sig_type=std_logic lab=GT}
+C {devices/lab_pin.sym} 80 1500 0 0 {name=l217 sig_type=std_logic lab=IREP}
+C {devices/lab_pin.sym} 120 1530 0 1 {name=l218 sig_type=std_logic lab=GTC}
+C {devices/lab_pin.sym} 120 1500 0 1 {name=l219 sig_type=std_logic lab=VSS}
+T {cascode, sinks at 0.1 to 0.15 V whatever OUT does} 160 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1500 0 0 {name=MCI L=1 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1470 0 1 {name=l220 sig_type=std_logic lab=GI}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=l221 sig_type=std_logic lab=IREP}
+C {devices/lab_pin.sym} 520 1530 0 1 {name=l222 sig_type=std_logic lab=GIC}
+C {devices/lab_pin.sym} 520 1500 0 1 {name=l223 sig_type=std_logic lab=VSS}
+T {cascode, matched to mct} 560 1450 0 0 0.2 0.2 {}
