@@ -25,6 +25,9 @@ set sink_step 3
 set sink_boost 30
 set trim_w 0.42
 set trim_l 1
+set casc_w 20
+set casc_l 1
+set casc_fingers 4
 
 # output stage
 set out_l 1
@@ -322,27 +325,30 @@ set outp [list \
 set y [band outp $y $outp VDD]
 
 
-# replica sinks and trim switches, T and I sides interleaved
+# replica sinks, trim switches and cascodes, T and I sides interleaved
 set sinks [list [fingers nfet $sink_w $sink_l $sink_diode VSS IREP IREP]]
-foreach {side g} {T GT I GI} { lappend sinks [fingers nfet $sink_w $sink_l $sink_unit VSS $g IREP] }
-foreach {side g} {T GT I GI} {
-    lappend sinks [fingers nfet $sink_w $sink_l $sink_unit VSS ${g}1 IREP]
-    lappend sinks [make_island nfet $trim_w $trim_l [list $g ${g}1] {{TRIM0 top}}]
+foreach g {GT GI} {
+    lappend sinks [fingers nfet [expr {$casc_w / double($casc_fingers)}] $casc_l $casc_fingers ${g}C $g IREP]
 }
-foreach {side g} {T GT I GI} {
+foreach g {GT GI} { lappend sinks [fingers nfet $sink_w $sink_l $sink_unit VSS ${g}C IREP] }
+foreach g {GT GI} {
+    lappend sinks [fingers nfet $sink_w $sink_l $sink_unit VSS ${g}1 IREP]
+    lappend sinks [make_island nfet $trim_w $trim_l [list ${g}C ${g}1] {{TRIM0 top}}]
+}
+foreach g {GT GI} {
     lappend sinks [fingers nfet $sink_w $sink_l $sink_step VSS ${g}2 IREP]
-    lappend sinks [make_island nfet $trim_w $trim_l [list $g ${g}2] {{TRIM1 top}}]
+    lappend sinks [make_island nfet $trim_w $trim_l [list ${g}C ${g}2] {{TRIM1 top}}]
     lappend sinks [fingers nfet $sink_w $sink_l $sink_step VSS ${g}3 IREP]
     lappend sinks [make_island nfet $trim_w $trim_l [list ${g}4 ${g}3] {{TRIM0 top}}]
-    lappend sinks [make_island nfet $trim_w $trim_l [list $g ${g}4] {{TRIM1 top}}]
+    lappend sinks [make_island nfet $trim_w $trim_l [list ${g}C ${g}4] {{TRIM1 top}}]
 }
 set half_boost [expr {$sink_boost / 2}]
-foreach {side g} {T GT I GI} {
+foreach g {GT GI} {
     lappend sinks [fingers nfet $sink_w $sink_l $half_boost VSS ${g}B IREP]
 }
-foreach {side g} {T GT I GI} {
+foreach g {GT GI} {
     lappend sinks [fingers nfet $sink_w $sink_l [expr {$sink_boost - $half_boost}] VSS ${g}B IREP]
-    lappend sinks [make_island nfet $trim_w $trim_l [list $g ${g}B] {{BOOST top}}]
+    lappend sinks [make_island nfet $trim_w $trim_l [list ${g}C ${g}B] {{BOOST top}}]
 }
 set k 0
 foreach row [pack $sinks] {
