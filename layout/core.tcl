@@ -61,7 +61,8 @@ set unit 10
 set c1_units 20
 set c2_units 2
 
-set band_width 130
+# device rows are packed up to the width of the capacitor array
+set band_width [expr {(($c1_units + $c2_units) / 2 + 2) * ($unit + 3.0) - 4.0}]
 set fg_x 0.0
 
 drc off
@@ -271,8 +272,9 @@ proc abba {type w l fingers src da ga sa db gb sb dummy} {
 }
 
 # zero resistor in series with the Miller capacitor; the generator draws at the origin,
-# so it is drawn before anything else and moved into place
-set rz_seg_l [on_grid [expr {double($rz_l) / $rz_segments + 0.405}]]
+# so it is drawn before anything else, turned and moved into place. Each segment is
+# drawn 0.335 um longer, which brings the extracted length of the snake to rz_l.
+set rz_seg_l [on_grid [expr {double($rz_l) / $rz_segments + 0.335}]]
 set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
 dict set params l $rz_seg_l
 dict set params nx $rz_segments
@@ -283,23 +285,25 @@ box 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_0p35_draw $params
 select top cell
 lassign [box values] bx0 by0 bx1 by1
-set rz_x [on_grid [expr {4.0 - $bx0 / 200.0}]]
-set rz_y [on_grid [expr {2.5 - $by0 / 200.0}]]
+box [expr {$bx0 / 200.0}]um [expr {$by0 / 200.0}]um [expr {$bx1 / 200.0}]um [expr {$by1 / 200.0}]um
+select area
+rotate 90
+select top cell
+lassign [box values] bx0 by0 bx1 by1
 box [expr {$bx0 / 200.0}]um [expr {$by0 / 200.0}]um [expr {$bx1 / 200.0}]um [expr {$by1 / 200.0}]um
 select area
 move to 4.0um 2.5um
 select clear
+
+# both heads sit at the left end once turned, 2.16 um long and 0.35 um wide
+set rz_top [expr {2.5 + ($by1 - $by0) / 200.0}]
 set track_y(rz,OUT) 0.3
 set track_y(rz,CZ) 0.9
-foreach side {left right} net {OUT CZ} {
-    if {$side eq "left"} { set bx [expr {$bx0 + 34}] } else { set bx [expr {$bx1 - 34}] }
-    set xm [expr {$bx / 200.0 + $rz_x}]
-    set ym [expr {$by0 / 200.0 + $rz_y}]
-    rect li [expr {$xm - 0.085}] [expr {$ym + 0.07}] [expr {$xm + 0.085}] [expr {$ym + 0.6}]
-    rect mcon [expr {$xm - 0.085}] [expr {$ym + 0.15}] [expr {$xm + 0.085}] [expr {$ym + 0.32}]
-    stub rz $net $xm [expr {$ym + 0.38}]
+foreach net {OUT CZ} xm {4.3 5.86} ym [list 2.675 [expr {$rz_top - 0.175}]] {
+    rect mcon [expr {$xm - 0.085}] [expr {$ym - 0.085}] [expr {$xm + 0.085}] [expr {$ym + 0.085}]
+    stub rz $net $xm [expr {$ym + 0.145}]
 }
-set y [on_grid [expr {$by1 / 200.0 + $rz_y + 1.0}]]
+set y [on_grid [expr {$rz_top + 1.0}]]
 
 
 # output stage nfets
