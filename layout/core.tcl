@@ -37,7 +37,6 @@ set mp_w 36
 set mp_fingers 18
 set hdr_w 4
 set hdr_l 0.15
-set mirror_out_w 1
 set ref_p_w 2
 set ref_n_w 1
 set down_l 0.5
@@ -145,13 +144,13 @@ proc island_width {isl} {
 
 proc make_island {type w l cols gates} {
     set colw {}
-    foreach c $cols { lappend colw [expr {$type in {ptap ntap} ? 0.6 : 0.34}] }
+    foreach c $cols { lappend colw 0.34 }
     return [dict create type $type w $w l $l cols $cols gates $gates colw $colw]
 }
 
 # a row of islands above a channel of m2 tracks; returns the band's top
 proc band {chan y0 islands {well ""} {first {}}} {
-    global track_y band_width
+    global track_y
     set nets $first
     foreach isl $islands {
         foreach n [dict get $isl cols] { if {$n ni $nets} { lappend nets $n } }
