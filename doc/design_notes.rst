@@ -111,3 +111,35 @@ OUT down. The walk scales with the capacitance on S: +10, -45, -260 and
 
 The design keeps the wells on S, 2 um devices and 200 replica units. The row
 ``ripple_walk`` stays listed as a miss.
+
+Replica sinks moved with OUT
+----------------------------
+After 240 ms of the full-swing 1 kHz tone at tt, OUT's mean settled 38 mV
+below VREF without mismatch, against 60 mV for the whole walk budget. The
+pair bench showed the cause: the FG-side saturation current rose from
+6.26 pA to 7.04 pA as OUT went from 0.15 V to 0.75 V above FG, while the
+OUT-side current stayed near 6.4 pA. The sink under the FG-side gate sees
+V_DS = OUT - V_SG, 0.55 to 1.15 V, and its current rose 7% over that range,
+whereas the sink under the OUT-side gate sits at a fixed 0.41 V. Lengthening
+the sinks from 8 um to 16 um changed nothing. Both gates now reach their
+sinks through cascodes (W = 20 um, L = 1 um) biased from IREP, which hold the
+sinks near 0.15 V. The two saturation currents now agree within 0.2% at tt,
+0.45% at ss_cold and 0.15% at ff_hot, and the settled walk at tt is -10 mV,
+which is the nominal input offset of -0.56 mV times the expected factor of
+about 17.
+
+Pair area limited by the FG-side gate's recovery
+------------------------------------------------
+A 12-sample pair bench at tt gave a spread of ln(I+/I-) of 0.22 with the
+1 um2 pair (30 samples) and 0.09 with the pair and replicas lengthened to
+8 um, but the longer devices moved the settled walk without mismatch from
+-10 mV to +83 mV, with THD at 0.61%, and the 10 kHz ripple walk at tt from
++27 mV to +103 mV. When OUT swings within V_SG of VSS, the FG-side gate
+cannot follow it down and its replica diode turns off. The replica array's
+gate capacitance, bootstrapped to OUT, then keeps that deficit as OUT rises
+again, and only the sink current restores it, so the FG-side device starts
+each positive half-cycle cut off. The delay scales with one unit's gate
+capacitance over I_a, whatever the number of replica units. A clamp of the
+FG-side gate to VREF through 20 pair units made it worse (-32 mV at 2 um,
++201 mV at 8 um), because the replicas then store a reverse V_SG. The pair
+keeps 0.5 um by 2 um, so the pair's mismatch still dominates pair_walk.
