@@ -13,7 +13,7 @@ set num_threads=1
 op
 let input_pair_m1_mv = 1000*(abs(@m.xdut.xcore.xpair.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xpair.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let input_pair_m2_mv = 1000*(abs(@m.xdut.xcore.xpair.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xpair.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let input_mirror_m4_mv = 1000*(abs(@m.xdut.xcore.xpair.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xpair.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
+let input_mirror_m4_mv = 1000*(abs(@m.xdut.xcore.xpair.xm4u.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xpair.xm4u.msky130_fd_pr__nfet_01v8[vdsat]))
 let tail_source_mv = 1000*(abs(@m.xdut.xbias.xm13.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xm13.msky130_fd_pr__pfet_01v8[vdsat]))
 let output_pfet_mv = 1000*(abs(@m.xdut.xcore.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let output_nfet_mv = 1000*(abs(@m.xdut.xcore.xout.xmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xout.xmn.msky130_fd_pr__nfet_01v8[vdsat]))

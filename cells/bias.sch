@@ -16,13 +16,13 @@ C {devices/opin.sym} 80 -660 0 0 {name=p9 lab=IREFN}
 C {devices/opin.sym} 80 -630 0 0 {name=p10 lab=IREP}
 T {core} 240 -1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -900 0 0 {name=M3
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -31,15 +31,15 @@ C {devices/lab_pin.sym} 280 -900 0 0 {name=l1 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 320 -900 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 -930 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 -870 0 1 {name=l4 sig_type=std_logic lab=vp}
-T {pmos unit, long for matching} 240 -855 0 0 0.16 0.16 {}
+T {pmos unit, 64 um2 so iabp tracks iabn} 240 -855 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 -900 0 0 {name=M4
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -48,15 +48,15 @@ C {devices/lab_pin.sym} 530 -900 0 0 {name=l5 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 570 -900 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 570 -930 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 570 -870 0 1 {name=l8 sig_type=std_logic lab=vn}
-T {pmos unit, long for matching} 490 -855 0 0 0.16 0.16 {}
+T {pmos unit, 64 um2, sets iabn against iabp} 490 -855 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -590 0 0 {name=M1L
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -65,15 +65,15 @@ C {devices/lab_pin.sym} 280 -590 0 0 {name=l9 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 320 -590 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 -620 0 1 {name=l11 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 320 -560 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {nmos reference unit, stacked for output resistance} 240 -545 0 0 0.16 0.16 {}
+T {nmos reference unit, stacked, 128 um2 for iabn matching} 240 -545 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -700 0 0 {name=M1U
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -84,13 +84,13 @@ C {devices/lab_pin.sym} 320 -730 0 1 {name=l15 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 320 -670 0 1 {name=l16 sig_type=std_logic lab=s1}
 T {upper half of the stack} 240 -655 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 -590 0 0 {name=M2AL
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -101,13 +101,13 @@ C {devices/lab_pin.sym} 570 -620 0 1 {name=l19 sig_type=std_logic lab=s2a}
 C {devices/lab_pin.sym} 570 -560 0 1 {name=l20 sig_type=std_logic lab=vr}
 T {one of 4 units, sets ut ln 4 across r} 490 -545 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 -700 0 0 {name=M2AU
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 570 -730 0 1 {name=l23 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 570 -670 0 1 {name=l24 sig_type=std_logic lab=s2a}
 T {upper half of the stack} 490 -655 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -590 0 0 {name=M2BL
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -135,13 +135,13 @@ C {devices/lab_pin.sym} 820 -620 0 1 {name=l27 sig_type=std_logic lab=s2b}
 C {devices/lab_pin.sym} 820 -560 0 1 {name=l28 sig_type=std_logic lab=vr}
 T {one of 4 units, sets ut ln 4 across r} 740 -545 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=M2BU
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -152,13 +152,13 @@ C {devices/lab_pin.sym} 820 -730 0 1 {name=l31 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l32 sig_type=std_logic lab=s2b}
 T {upper half of the stack} 740 -655 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 -590 0 0 {name=M2CL
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -169,13 +169,13 @@ C {devices/lab_pin.sym} 1070 -620 0 1 {name=l35 sig_type=std_logic lab=s2c}
 C {devices/lab_pin.sym} 1070 -560 0 1 {name=l36 sig_type=std_logic lab=vr}
 T {one of 4 units, sets ut ln 4 across r} 990 -545 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 -700 0 0 {name=M2CU
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -186,13 +186,13 @@ C {devices/lab_pin.sym} 1070 -730 0 1 {name=l39 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 1070 -670 0 1 {name=l40 sig_type=std_logic lab=s2c}
 T {upper half of the stack} 990 -655 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -590 0 0 {name=M2DL
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -203,13 +203,13 @@ C {devices/lab_pin.sym} 1320 -620 0 1 {name=l43 sig_type=std_logic lab=s2d}
 C {devices/lab_pin.sym} 1320 -560 0 1 {name=l44 sig_type=std_logic lab=vr}
 T {one of 4 units, sets ut ln 4 across r} 1240 -545 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -700 0 0 {name=M2DU
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -439,13 +439,13 @@ C {devices/lab_pin.sym} 2220 -120 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {gate capacitor holds x low on a supply ramp} 2140 -105 0 0 0.16 0.16 {}
 T {outputs} 240 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M13
-W=16
-L=8
+W=32
+L=16
 nf=8
 mult=1
-ad=2.32 as=2.9
-pd=18.32 ps=22.9
-nrd=0.018125 nrs=0.018125
+ad=4.64 as=5.8
+pd=34.32 ps=42.9
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -456,12 +456,12 @@ C {devices/lab_pin.sym} 320 170 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l108 sig_type=std_logic lab=ITAIL}
 T {eight fingers of the pmos unit} 240 245 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 200 0 0 {name=M14
-W=4
-L=8
+W=8
+L=16
 nf=2
 mult=1
-ad=0.58 as=1.16
-pd=4.58 ps=9.16
+ad=1.16 as=2.32
+pd=8.58 ps=17.16
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -471,15 +471,15 @@ C {devices/lab_pin.sym} 530 200 0 0 {name=l109 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 570 200 0 1 {name=l110 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 570 170 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 570 230 0 1 {name=l112 sig_type=std_logic lab=IABP}
-T {two fingers of the pmos unit} 490 245 0 0 0.16 0.16 {}
+T {two fingers of the pmos unit, iabp} 490 245 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M15
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -490,12 +490,12 @@ C {devices/lab_pin.sym} 820 170 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l116 sig_type=std_logic lab=IREFN}
 T {one pmos unit} 740 245 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=M16L
-W=4
-L=8
+W=8
+L=16
 nf=2
 mult=1
-ad=0.58 as=1.16
-pd=4.58 ps=9.16
+ad=1.16 as=2.32
+pd=8.58 ps=17.16
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -505,14 +505,14 @@ C {devices/lab_pin.sym} 280 560 0 0 {name=l117 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 320 560 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l119 sig_type=std_logic lab=s16}
 C {devices/lab_pin.sym} 320 590 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {two fingers of the nmos unit} 240 605 0 0 0.16 0.16 {}
+T {two fingers of the nmos unit, iabn} 240 605 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=M16U
-W=4
-L=8
+W=8
+L=16
 nf=2
 mult=1
-ad=0.58 as=1.16
-pd=4.58 ps=9.16
+ad=1.16 as=2.32
+pd=8.58 ps=17.16
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -524,13 +524,13 @@ C {devices/lab_pin.sym} 320 420 0 1 {name=l123 sig_type=std_logic lab=IABN}
 C {devices/lab_pin.sym} 320 480 0 1 {name=l124 sig_type=std_logic lab=s16}
 T {upper half of the stack} 240 495 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 560 0 0 {name=M17L
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -541,13 +541,13 @@ C {devices/lab_pin.sym} 570 530 0 1 {name=l127 sig_type=std_logic lab=s17}
 C {devices/lab_pin.sym} 570 590 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {one nmos unit} 490 605 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 450 0 0 {name=M17U
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -559,13 +559,13 @@ C {devices/lab_pin.sym} 570 480 0 1 {name=l132 sig_type=std_logic lab=s17}
 T {upper half of the stack} 490 495 0 0 0.16 0.16 {}
 T {divide by five} 1140 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 560 0 0 {name=M18L
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -576,13 +576,13 @@ C {devices/lab_pin.sym} 1220 530 0 1 {name=l135 sig_type=std_logic lab=s18}
 C {devices/lab_pin.sym} 1220 590 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {one nmos unit feeds the divider} 1140 605 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 450 0 0 {name=M18U
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -593,13 +593,13 @@ C {devices/lab_pin.sym} 1220 420 0 1 {name=l139 sig_type=std_logic lab=vq}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l140 sig_type=std_logic lab=s18}
 T {upper half of the stack} 1140 495 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 200 0 0 {name=M19
-W=10
-L=8
+W=20
+L=16
 nf=5
 mult=1
-ad=1.74 as=1.74
-pd=13.74 ps=13.74
-nrd=0.029 nrs=0.029
+ad=2.32 as=3.48
+pd=17.16 ps=25.74
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -610,13 +610,13 @@ C {devices/lab_pin.sym} 1470 170 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1470 230 0 1 {name=l144 sig_type=std_logic lab=vq}
 T {five fingers of the pmos unit} 1390 245 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=M20
-W=2
-L=8
+W=4
+L=16
 nf=1
 mult=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16 as=1.16
+pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X

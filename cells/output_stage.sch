@@ -71,11 +71,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 500 0 0 {name=CC model=cap_mim_m3_1 W=26 L
 C {devices/lab_pin.sym} 500 470 0 1 {name=l37 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 500 530 0 1 {name=l38 sig_type=std_logic lab=CZ}
 T {miller cap 1.4 pF, gbw about 200 kHz} 560 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RZ W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RZ W=0.35 L=373 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 470 0 1 {name=l39 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 900 530 0 1 {name=l40 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {nulling 150 kohm, zero near 1 MHz} 960 450 0 0 0.2 0.2 {}
+T {nulling 350 kohm, zero near 330 khz for the preset loop} 960 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MPDA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 530 0 1 {name=l42 sig_type=std_logic lab=IABP}
 C {devices/lab_pin.sym} 1280 500 0 0 {name=l43 sig_type=std_logic lab=EN}
