@@ -25,6 +25,9 @@ xprb seq_preset 0 0 vddd vddd presetb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+set loop_plots = ( )
+set margin_figures = ( phase_margin_deg preset_phase_margin_deg )
+set crossover_figures = ( gain_crossover_hz preset_crossover_hz )
 
 * loop gain by double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
 foreach closed 0 1
@@ -41,18 +44,9 @@ foreach closed 0 1
   let ti = (1+i(vinject))/(-i(vinject))
   let tvc = {$voltage_plot}.tv
   let loop = (tvc*ti - 1)/(tvc + ti + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac crossover_hz when loop_db=0 fall=1
-  meas ac crossover_deg find loop_deg at=crossover_hz
-  let margin = 180 + crossover_deg
-  if $closed = 0
-    let phase_margin_deg = margin
-    print phase_margin_deg crossover_hz
-  else
-    let preset_phase_margin_deg = margin
-    print preset_phase_margin_deg crossover_hz
-  end
+  set loop_plots = ( $loop_plots $curplot )
 end
 .endc
+
+.include loop_margin.inc
 .end
