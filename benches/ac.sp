@@ -1,4 +1,4 @@
-punlow ac: midband gain and band edges at trim code 01
+punlow ac: midband gain and band edges at trim code 01, lower edge at every code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/punlow.spice
 .include fixture.inc
@@ -12,16 +12,46 @@ rin in_source in 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(in) v(vref) @m.xdut.xcore.xadapt.xmt.msky130_fd_pr__pfet_01v8[id]
+save v(out) v(in) v(vref) v(vdd) v(xdut.xcore.fg)
 
 * operating point: the loop holds FG at VREF whatever the pair does, so OUT is checked
+* against VREF, and OUT against FG shows any DC current through the pair
 op
 let out_minus_vref_mv = 1000*(v(out)-v(vref))
-let pair_current_pa = 1e12*@m.xdut.xcore.xadapt.xmt.msky130_fd_pr__pfet_01v8[id]
-print out_minus_vref_mv pair_current_pa
+let out_minus_fg_mv = 1000*(v(out)-v(xdut.xcore.fg))
+print out_minus_vref_mv out_minus_fg_mv
+let supply = v(vdd)
+set supply_volts = "$&supply"
 
+* code 01, edges from ac.dat
 ac dec 50 0.5 10meg
 let gain = v(out)/v(in)
 wrdata ac.dat gain
+
+* other trim codes, lower edge 3 dB below the gain at 1 kHz
+set trim0_levels = ( 0 0 $supply_volts )
+set trim1_levels = ( 0 $supply_volts $supply_volts )
+foreach figure lower_edge_code00_hz lower_edge_code10_hz lower_edge_code11_hz
+  alter vtrim0 dc = $trim0_levels[1]
+  alter vtrim1 dc = $trim1_levels[1]
+  shift trim0_levels
+  shift trim1_levels
+  ac dec 50 0.5 10meg
+  let gain_db = db(v(out)/v(in))
+  let mid_db = -1000
+  meas ac mid_db find gain_db at=1k
+  if mid_db < -100
+    echo "Error: no gain at 1 kHz for $figure"
+    quit 1
+  end
+  let edge_db = mid_db - 3
+  let $figure = -1
+  meas ac $figure when gain_db=$&edge_db cross=last from=0.5 to=1k
+  if $figure < 0
+    echo "Error: no lower edge for $figure"
+    quit 1
+  end
+  print $figure
+end
 .endc
 .end
