@@ -1,13 +1,12 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 # writes build/layout/core.mag and core.gds from the project root
 
-# input pair and mirror (fingers per device, a multiple of 4)
-set pair_w 8
-set pair_l 2
-set pair_fingers 4
+# input pair (fingers per device, a multiple of 4) and its stacked mirror
+set pair_w 64
+set pair_l 8
+set pair_fingers 8
 set mirror_w 2
-set mirror_l 4
-set mirror_fingers 4
+set mirror_l 20
 
 # adaptation pair and its replicas
 set adapt_w 0.5
@@ -42,7 +41,7 @@ set ref_n_w 1
 set down_l 0.5
 set down_w 0.42
 set down_out_w 1
-set rz_l 160
+set rz_l 373
 set rz_segments 8
 set cc_side 26
 
@@ -217,6 +216,14 @@ proc band {chan y0 islands {well ""} {first {}}} {
         rect [expr {$well eq "" ? "psc" : "nsc"}] [expr {$xm - 0.085}] [expr {$yd - 1.075}] [expr {$xm + 0.085}] [expr {$yd - 0.905}]
         rect mcon [expr {$xm - 0.085}] [expr {$yd - 1.075}] [expr {$xm + 0.085}] [expr {$yd - 0.905}]
     }
+    # more contacts on the tie where long gates keep the tied columns far apart
+    for {set xm 6.0} {$xm < $x - 1.3} {set xm [expr {$xm + 5.0}]} {
+        set near 0
+        foreach xt $tie_x { if {abs($xt - $xm) < 0.6} { set near 1 } }
+        if {!$near} {
+            rect [expr {$well eq "" ? "psc" : "nsc"}] [expr {$xm - 0.085}] [expr {$yd - 1.075}] [expr {$xm + 0.085}] [expr {$yd - 0.905}]
+        }
+    }
     stub $chan $tie_net 1.2 [expr {$yd - 0.845}]
     if {$well ne ""} {
         rect nwell 0.72 [expr {$yd - 1.38}] [expr {$x - 0.82}] [expr {$yd + $wmax + 0.18}]
@@ -271,9 +278,10 @@ proc abba {type w l fingers src da ga sa db gb sb dummy} {
 }
 
 # zero resistor in series with the Miller capacitor; the generator draws at the origin,
-# so it is drawn before anything else, turned and moved into place. Each segment is
-# drawn 0.335 um longer, which brings the extracted length of the snake to rz_l.
-set rz_seg_l [on_grid [expr {double($rz_l) / $rz_segments + 0.335}]]
+# so it is drawn before anything else, turned and moved into place. Extraction takes
+# about 0.36 um off the snake at each bend, which the segments make up. Segment lengths
+# on an even multiple of 5 nm came out a further 0.66 um short, so an odd one is used.
+set rz_seg_l [expr {floor(($rz_l + 0.364 * ($rz_segments - 1)) / $rz_segments * 100.0) / 100.0 + 0.005}]
 set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
 dict set params l $rz_seg_l
 dict set params nx $rz_segments
@@ -358,10 +366,18 @@ foreach row [pack $sinks] {
     set y [band sink[incr k] $y $row]
 }
 
-# input mirror and pair, ABBA with dummies
-set finger_m [expr {$mirror_w / double($mirror_fingers)}]
-set y [band mirror $y [list \
-    [abba nfet $finger_m $mirror_l $mirror_fingers VSS N1P N1P top IABN N1P top VSS]]]
+# input mirror, each side a stack of two devices, in four rows A B B A with dummies at the row ends
+proc stack_unit {w l top mid} {
+    return [make_island nfet $w $l [list VSS VSS $mid $top $mid VSS VSS] \
+        [list {VSS top left} {N1P top} {N1P top} {N1P top} {N1P top} {VSS top right}]]
+}
+set finger_m [expr {$mirror_w / 4.0}]
+set k 0
+foreach {top mid} {N1P S3 IABN S4 IABN S4 N1P S3} {
+    set y [band mirror[incr k] $y [list [stack_unit $finger_m $mirror_l $top $mid]]]
+}
+
+# input pair, ABBA with a dummy at each end
 set finger_pair [expr {$pair_w / double($pair_fingers)}]
 set y [band pair $y [list \
     [abba pfetlvt $finger_pair $pair_l $pair_fingers ITAIL N1P FG top IABN VREF bottom ITAIL]] ITAIL FG]
