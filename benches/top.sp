@@ -7,7 +7,7 @@ punlow top: power-down, wake by the sequencer, then a 1 kHz tone on IN
 .include sequenced.inc
 
 * the tone starts once READY is high and sits on a DC far from VREF
-vin in_source 0 sin(0.5 20m 1k 400u 0 0)
+vin in_source 0 sin(0.5 20m 1k 450u 0 0)
 rin in_source in 1k
 
 .control

@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 80 1100 0 0 {name=l82 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 120 1130 0 1 {name=l83 sig_type=std_logic lab=GI4}
 C {devices/lab_pin.sym} 120 1100 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {series pair decodes 11} 160 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MSTB L=8 W=1 nf=1 mult=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MSTB L=8 W=1 nf=1 mult=110 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1270 0 1 {name=l200 sig_type=std_logic lab=GTB}
 C {devices/lab_pin.sym} 80 1300 0 0 {name=l201 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 120 1330 0 1 {name=l202 sig_type=std_logic lab=VSS}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 480 1300 0 0 {name=l205 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} 520 1330 0 1 {name=l206 sig_type=std_logic lab=GTB}
 C {devices/lab_pin.sym} 520 1300 0 1 {name=l207 sig_type=std_logic lab=VSS}
 T {boost switch} 560 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MSIB L=8 W=1 nf=1 mult=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MSIB L=8 W=1 nf=1 mult=110 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1270 0 1 {name=l208 sig_type=std_logic lab=GIB}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l209 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 920 1330 0 1 {name=l210 sig_type=std_logic lab=VSS}

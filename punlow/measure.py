@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 import warnings
 from typing import NamedTuple
@@ -31,9 +32,18 @@ class Wake(NamedTuple):
     ready_us: float
     release_us: float
     out_held_v: float
+    out_settled_v: float
+    held_error_mv: float
     release_error_mv: float
     ready_error_mv: float
     late_error_mv: float
+    out_peak_before_release_v: float
+
+
+class RippleWake(NamedTuple):
+    ready_error_mv: float
+    late_error_mv: float
+    settled_v: float
 
 
 class Record:
@@ -345,36 +355,104 @@ def crossing(time, value, level, after, rising):
     return None
 
 
-def wake_time(time, out, ready, preset, en_time, level, tolerance, late=2e-3):
-    """Wake-up figures from EN rising: READY high and OUT within tolerance of its preset value."""
-    time, out = _real_series(time, out, "wake", 2)
+def window_mean(time, value, begin, end):
+    """Time-weighted mean of value from begin to end."""
+    time, value = _real_series(time, value, "mean", 2)
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError(
+            f"mean: window {begin:g} to {end:g} s is outside the record "
+            f"({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > begin) & (time < end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"mean: fewer than 2 points between {begin:g} and {end:g} s")
+    window_time = np.concatenate(([begin], time[inside], [end]))
+    window_value = np.concatenate(
+        ([np.interp(begin, time, value)], value[inside], [np.interp(end, time, value)]))
+    area = np.sum(np.diff(window_time) * (window_value[1:] + window_value[:-1]) / 2)
+    return float(area / (end - begin))
+
+
+def _wake_events(time, ready, preset, en_time, level, settle_after):
     release = crossing(time, preset, level, en_time, rising=False)
     if release is None:
         raise MeasureError(f"wake: the preset never falls below {level:g} V after {en_time:g} s")
     ready_time = crossing(time, ready, level, en_time, rising=True)
     if ready_time is None:
         raise MeasureError(f"wake: READY never rises above {level:g} V after {en_time:g} s")
+    if not settle_after > 0:
+        raise MeasureError(f"wake: settle_after {settle_after:g} s must be positive")
+    if time[-1] < release + settle_after:
+        raise MeasureError(
+            f"wake: the record ends {(time[-1] - release) * 1e3:.3g} ms after release, "
+            f"the settled value needs {settle_after * 1e3:g} ms")
+    return release, ready_time
+
+
+def wake_time(time, out, ready, preset, en_time, level, tolerance, settle_after,
+              settle_span=1e-3, late=2e-3):
+    """Wake-up figures from EN rising: READY high and OUT within tolerance of its settled value."""
+    time, out = _real_series(time, out, "wake", 2)
+    release, ready_time = _wake_events(time, ready, preset, en_time, level, settle_after)
+    if not 0 < settle_span <= settle_after:
+        raise MeasureError(
+            f"wake: settle_span {settle_span:g} s must be positive and within settle_after")
     if time[-1] < ready_time + late:
         raise MeasureError(
             f"wake: the record ends {(time[-1] - ready_time) * 1e3:.3g} ms after READY, "
             f"{late * 1e3:g} ms are needed")
 
-    # the value held by the preset loop just before release is the settled value
+    # the held value differs from the settled one by the leakage on FG, so the settled
+    # value is OUT's mean at the end of a record several adaptation time constants long
     held = float(np.interp(release, time, out))
-    settle = en_time + settling_time(time, out, en_time, tolerance, held)
+    settled = final_value(time, out, time[-1] - settle_span)
+    settle = en_time + settling_time(time, out, en_time, tolerance, settled)
 
     def error_at(moment):
-        return 1e3 * (float(np.interp(moment, time, out)) - held)
+        return 1e3 * (float(np.interp(moment, time, out)) - settled)
+
+    before = (time >= en_time) & (time <= release)
+    peak = max(float(np.max(out[before], initial=-np.inf)),
+               float(np.interp(en_time, time, out)), held)
 
     return Wake(
         wake_us=1e6 * (max(settle, ready_time) - en_time),
         ready_us=1e6 * (ready_time - en_time),
         release_us=1e6 * (release - en_time),
         out_held_v=held,
+        out_settled_v=settled,
+        held_error_mv=1e3 * (held - settled),
         release_error_mv=max(
             (error_at(moment) for moment in np.linspace(release, ready_time, 50)), key=abs),
         ready_error_mv=error_at(ready_time),
-        late_error_mv=error_at(ready_time + late))
+        late_error_mv=error_at(ready_time + late),
+        out_peak_before_release_v=peak)
+
+
+def ripple_wake(time, out, ready, preset, en_time, level, ripple_hz, settle_after,
+                settle_span=1e-3, late=2e-3):
+    """OUT's mean over one ripple period from READY, against its mean at the end of the record."""
+    time, out = _real_series(time, out, "ripple", 2)
+    if not ripple_hz > 0:
+        raise MeasureError(f"ripple: frequency {ripple_hz:g} Hz must be positive")
+    release, ready_time = _wake_events(time, ready, preset, en_time, level, settle_after)
+    period = 1 / ripple_hz
+
+    # the settled mean spans whole ripple periods, at least settle_span long
+    periods = max(int(np.ceil(settle_span * ripple_hz - 1e-9)), 1)
+    settled_begin = time[-1] - periods * period
+    if settled_begin < ready_time + late + period:
+        raise MeasureError(
+            f"ripple: the record ends {(time[-1] - ready_time) * 1e3:.3g} ms after READY, "
+            f"too short for {periods} ripple periods of settled mean")
+    settled = window_mean(time, out, settled_begin, time[-1])
+
+    def error_from(moment):
+        return 1e3 * (window_mean(time, out, moment, moment + period) - settled)
+
+    return RippleWake(
+        ready_error_mv=error_from(ready_time),
+        late_error_mv=error_from(ready_time + late),
+        settled_v=settled)
 
 
 def _scale_check(record, expected):
@@ -430,8 +508,26 @@ def _run_wake(arguments):
     _scale_check(record, "time")
     result = wake_time(
         record.scale, record.vector(arguments.out), record.vector(arguments.ready),
-        record.vector(arguments.preset), arguments.en_time, arguments.level, arguments.tol)
+        record.vector(arguments.preset), arguments.en_time, arguments.level, arguments.tol,
+        arguments.settle_after, arguments.settle_span)
     return result._asdict()
+
+
+def _run_ripple(arguments):
+    record = read_wrdata(arguments.file)
+    _scale_check(record, "time")
+    result = ripple_wake(
+        record.scale, record.vector(arguments.out), record.vector(arguments.ready),
+        record.vector(arguments.preset), arguments.en_time, arguments.level,
+        arguments.ripple_hz, arguments.settle_after, arguments.settle_span)
+    label = arguments.label
+    if not re.fullmatch(r"\w+", label):
+        raise MeasureError(f"ripple: label {label!r} must be a single word")
+    return {
+        f"ripple_{label}_error_mv": result.ready_error_mv,
+        f"ripple_{label}_late_error_mv": result.late_error_mv,
+        f"ripple_{label}_settled_v": result.settled_v,
+    }
 
 
 class _Parser(argparse.ArgumentParser):
@@ -482,7 +578,7 @@ def _parser():
     tone.add_argument("--cycles", type=int, required=True)
     tone.set_defaults(run=_run_tone)
 
-    wake = commands.add_parser("wake", help="wake-up time and OUT against its preset value")
+    wake = commands.add_parser("wake", help="wake-up time and OUT against its settled value")
     wake.add_argument("file")
     wake.add_argument("--out", required=True)
     wake.add_argument("--ready", required=True)
@@ -490,7 +586,26 @@ def _parser():
     wake.add_argument("--en-time", type=number, required=True, help="seconds, EN rising")
     wake.add_argument("--level", type=number, required=True, help="logic threshold in volts")
     wake.add_argument("--tol", type=number, required=True, help="volts either side")
+    wake.add_argument("--settle-after", type=number, required=True,
+                      help="seconds the record must run after release")
+    wake.add_argument("--settle-span", type=number, default=1e-3,
+                      help="seconds at the end of the record averaged for the settled value")
     wake.set_defaults(run=_run_wake)
+
+    ripple = commands.add_parser("ripple", help="OUT's mean per ripple period at READY")
+    ripple.add_argument("file")
+    ripple.add_argument("--out", required=True)
+    ripple.add_argument("--ready", required=True)
+    ripple.add_argument("--preset", required=True)
+    ripple.add_argument("--en-time", type=number, required=True, help="seconds, EN rising")
+    ripple.add_argument("--level", type=number, required=True, help="logic threshold in volts")
+    ripple.add_argument("--ripple-hz", type=number, required=True)
+    ripple.add_argument("--settle-after", type=number, required=True,
+                        help="seconds the record must run after release")
+    ripple.add_argument("--settle-span", type=number, default=1e-3,
+                        help="seconds at the end of the record averaged for the settled mean")
+    ripple.add_argument("--label", required=True, help="names the figures, ripple_LABEL_...")
+    ripple.set_defaults(run=_run_ripple)
 
     return parser
 

@@ -1,6 +1,6 @@
 module sequencer_cosim (
   input  logic [1:0] in_vec,
-  output logic [2:0] out_vec
+  output logic [3:0] out_vec
 );
 
   logic preset;
@@ -10,6 +10,7 @@ module sequencer_cosim (
     .en      (in_vec[1]),
     .bias_en (out_vec[0]),
     .preset  (preset),
+    .boost   (out_vec[3]),
     .ready   (out_vec[2])
   );
 

@@ -492,12 +492,17 @@ def wake_record(release=250e-6, ready=280e-6, step=0.004, tau=20e-6, stop=2.5e-3
     return time, out, high, preset
 
 
+def wake(time, out, ready, preset, tolerance=0.005, settle_after=2e-3):
+    return measure.wake_time(time, out, ready, preset, 50e-6, 0.9, tolerance, settle_after)
+
+
 def test_wake_is_ready_when_out_stays_in_band():
     time, out, ready, preset = wake_record(step=0.004)
-    result = measure.wake_time(time, out, ready, preset, 50e-6, 0.9, 0.005)
+    result = wake(time, out, ready, preset)
     assert result.ready_us == pytest.approx(230, abs=0.5)
     assert result.wake_us == pytest.approx(230, abs=0.5)
     assert result.release_us == pytest.approx(200, abs=0.5)
+    assert result.out_settled_v == pytest.approx(0.9, abs=1e-6)
     assert result.release_error_mv == pytest.approx(4.0, abs=0.2)
     assert abs(result.late_error_mv) < 0.01
 
@@ -505,30 +510,135 @@ def test_wake_is_ready_when_out_stays_in_band():
 @pytest.mark.parametrize("step, expected_us", [(0.010, 200 + 20 * np.log(2)), (-0.020, 200 + 20 * np.log(4))])
 def test_wake_waits_for_out(step, expected_us):
     time, out, ready, preset = wake_record(ready=255e-6, step=step)
-    result = measure.wake_time(time, out, ready, preset, 50e-6, 0.9, 0.005)
+    result = wake(time, out, ready, preset)
     assert result.ready_us == pytest.approx(205, abs=0.5)
     assert result.wake_us == pytest.approx(expected_us, abs=0.5)
     assert np.sign(result.release_error_mv) == np.sign(step)
 
 
+def drifting_record(drift, tau=1e-3, release=250e-6, ready=280e-6, stop=12e-3, points=120001):
+    """OUT is held at 0.9 V until release, then drifts by drift to where leakage settles it."""
+    time, out, high, preset = wake_record(release, ready, 0.0, 20e-6, stop, points)
+    out = out + np.where(time > release, drift * (1 - np.exp(-(time - release) / tau)), 0.0)
+    return time, out, high, preset
+
+
+@pytest.mark.parametrize("drift", [0.003, -0.003])
+def test_wake_settled_value_is_not_the_held_one(drift):
+    time, out, ready, preset = drifting_record(drift)
+    result = wake(time, out, ready, preset, tolerance=0.002, settle_after=10e-3)
+    assert result.out_held_v == pytest.approx(0.9, abs=1e-6)
+    assert result.out_settled_v == pytest.approx(0.9 + drift, abs=2e-6)
+    assert result.held_error_mv == pytest.approx(-1e3 * drift, abs=0.01)
+    assert result.ready_error_mv == pytest.approx(-1e3 * drift * np.exp(-0.03), abs=0.01)
+
+    # OUT stays 2 mV or more from where it settles until tau ln(1.5) after release
+    assert result.wake_us == pytest.approx(200 + 1e3 * np.log(1.5), abs=0.5)
+
+
+def test_wake_peak_before_release():
+    time, out, ready, preset = wake_record()
+    glitch = (time > 110e-6) & (time < 125e-6)
+    out = np.where(glitch, 1.75, out)
+    result = wake(time, out, ready, preset)
+    assert result.out_peak_before_release_v == pytest.approx(1.75, abs=1e-9)
+
+    # a peak after release does not count
+    late = (time > 300e-6) & (time < 310e-6)
+    result = wake(time, np.where(late, 1.5, out), ready, preset, tolerance=0.7)
+    assert result.out_peak_before_release_v == pytest.approx(1.75, abs=1e-9)
+
+
 def test_wake_failures():
     time, out, ready, preset = wake_record()
     with pytest.raises(MeasureError, match="READY never rises"):
-        measure.wake_time(time, out, np.zeros_like(time), preset, 50e-6, 0.9, 0.005)
+        wake(time, out, np.zeros_like(time), preset)
     with pytest.raises(MeasureError, match="preset never falls"):
-        measure.wake_time(time, out, ready, np.full_like(time, 1.8), 50e-6, 0.9, 0.005)
+        wake(time, out, ready, np.full_like(time, 1.8))
     short = time < 1e-3
+    with pytest.raises(MeasureError, match="settled value needs"):
+        wake(time[short], out[short], ready[short], preset[short])
+    with pytest.raises(MeasureError, match="settled value needs"):
+        wake(time, out, ready, preset, settle_after=3e-3)
+    with pytest.raises(MeasureError, match="settle_span"):
+        wake(time[short], out[short], ready[short], preset[short], settle_after=0.7e-3)
     with pytest.raises(MeasureError, match="ms are needed"):
-        measure.wake_time(time[short], out[short], ready[short], preset[short], 50e-6, 0.9, 0.005)
+        measure.wake_time(time[short], out[short], ready[short], preset[short], 50e-6, 0.9, 0.005,
+                          0.7e-3, 0.5e-3)
 
 
 def test_cli_wake(tmp_path):
-    time, out, ready, preset = wake_record()
+    time, out, ready, preset = drifting_record(0.003)
     path = write_wrdata(tmp_path / "wake.dat", ["time", "v(out)", "v(ready)", "v(preset)"], [time, out, ready, preset])
-    found = figures(run_cli("wake", path, "--out", "out", "--ready", "ready", "--preset", "preset",
-                            "--en-time", "50e-6", "--level", "0.9", "--tol", "0.005"))
-    assert found["wake_us"] == pytest.approx(230, abs=0.5)
+    arguments = ["--out", "out", "--ready", "ready", "--preset", "preset", "--en-time", "50e-6",
+                 "--level", "0.9", "--tol", "0.002"]
+    found = figures(run_cli("wake", path, *arguments, "--settle-after", "10e-3"))
+    assert found["wake_us"] == pytest.approx(200 + 1e3 * np.log(1.5), abs=0.5)
+    assert found["out_settled_v"] == pytest.approx(0.903, abs=2e-6)
+    assert_cli_fails(run_cli("wake", path, *arguments, "--settle-after", "20e-3"), "settled value")
+    assert_cli_fails(run_cli("wake", path, *arguments), "--settle-after")
     garbled = tmp_path / "garbled.dat"
     garbled.write_text(path.read_text().replace("e-0", "x-0", 1))
-    assert_cli_fails(run_cli("wake", garbled, "--out", "out", "--ready", "ready", "--preset", "preset",
-                             "--en-time", "50e-6", "--level", "0.9", "--tol", "0.005"))
+    assert_cli_fails(run_cli("wake", garbled, *arguments, "--settle-after", "10e-3"))
+
+
+# wake under ripple
+
+def ripple_record(error, ripple_hz=10e3, tau=2e-3, release=250e-6, ready=400e-6, stop=16e-3,
+                  held=0.897, settled=0.9, seed=3):
+    """OUT held until release, then ripple on a mean that starts off by error and decays."""
+    steps = np.random.default_rng(seed).uniform(0.2e-6, 1.2e-6, int(stop / 0.2e-6))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= stop]
+    after = time > release
+    mean = settled + error * np.exp(-(time - release) / tau)
+    ripple = 0.02 * np.cos(2 * np.pi * ripple_hz * (time - release))
+    out = np.where(after, mean + ripple, held)
+    preset = np.where(after, 0.0, 1.8)
+    high = np.where(time < ready, 0.0, 1.8)
+    return time, out, high, preset
+
+
+def expected_ripple_error_mv(error, ripple_hz=10e3, tau=2e-3, release=250e-6, moment=400e-6):
+    period = 1 / ripple_hz
+    return 1e3 * error * np.exp(-(moment - release) / tau) * tau / period * (1 - np.exp(-period / tau))
+
+
+@pytest.mark.parametrize("error, ripple_hz", [(0.008, 10e3), (-0.004, 10e3), (0.006, 1e3)])
+def test_ripple_mean_at_ready(error, ripple_hz):
+    time, out, ready, preset = ripple_record(error, ripple_hz)
+    result = measure.ripple_wake(time, out, ready, preset, 50e-6, 0.9, ripple_hz, 14e-3)
+    assert result.settled_v == pytest.approx(0.9, abs=1e-5)
+    assert result.ready_error_mv == pytest.approx(expected_ripple_error_mv(error, ripple_hz), abs=0.02)
+    assert result.late_error_mv == pytest.approx(
+        expected_ripple_error_mv(error, ripple_hz, moment=2.4e-3), abs=0.02)
+
+
+def test_ripple_failures():
+    time, out, ready, preset = ripple_record(0.008)
+    with pytest.raises(MeasureError, match="READY never rises"):
+        measure.ripple_wake(time, out, np.zeros_like(time), preset, 50e-6, 0.9, 10e3, 14e-3)
+    with pytest.raises(MeasureError, match="settled value needs"):
+        measure.ripple_wake(time, out, ready, preset, 50e-6, 0.9, 10e3, 16e-3)
+    with pytest.raises(MeasureError, match="frequency"):
+        measure.ripple_wake(time, out, ready, preset, 50e-6, 0.9, 0.0, 14e-3)
+    short = time < 3e-3
+    with pytest.raises(MeasureError, match="too short"):
+        measure.ripple_wake(time[short], out[short], ready[short], preset[short], 50e-6, 0.9,
+                            1e3, 2e-3)
+
+
+def test_cli_ripple(tmp_path):
+    time, out, ready, preset = ripple_record(-0.004)
+    path = write_wrdata(tmp_path / "ripple.dat", ["time", "v(out)", "ready", "preset"],
+                        [time, out, ready, preset])
+    arguments = ["--out", "out", "--ready", "ready", "--preset", "preset", "--en-time", "50e-6",
+                 "--level", "0.9", "--ripple-hz", "10e3", "--settle-after", "14e-3"]
+    found = figures(run_cli("ripple", path, *arguments, "--label", "10k"))
+    assert found["ripple_10k_error_mv"] == pytest.approx(expected_ripple_error_mv(-0.004), abs=0.02)
+    assert set(found) == {"ripple_10k_error_mv", "ripple_10k_late_error_mv", "ripple_10k_settled_v"}
+    assert_cli_fails(run_cli("ripple", path, *arguments, "--label", "10 k"), "label")
+    assert_cli_fails(run_cli("ripple", path, *arguments), "--label")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(path.read_text().replace("e-0", "x-0", 1))
+    assert_cli_fails(run_cli("ripple", garbled, *arguments, "--label", "10k"))
