@@ -145,11 +145,11 @@ C {devices/lab_pin.sym} 120 1330 0 1 {name=l202 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1300 0 1 {name=l203 sig_type=std_logic lab=VSS}
 T {boost units, after release only} 160 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MWTB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1270 0 1 {name=l204 sig_type=std_logic lab=GTC}
+C {devices/lab_pin.sym} 520 1270 0 1 {name=l204 sig_type=std_logic lab=GT}
 C {devices/lab_pin.sym} 480 1300 0 0 {name=l205 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} 520 1330 0 1 {name=l206 sig_type=std_logic lab=GTB}
 C {devices/lab_pin.sym} 520 1300 0 1 {name=l207 sig_type=std_logic lab=VSS}
-T {boost switch} 560 1250 0 0 0.2 0.2 {}
+T {boost switch, past the cascode for headroom} 560 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MSIB L=8 W=1 nf=1 mult=110 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1270 0 1 {name=l208 sig_type=std_logic lab=GIB}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l209 sig_type=std_logic lab=IREP}
@@ -157,11 +157,11 @@ C {devices/lab_pin.sym} 920 1330 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1300 0 1 {name=l211 sig_type=std_logic lab=VSS}
 T {boost units, after release only} 960 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=MWIB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1270 0 1 {name=l212 sig_type=std_logic lab=GIC}
+C {devices/lab_pin.sym} 1320 1270 0 1 {name=l212 sig_type=std_logic lab=GI}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=l213 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} 1320 1330 0 1 {name=l214 sig_type=std_logic lab=GIB}
 C {devices/lab_pin.sym} 1320 1300 0 1 {name=l215 sig_type=std_logic lab=VSS}
-T {boost switch} 1360 1250 0 0 0.2 0.2 {}
+T {boost switch, past the cascode for headroom} 1360 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1500 0 0 {name=MCT L=1 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1470 0 1 {name=l216 sig_type=std_logic lab=GT}
 C {devices/lab_pin.sym} 80 1500 0 0 {name=l217 sig_type=std_logic lab=IREP}
