@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/punlow.toml
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test measure-tests signoff top headroom crossings ron leakage layout layout-png
+.PHONY: all netlists cosim test measure-tests signoff top headroom pair quiescent-branch crossings ron leakage layout layout-png
 all: netlists build/xschem/core.spice layout cosim
 
 netlists: $(NETLISTS)
@@ -55,11 +55,20 @@ test: measure-tests signoff
 top: all
 	signoff sim $(CONFIG) top --corner tt
 
+DESIGN := tests/cases/design.toml
+
 ron: all
 	signoff sim $(CONFIG) ron --corner ss_cold
 
+# benches that probe devices inside the drawn core run on its schematic
 headroom: all
-	signoff sim $(CONFIG) headroom --corner ss_cold
+	signoff sim $(DESIGN) headroom --corner ss_cold --schematic
+
+pair: all
+	signoff sim $(DESIGN) pair --corner tt --schematic
+
+quiescent-branch: all
+	signoff sim $(DESIGN) quiescent_branch --corner tt --schematic
 
 CROSSINGS := ss_hot ff_cold ff_low_supply ss_high_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := ac stability startup powerdown thd wake

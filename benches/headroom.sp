@@ -25,7 +25,9 @@ let reference_p_sink_mv = 1000*(abs(@m.xdut.xbias.xm17u.msky130_fd_pr__nfet_01v8
 let reference_n_source_mv = 1000*(abs(@m.xdut.xbias.xm15.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xm15.msky130_fd_pr__pfet_01v8[vdsat]))
 let replica_sink_vref_mv = 1000*(abs(@m.xdut.xcore.xadapt.xmsi0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xadapt.xmsi0.msky130_fd_pr__nfet_01v8[vdsat]))
 let replica_sink_out_mv = 1000*(abs(@m.xdut.xcore.xadapt.xmst0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xadapt.xmst0.msky130_fd_pr__nfet_01v8[vdsat]))
+let replica_cascode_vref_mv = 1000*(abs(@m.xdut.xcore.xadapt.xmci.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xadapt.xmci.msky130_fd_pr__nfet_01v8[vdsat]))
+let replica_cascode_out_mv = 1000*(abs(@m.xdut.xcore.xadapt.xmct.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xadapt.xmct.msky130_fd_pr__nfet_01v8[vdsat]))
 let replica_source_mv = 1000*(abs(@m.xdut.xbias.xm20.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xm20.msky130_fd_pr__pfet_01v8[vdsat]))
-print input_pair_m1_mv input_pair_m2_mv input_mirror_m4_mv tail_source_mv output_pfet_mv output_nfet_mv classab_pfet_mv classab_nfet_mv classab_source_mv classab_sink_mv reference_p_sink_mv reference_n_source_mv replica_sink_vref_mv replica_sink_out_mv replica_source_mv
+print input_pair_m1_mv input_pair_m2_mv input_mirror_m4_mv tail_source_mv output_pfet_mv output_nfet_mv classab_pfet_mv classab_nfet_mv classab_source_mv classab_sink_mv reference_p_sink_mv reference_n_source_mv replica_sink_vref_mv replica_sink_out_mv replica_cascode_vref_mv replica_cascode_out_mv replica_source_mv
 .endc
 .end

@@ -1,5 +1,7 @@
 punlow pair: adaptation pair current against OUT - FG, FG held at VREF
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the leaf is not a listed cell, so its schematic comes from the core netlist that make writes
+.include ../build/xschem/core.spice
 .include fixture.inc
 .param vdd=1.8 swing={vdd/2-0.15}
 vfg fg 0 {vdd/2}

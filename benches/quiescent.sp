@@ -10,14 +10,11 @@ rin in_source in 1k
 
 .control
 set num_threads=1
-save i(vdd) @m.xdut.xcore.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xout.xmn.msky130_fd_pr__nfet_01v8[id]
+save i(vdd)
 * a transient, so that a start-up the operating point missed still shows
 tran 1u 400u
 meas tran supply_current avg i(vdd) from=300u to=400u
 let idd_ua = -1e6*supply_current
-meas tran output_pfet_current avg @m.xdut.xcore.xout.xmp.msky130_fd_pr__pfet_01v8_lvt[id] from=300u to=400u
-meas tran output_nfet_current avg @m.xdut.xcore.xout.xmn.msky130_fd_pr__nfet_01v8[id] from=300u to=400u
-let output_branch_na = 1e9*abs(output_nfet_current)
-print idd_ua output_branch_na
+print idd_ua
 .endc
 .end

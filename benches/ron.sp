@@ -1,5 +1,8 @@
 punlow ron: on-resistance of the closed preset switch across the output range
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+* the switch is drawn inside the core, whose ports do not reach it, so its schematic comes
+* from the core netlist that make writes; a capacitance-only extraction has the same DC resistance
+.include ../build/xschem/core.spice
 .include fixture.inc
 .param vdd=1.62 span={vdd/2-0.15}
 
