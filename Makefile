@@ -32,6 +32,14 @@ build/layout/core.mag: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
 	@test -s build/layout/core.mag -a -s build/layout/core.gds || { grep -i error build/layout/core.log; echo "magic wrote no layout"; exit 1; }
 
+layout: build/layout/bias.mag
+
+build/layout/bias.mag: layout/bias.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/bias.mag build/layout/bias.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl < /dev/null > build/layout/bias.log 2>&1
+	@test -s build/layout/bias.mag -a -s build/layout/bias.gds || { grep -i error build/layout/bias.log; echo "magic wrote no layout"; exit 1; }
+
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core_layout.png
 

@@ -626,47 +626,3 @@ C {devices/lab_pin.sym} 1720 200 0 1 {name=l146 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 170 0 1 {name=l147 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 230 0 1 {name=l148 sig_type=std_logic lab=IREP}
 T {one pmos unit against five in m19} 1640 245 0 0 0.16 0.16 {}
-T {wire loads} 1140 780 0 0 0.3 0.3 {}
-T {estimated wire loads of the main nets} 1140 820 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 900 0 0 {name=C1
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1200 870 0 1 {name=l149 sig_type=std_logic lab=vp}
-C {devices/lab_pin.sym} 1200 930 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1320 900 0 0 {name=C2
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1320 870 0 1 {name=l151 sig_type=std_logic lab=vn}
-C {devices/lab_pin.sym} 1320 930 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1440 900 0 0 {name=C3
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1440 870 0 1 {name=l153 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 1440 930 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1560 900 0 0 {name=C4
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1560 870 0 1 {name=l155 sig_type=std_logic lab=vq}
-C {devices/lab_pin.sym} 1560 930 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 900 0 0 {name=C5
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1680 870 0 1 {name=l157 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1680 930 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 900 0 0 {name=C6
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1800 870 0 1 {name=l159 sig_type=std_logic lab=sa}
-C {devices/lab_pin.sym} 1800 930 0 1 {name=l160 sig_type=std_logic lab=VSS}

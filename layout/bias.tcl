@@ -1,0 +1,326 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bias.tcl
+# writes build/layout/bias.mag and bias.gds from the project root
+
+# mirror and multiplier units
+set unit_w 4
+set unit_l 16
+
+# switches and start-up
+set switch_w 0.42
+set switch_l 0.5
+set inject_l 2
+set charge_l 4
+set hold_w 2
+set hold_l 2
+
+# resistor: segments in series plus a dummy strip at each end
+set res_w 0.35
+set res_total_l 2020.8
+set res_segments 48
+set res_pitch 0.83
+
+set band_gap 3.0
+
+drc off
+snap internal
+cellname rename (UNNAMED) bias
+
+proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {type x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    paint $type
+}
+
+# m2 tracks per channel
+set tracks [dict create]
+proc track_point {key x} {
+    global tracks
+    dict lappend tracks $key $x
+}
+
+proc via1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y + 0.02}] [expr {$x + 0.13}] [expr {$y + 0.28}] }
+proc via2 {x ty} { rect via2 [expr {$x - 0.14}] [expr {$ty + 0.01}] [expr {$x + 0.14}] [expr {$ty + 0.29}] }
+
+# m1 from ytop down to the track of net, with a via onto it
+proc stub {chan net x ytop} {
+    global track_y
+    set ty $track_y($chan,$net)
+    rect m1 [expr {$x - 0.13}] [expr {$ty - 0.05}] [expr {$x + 0.13}] $ytop
+    via1 $x $ty
+    track_point [list $chan $net $ty] $x
+}
+
+proc set_tracks {chan y0 nets} {
+    global track_y
+    set k 0
+    foreach n $nets {
+        set track_y($chan,$n) [expr {$y0 + 0.3 + $k * 0.6}]
+        incr k
+    }
+    return [expr {$y0 + 0.3 + $k * 0.6}]
+}
+
+proc contact_type {type} { return [dict get {nfet ndc pfet pdc} $type] }
+proc diff_type {type} { return [dict get {nfet ndiff pfet pdiff} $type] }
+
+# source or drain column: contact, local interconnect and one mcon at its foot
+proc column {type x yd w cw} {
+    set xm [expr {$x + $cw / 2.0}]
+    rect [contact_type $type] [expr {$xm - 0.085}] [expr {$yd + 0.06}] [expr {$xm + 0.085}] [expr {$yd + $w - 0.06}]
+    rect li [expr {$xm - 0.085}] [expr {$yd - 0.02}] [expr {$xm + 0.085}] [expr {$yd + $w + 0.02}]
+    rect mcon [expr {$xm - 0.085}] [expr {$yd + 0.06}] [expr {$xm + 0.085}] [expr {$yd + 0.23}]
+    return $xm
+}
+
+proc contact_width {l} { return [expr {min(0.5, $l - 0.1)}] }
+
+# gate with its poly contact above (top) or below (bottom) the diffusion; returns the contact's y range
+proc gate {xg yd w l side} {
+    set xm [expr {$xg + $l / 2.0}]
+    set pcw [contact_width $l]
+    set pw [expr {max($l, $pcw + 0.1)}]
+    if {$side eq "top"} {
+        rect poly $xg [expr {$yd - 0.13}] [expr {$xg + $l}] [expr {$yd + $w + 0.2}]
+        rect poly [expr {$xm - $pw / 2.0}] [expr {$yd + $w + 0.17}] [expr {$xm + $pw / 2.0}] [expr {$yd + $w + 0.5}]
+        set y0 [expr {$yd + $w + 0.25}]
+    } else {
+        rect poly $xg [expr {$yd - 0.2}] [expr {$xg + $l}] [expr {$yd + $w + 0.13}]
+        rect poly [expr {$xm - $pw / 2.0}] [expr {$yd - 0.5}] [expr {$xm + $pw / 2.0}] [expr {$yd - 0.17}]
+        set y0 [expr {$yd - 0.42}]
+    }
+    rect pc [expr {$xm - $pcw / 2.0}] $y0 [expr {$xm + $pcw / 2.0}] [expr {$y0 + 0.17}]
+    return [list $y0 [expr {$y0 + 0.17}]]
+}
+
+# an island: one diffusion with columns (nets) and gates (net side) between them;
+# a column named _net is the uncontacted middle of a stack
+proc island {type w l cols gates} {
+    return [dict create type $type w $w l $l cols $cols gates $gates]
+}
+
+proc island_width {isl} {
+    return [expr {[llength [dict get $isl cols]] * 0.34 + [llength [dict get $isl gates]] * [dict get $isl l]}]
+}
+
+# a row of islands from x0 above a channel of m2 tracks; returns the band's top and right edge
+proc band {chan x0 y0 islands {well ""}} {
+    global track_y
+    set tie_net [expr {$well eq "" ? "VSS" : $well}]
+    set nets [list $tie_net]
+    foreach isl $islands {
+        foreach n [dict get $isl cols] { if {[string index $n 0] ne "_" && $n ni $nets} { lappend nets $n } }
+        foreach g [dict get $isl gates] { if {[lindex $g 0] ni $nets} { lappend nets [lindex $g 0] } }
+    }
+    set n [llength $nets]
+    for {set k 0} {$k < $n} {incr k} {
+        set track_y($chan,[lindex $nets $k]) [expr {$y0 + 0.3 + ($n - 1 - $k) * 0.6}]
+    }
+    set yd [expr {$y0 + $n * 0.6 + 1.9}]
+    set x [expr {$x0 + 2.0}]
+    set wmax 0
+    set tie_x [list [expr {$x0 + 1.2}]]
+    foreach isl $islands {
+        dict with isl {}
+        set wmax [expr {max($wmax, $w)}]
+        rect [diff_type $type] $x $yd [expr {$x + [island_width $isl]}] [expr {$yd + $w}]
+        set strips [dict create]
+        for {set i 0} {$i < [llength $cols]} {incr i} {
+            set net [lindex $cols $i]
+            if {[string index $net 0] ne "_"} {
+                set xm [column $type $x $yd $w 0.34]
+                stub $chan $net $xm [expr {$yd + 0.29}]
+                if {$net eq $tie_net} { lappend tie_x $xm }
+            }
+            set x [expr {$x + 0.34}]
+            if {$i < [llength $gates]} {
+                set ys [gate $x $yd $w $l [lindex $gates $i 1]]
+                dict lappend strips [lindex $gates $i] [expr {$x + $l / 2.0}] $ys
+                set x [expr {$x + $l}]
+            }
+        }
+        set pcw [contact_width $l]
+        dict for {key points} $strips {
+            set xs {}
+            foreach {xm ys} $points { lappend xs $xm }
+            lassign $ys sy0 sy1
+            set xa [expr {[tcl::mathfunc::min {*}$xs] - $pcw / 2.0 - 0.08}]
+            set xb [expr {[tcl::mathfunc::max {*}$xs] + $pcw / 2.0 + 0.08}]
+            set xd [lindex $xs 0]
+            rect li $xa [expr {$sy0 - 0.01}] $xb [expr {$sy1 + 0.01}]
+            rect mcon [expr {$xd - 0.085}] $sy0 [expr {$xd + 0.085}] $sy1
+            stub $chan [lindex $key 0] $xd [expr {$sy1 + 0.06}]
+        }
+        set x [expr {$x + 1.4}]
+    }
+    # substrate or well tie along the whole band
+    set tap [expr {$well eq "" ? "psd" : "nsd"}]
+    rect $tap [expr {$x0 + 0.9}] [expr {$yd - 1.2}] [expr {$x - 1.0}] [expr {$yd - 0.78}]
+    rect li [expr {$x0 + 0.9}] [expr {$yd - 1.075}] [expr {$x - 1.0}] [expr {$yd - 0.905}]
+    foreach xm $tie_x {
+        rect [expr {$well eq "" ? "psc" : "nsc"}] [expr {$xm - 0.085}] [expr {$yd - 1.075}] [expr {$xm + 0.085}] [expr {$yd - 0.905}]
+        rect mcon [expr {$xm - 0.085}] [expr {$yd - 1.075}] [expr {$xm + 0.085}] [expr {$yd - 0.905}]
+    }
+    # more tap contacts keep every diffusion within latch-up reach; li joins them, and they get
+    # no mcon because other nets' m1 stubs cross the tie
+    for {set xt [expr {$x0 + 4.0}]} {$xt < $x - 1.5} {set xt [expr {$xt + 4.0}]} {
+        set clear 1
+        foreach xm $tie_x { if {abs($xm - $xt) < 0.5} { set clear 0 } }
+        if {$clear} {
+            rect [expr {$well eq "" ? "psc" : "nsc"}] [expr {$xt - 0.085}] [expr {$yd - 1.075}] [expr {$xt + 0.085}] [expr {$yd - 0.905}]
+        }
+    }
+    stub $chan $tie_net [expr {$x0 + 1.2}] [expr {$yd - 0.845}]
+    if {$well ne ""} {
+        rect nwell [expr {$x0 + 0.72}] [expr {$yd - 1.38}] [expr {$x - 0.82}] [expr {$yd + $wmax + 0.18}]
+    }
+    return [list [expr {$yd + $wmax + 0.9}] [expr {$x - 1.0}]]
+}
+
+# one stack of two units, upper drain first
+proc stack {drain mid source gnet} {
+    global unit_w unit_l
+    return [island nfet $unit_w $unit_l [list $drain $mid $source] [list [list $gnet top] [list $gnet top]]]
+}
+
+# two stacks mirrored about a shared column
+proc stack_pair {out_a mid_a shared mid_b out_b} {
+    global unit_w unit_l
+    set g {vn top}
+    return [island nfet $unit_w $unit_l [list $out_a $mid_a $shared $mid_b $out_b] [list $g $g $g $g]]
+}
+
+# resistor segments side by side; the generator draws at the origin, so it goes first
+set res_seg_l [on_grid [expr {$res_total_l / $res_segments}]]
+set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+dict set params l $res_seg_l
+dict set params nx [expr {$res_segments + 2}]
+dict set params guard 0
+set params [sky130::sky130_fd_pr__res_high_po_0p35_check $params]
+box 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+select top cell
+lassign [box values] bx0 by0 bx1 by1
+set res_x 1.0
+set res_y 2.0
+box [expr {$bx0 / 200.0}]um [expr {$by0 / 200.0}]um [expr {$bx1 / 200.0}]um [expr {$by1 / 200.0}]um
+select area
+move to ${res_x}um ${res_y}um
+select clear
+set res_top [on_grid [expr {$res_y + ($by1 - $by0) / 200.0}]]
+set res_right [on_grid [expr {$res_x + ($bx1 - $bx0) / 200.0}]]
+
+# end pads: the chain turns at alternate ends, vr and VSS both leave at the bottom
+set_tracks res 0 {VSS vr}
+set bottom [expr {$res_y + 0.03}]
+set top [expr {$res_top - 0.03}]
+for {set i 0} {$i <= $res_segments + 1} {incr i} {
+    set xs($i) [expr {$res_x + $res_w / 2.0 + $i * $res_pitch}]
+}
+for {set i 1} {$i < $res_segments} {incr i} {
+    if {$i % 2} { set y0 [expr {$top - 0.5}]; set y1 $top } else { set y0 $bottom; set y1 [expr {$bottom + 0.5}] }
+    rect m1 [expr {$xs($i) - 0.125}] $y0 [expr {$xs([expr {$i + 1}]) + 0.125}] $y1
+}
+stub res vr $xs(1) [expr {$bottom + 0.3}]
+stub res VSS $xs($res_segments) [expr {$bottom + 0.3}]
+# dummy strips tied to VSS at both ends
+foreach i [list 0 [expr {$res_segments + 1}]] {
+    stub res VSS $xs($i) $top
+}
+
+# devices, in bands from the bottom: output sinks, multiplier, pmos mirror, pmos outputs and start-up
+set outn [list \
+    [stack_pair IABN s16 VSS s16 IABN] \
+    [stack_pair IREFP _s17 VSS _s18 vq] \
+    [island nfet $switch_w $switch_l {vn VSS x} {{ENB top} {ENB top}}] \
+    [island nfet $hold_w $hold_l {VSS VSS} {{x top}}]]
+set multiplier [list \
+    [stack_pair vr _s2a vp _s2b vr] \
+    [stack vn _s1 VSS vn] \
+    [stack_pair vr _s2c vp _s2d vr]]
+set p_mirror [list \
+    [island pfet $unit_w $unit_l {VDD ITAIL VDD ITAIL VDD} [lrepeat 4 {vp top}]] \
+    [island pfet $unit_w $unit_l {vp VDD vn} [lrepeat 2 {vp top}]] \
+    [island pfet $unit_w $unit_l {VDD ITAIL VDD ITAIL VDD} [lrepeat 4 {vp top}]]]
+set p_out [list \
+    [island pfet $unit_w $unit_l {IREFN VDD IABP VDD} [lrepeat 3 {vp top}]] \
+    [island pfet $unit_w $unit_l {IREP VDD vq VDD vq VDD vq} [lrepeat 6 {vq top}]] \
+    [island pfet $switch_w $switch_l {vp VDD vq} {{EN top} {EN top}}] \
+    [island pfet $switch_w $switch_l {VDD sa} {{ENB top}}] \
+    [island pfet $switch_w $inject_l {sa vn} {{x top}}] \
+    [island pfet $switch_w $charge_l {x VDD} {{vp top}}]]
+
+set band_x [expr {$res_right + $band_gap}]
+set y 1.4
+set right 0
+foreach chan {outn multiplier p_mirror p_out} well {"" "" VDD VDD} {
+    lassign [band $chan $band_x $y [set $chan] $well] y band_right
+    set right [expr {max($right, $band_right)}]
+}
+set height [expr {max($y, $res_top + 0.5)}]
+
+# spines: every port, and every net that leaves its channel
+set ports {VDD VSS EN ENB ITAIL IABP IABN IREFP IREFN IREP}
+set chans [dict create]
+dict for {key xs_track} $tracks {
+    lassign $key chan net ty
+    dict lappend chans $net $chan
+}
+set spine_x [dict create]
+set field [expr {$right + 1.5}]
+set i 0
+foreach net [concat $ports [lsort [dict keys $chans]]] {
+    if {[dict exists $spine_x $net]} { continue }
+    if {$net in $ports || [llength [lsort -unique [dict get $chans $net]]] > 1} {
+        dict set spine_x $net [expr {$field + $i * 0.9}]
+        incr i
+    }
+}
+
+# m2 tracks out to their spines, then the spines
+set spans [dict create]
+dict for {key xs_track} $tracks {
+    lassign $key chan net ty
+    set xa [expr {[tcl::mathfunc::min {*}$xs_track] - 0.2}]
+    set xb [expr {[tcl::mathfunc::max {*}$xs_track] + 0.2}]
+    if {[dict exists $spine_x $net]} {
+        set sx [dict get $spine_x $net]
+        set xa [expr {min($xa, $sx - 0.2)}]
+        set xb [expr {max($xb, $sx + 0.2)}]
+        via2 $sx $ty
+        dict lappend spans $net $ty
+    }
+    rect m2 $xa $ty $xb [expr {$ty + 0.3}]
+}
+set index 1
+dict for {net ys} $spans {
+    set sx [dict get $spine_x $net]
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.1}]
+    set y1 [expr {max([tcl::mathfunc::max {*}$ys] + 0.4, $y0 + 1.0)}]
+    rect m3 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] $y1
+}
+foreach net $ports {
+    set sx [dict get $spine_x $net]
+    set y0 [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 0.1}]
+    box [on_grid [expr {$sx - 0.2}]]um [on_grid $y0]um [on_grid [expr {$sx + 0.2}]]um [on_grid [expr {$y0 + 0.4}]]um
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+select top cell
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+save $out/bias.mag
+gds write $out/bias.gds
+if {[info exists env(LAYOUT_DRC)]} {
+    drc on
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "drc count [drc list count total]"
+    foreach {why boxes} [drc listall why] { puts "drc: $why ([llength $boxes]) [lrange $boxes 0 2]" }
+}
+quit -noprompt
