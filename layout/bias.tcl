@@ -81,7 +81,7 @@ proc contact_width {l} { return [expr {min(0.5, $l - 0.1)}] }
 proc gate {xg yd w l side} {
     set xm [expr {$xg + $l / 2.0}]
     set pcw [contact_width $l]
-    set pw [expr {max($l, $pcw + 0.1)}]
+    set pw [expr {min($l, $pcw + 0.1)}]
     if {$side eq "top"} {
         rect poly $xg [expr {$yd - 0.13}] [expr {$xg + $l}] [expr {$yd + $w + 0.2}]
         rect poly [expr {$xm - $pw / 2.0}] [expr {$yd + $w + 0.17}] [expr {$xm + $pw / 2.0}] [expr {$yd + $w + 0.5}]
@@ -105,11 +105,12 @@ proc island_width {isl} {
     return [expr {[llength [dict get $isl cols]] * 0.34 + [llength [dict get $isl gates]] * [dict get $isl l]}]
 }
 
-# a row of islands from x0 above a channel of m2 tracks; returns the band's top and right edge
-proc band {chan x0 y0 islands {well ""}} {
+# a row of islands from x0 above a channel of m2 tracks, the tie's track nearest the devices and
+# then the nets in first; returns the band's top and right edge
+proc band {chan x0 y0 islands {well ""} {first {}}} {
     global track_y
     set tie_net [expr {$well eq "" ? "VSS" : $well}]
-    set nets [list $tie_net]
+    set nets [concat [list $tie_net] $first]
     foreach isl $islands {
         foreach n [dict get $isl cols] { if {[string index $n 0] ne "_" && $n ni $nets} { lappend nets $n } }
         foreach g [dict get $isl gates] { if {[lindex $g 0] ni $nets} { lappend nets [lindex $g 0] } }
@@ -230,53 +231,68 @@ foreach i [list 0 [expr {$res_segments + 1}]] {
     stub res VSS $xs($i) $top
 }
 
-# devices, in bands from the bottom: output sinks, multiplier, pmos mirror, pmos outputs and start-up
-set outn [list \
-    [stack_pair IABN s16 VSS s16 IABN] \
-    [stack_pair IREFP _s17 VSS _s18 vq] \
-    [island nfet $switch_w $switch_l {vn VSS x} {{ENB top} {ENB top}}] \
-    [island nfet $hold_w $hold_l {VSS VSS} {{x top}}]]
+# devices, in bands from the bottom: multiplier, output sinks, pmos outputs, pmos mirror; the
+# start-up devices sit at the left of the middle bands so that x stays short
 set multiplier [list \
     [stack_pair vr _s2a vp _s2b vr] \
     [stack vn _s1 VSS vn] \
     [stack_pair vr _s2c vp _s2d vr]]
+set outn [list \
+    [island nfet $hold_w $hold_l {VSS VSS} {{x top}}] \
+    [island nfet $switch_w $switch_l {x VSS vn} {{ENB top} {ENB top}}] \
+    [stack_pair IABN s16 VSS s16 IABN] \
+    [stack_pair IREFP _s17 VSS _s18 vq]]
+set p_out [list \
+    [island pfet $switch_w $charge_l {x VDD} {{vp top}}] \
+    [island pfet $switch_w $inject_l {vn sa} {{x top}}] \
+    [island pfet $switch_w $switch_l {sa VDD} {{ENB top}}] \
+    [island pfet $switch_w $switch_l {vp VDD vq} {{EN top} {EN top}}] \
+    [island pfet $unit_w $unit_l {IREFN VDD IABP VDD} [lrepeat 3 {vp top}]] \
+    [island pfet $unit_w $unit_l {IREP VDD vq VDD vq VDD vq} [lrepeat 6 {vq top}]]]
 set p_mirror [list \
     [island pfet $unit_w $unit_l {VDD ITAIL VDD ITAIL VDD} [lrepeat 4 {vp top}]] \
     [island pfet $unit_w $unit_l {vp VDD vn} [lrepeat 2 {vp top}]] \
     [island pfet $unit_w $unit_l {VDD ITAIL VDD ITAIL VDD} [lrepeat 4 {vp top}]]]
-set p_out [list \
-    [island pfet $unit_w $unit_l {IREFN VDD IABP VDD} [lrepeat 3 {vp top}]] \
-    [island pfet $unit_w $unit_l {IREP VDD vq VDD vq VDD vq} [lrepeat 6 {vq top}]] \
-    [island pfet $switch_w $switch_l {vp VDD vq} {{EN top} {EN top}}] \
-    [island pfet $switch_w $switch_l {VDD sa} {{ENB top}}] \
-    [island pfet $switch_w $inject_l {sa vn} {{x top}}] \
-    [island pfet $switch_w $charge_l {x VDD} {{vp top}}]]
 
+# x couples into the injector's gate, so its track lies next to the tie's
 set band_x [expr {$res_right + $band_gap}]
 set y 1.4
 set right 0
-foreach chan {outn multiplier p_mirror p_out} well {"" "" VDD VDD} {
-    lassign [band $chan $band_x $y [set $chan] $well] y band_right
+foreach chan {multiplier outn p_out p_mirror} well {"" "" VDD VDD} first {{} {x vq} {x IREP} {}} {
+    lassign [band $chan $band_x $y [set $chan] $well $first] y band_right
     set right [expr {max($right, $band_right)}]
 }
 set height [expr {max($y, $res_top + 0.5)}]
 
-# spines: every port, and every net that leaves its channel
+# spines: ports in a field on the right, inner nets that leave their channel at the middle of
+# their stubs, which keeps the slow nodes' tracks short
 set ports {VDD VSS EN ENB ITAIL IABP IABN IREFP IREFN IREP}
 set chans [dict create]
+set stubs [dict create]
 dict for {key xs_track} $tracks {
     lassign $key chan net ty
     dict lappend chans $net $chan
+    foreach xt $xs_track { dict lappend stubs $net $xt }
 }
 set spine_x [dict create]
 set field [expr {$right + 1.5}]
 set i 0
-foreach net [concat $ports [lsort [dict keys $chans]]] {
-    if {[dict exists $spine_x $net]} { continue }
-    if {$net in $ports || [llength [lsort -unique [dict get $chans $net]]] > 1} {
-        dict set spine_x $net [expr {$field + $i * 0.9}]
-        incr i
+foreach net $ports {
+    dict set spine_x $net [expr {$field + $i * 0.9}]
+    incr i
+}
+foreach net [lsort [dict keys $chans]] {
+    if {$net in $ports || [llength [lsort -unique [dict get $chans $net]]] < 2} { continue }
+    set points [lsort -real [dict get $stubs $net]]
+    set sx [lindex $points [expr {[llength $points] / 2}]]
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach xt $points { if {abs($xt - $sx) < 0.5} { set clear 0 } }
+        dict for {other ox} $spine_x { if {abs($ox - $sx) < 0.9} { set clear 0 } }
+        if {!$clear} { set sx [expr {$sx + 0.5}] }
     }
+    dict set spine_x $net [on_grid $sx]
 }
 
 # m2 tracks out to their spines, then the spines
