@@ -310,13 +310,13 @@ dict for {key xs_track} $tracks {
     }
     rect m2 $xa $ty $xb [expr {$ty + 0.3}]
 }
-set index 1
 dict for {net ys} $spans {
     set sx [dict get $spine_x $net]
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.1}]
     set y1 [expr {max([tcl::mathfunc::max {*}$ys] + 0.4, $y0 + 1.0)}]
     rect m3 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] $y1
 }
+set index 1
 foreach net $ports {
     set sx [dict get $spine_x $net]
     set y0 [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 0.1}]
