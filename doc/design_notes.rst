@@ -143,3 +143,87 @@ capacitance over I_a, whatever the number of replica units. A clamp of the
 FG-side gate to VREF through 20 pair units made it worse (-32 mV at 2 um,
 +201 mV at 8 um), because the replicas then store a reverse V_SG. The pair
 keeps 0.5 um by 2 um, so the pair's mismatch still dominates pair_walk.
+
+Amplifier offset
+----------------
+The 2 um by 8 um lvt pair, the L = 4 um mirror and the bias mirrors gave an
+output offset of 4.9 mV sigma over 30 samples of the ``offset`` bench, and
+R12 needs 1.1 mV or less because the adaptation pair turns the offset into a
+walk of OUT's mean about 17 times larger. A threshold-only estimate from the
+kit's mismatch data (nfet 3.36, pfet 5.86 and lvt pfet 10.9 mV um) put
+3.85 mV on the pair, 2.0 mV on the mirror and 0.94 mV on the bias, whose
+IABP against IABN imbalance at X reaches the input through the pair's gm.
+The pair is now 64 um by 8 um in eight fingers, the mirror two stacked
+nfets of 2 um by 20 um in strong inversion, and every bias unit four times
+its former area at the same W/L. The offset is 0.90 mV sigma (mean
+-0.53 mV) over the same 30 samples on the schematic. Enlarging only the bias
+units that matter for offset failed, because units of equal W/L but
+different length do not carry equal current in this kit.
+
+Preset margin after the offset fix
+----------------------------------
+The larger pair's gate capacitance on FG and the slower mirror pole cut the
+preset loop's margin from 70 deg to 48 deg at ff_hot. The nulling resistor
+was raised from 150 kohm to 350 kohm, which moves its zero to about
+330 kHz, and the margin is above 61 deg at every corner on the schematic.
+
+Bias start-up after the offset fix
+----------------------------------
+With four times the gate area in every bias unit, the ``startup`` bench
+gives 32 to 47 us on the schematic, against 13 to 16 us before and the
+60 us limit. The first drawn bias took 57.2 us at tt and 59.5 us at
+ss_cold, because the start-up node x carried 20 fF of wiring, including
+coupling to ENB and IREFP, which switch at enable, and the injector stayed
+on longer. The start-up devices now sit together at one end of the bias
+with short tracks on x (6.5 fF), and the extracted bias starts in 50.0,
+30.6 and 49.0 us at tt, ss_cold and ff_hot.
+
+Latch-up rule on the long bias units
+------------------------------------
+Magic's full rules reported 20 latch-up spacing errors on the first bias
+layout, although a tap strip ran under every band. Magic measures the
+15 um reach from tap contacts, and the strip was contacted only at the rail
+columns, up to 65 um apart. The strip now has a contact every 4 um.
+
+OUT rises during wake (open)
+----------------------------
+For 20 to 43 us after bias_en rises, OUT reaches VDD while the bias starts
+(READY is low, the preset is closed and FG follows). The start-up injector
+raises vn first, and vn overshoots to about 1 V while vp, a large gate
+capacitance, is still being pulled down. The nfet sinks on IABN and IREFP
+then conduct before the pfet sources: X is pulled to VSS, so the output
+nfet turns off, and IREFP is pulled to about 0.35 V, so the class-AB control
+drags IABP towards X and the output pfet turns fully on. The larger bias
+units stretched the event from about 10 us to about 30 us at tt. Four
+rewirings of the start-up (a pfet on vp with its body on VDD, an nfet
+injector on vp, injection from vp into vn, and the second with a longer
+injector) either failed to start at ss_cold or took 59.5 us or more. None
+costs less than a gate and works, so the event is stated in the datasheet.
+The ``wake`` bench prints OUT's peak before the release.
+
+Ripple at release
+-----------------
+At release FG holds C1 times IN's instantaneous ripple, so OUT's mean lands
+off by about 9.9 times IN's deviation from its mean, and that decays only
+with the adaptation time constant. A boost segment of 30 units on each
+replica sink for three cycles after release left +11.4 mV at READY at tt,
+because the boosted lower edge (about 740 Hz) removes only a third of the
+error in 92 us. A boost of 240 units for four cycles gave +9.9 mV, because
+a boost that ends abruptly traps about (f_L during boost / f_ripple) of
+OUT's ripple. Stepped ends (one-cycle gaps) were not robust over the
+corners, since the boosted rate varies 1.9 times. The boost is now 110
+units for five cycles, READY rises on the edge that ends it, and the wake
+takes 365.7 us in the bench (397 us when the synchroniser misses an edge).
+At ss_cold the boost is limited by the sinks' headroom rather than by
+units, and 130 units were worse than 110. The boost switches connect
+straight to the pair's gates, past the replica cascodes, which would
+otherwise starve the boost of headroom.
+
+Settled value in the wake measurement
+-------------------------------------
+The wake measurement took OUT's value held by the preset loop as its
+settled value, but at ff_hot the held value is 3.5 mV from where OUT
+settles, because leakage on FG moves it once the preset opens. The wake
+record now runs 15.5 ms, more than three adaptation time constants past
+release at ss_cold, and the settled value is OUT's mean over its last
+millisecond.
