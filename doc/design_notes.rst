@@ -75,7 +75,7 @@ Bias start-up node
 During a 10 us supply ramp with EN high, the start-up node floated up and
 disabled the injector, and the bias took 116 us to start at ss_cold. An nfet
 capacitor now holds that node low while the supply ramps, and the start
-takes 8 to 13 us.
+took 8 to 13 us with the bias units of that time (see below for the present figures).
 
 OUT's mean walks under a 10 kHz ripple (open)
 ---------------------------------------------
