@@ -15,7 +15,7 @@ rin in_source in 1k
 set num_threads=1
 save v(out) v(vref)
 * OUT's mean settles with a time constant near 15 ms, so the record runs 60 ms
-tran 0.2u 60m 0 0.5u
+tran 0.5u 60m 0 1u
 meas tran out_mean avg v(out) from=55m to=60m
 meas tran vref_mean avg v(vref) from=55m to=60m
 meas tran out_high max v(out) from=55m to=60m
