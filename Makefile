@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/punlow.toml
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test measure-tests signoff top headroom crossings ron leakage layout layout-png
+.PHONY: all netlists cosim test measure-tests signoff top headroom pair quiescent-branch crossings ron leakage layout layout-png
 all: netlists build/xschem/core.spice layout cosim
 
 netlists: $(NETLISTS)
@@ -31,6 +31,14 @@ build/layout/core.mag: layout/core.tcl
 	rm -f build/layout/core.mag build/layout/core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
 	@test -s build/layout/core.mag -a -s build/layout/core.gds || { grep -i error build/layout/core.log; echo "magic wrote no layout"; exit 1; }
+
+layout: build/layout/bias.mag
+
+build/layout/bias.mag: layout/bias.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/bias.mag build/layout/bias.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl < /dev/null > build/layout/bias.log 2>&1
+	@test -s build/layout/bias.mag -a -s build/layout/bias.gds || { grep -i error build/layout/bias.log; echo "magic wrote no layout"; exit 1; }
 
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core_layout.png
@@ -55,11 +63,20 @@ test: measure-tests signoff
 top: all
 	signoff sim $(CONFIG) top --corner tt
 
+DESIGN := tests/cases/design.toml
+
 ron: all
 	signoff sim $(CONFIG) ron --corner ss_cold
 
+# benches that probe devices inside the drawn core run on its schematic
 headroom: all
-	signoff sim $(CONFIG) headroom --corner ss_cold
+	signoff sim $(DESIGN) headroom --corner ss_cold --schematic
+
+pair: all
+	signoff sim $(DESIGN) pair --corner tt --schematic
+
+quiescent-branch: all
+	signoff sim $(DESIGN) quiescent_branch --corner tt --schematic
 
 CROSSINGS := ss_hot ff_cold ff_low_supply ss_high_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := ac stability startup powerdown thd wake
