@@ -21,7 +21,8 @@ set sink_l 8
 set sink_diode 8
 set sink_unit 1
 set sink_step 3
-set sink_boost 30
+set sink_boost 110
+set boost_units 5
 set trim_w 0.42
 set trim_l 1
 set casc_w 20
@@ -92,6 +93,25 @@ proc stub {chan net x ytop} {
     rect m1 [expr {$x - 0.13}] [expr {$ty - 0.05}] [expr {$x + 0.13}] $ytop
     via1 $x $ty
     track_point [list $chan $net $ty] $x
+}
+
+# m1 from ybottom up to the track of net
+proc stub_up {chan net x ybottom} {
+    global track_y
+    set ty $track_y($chan,$net)
+    rect m1 [expr {$x - 0.13}] $ybottom [expr {$x + 0.13}] [expr {$ty + 0.35}]
+    via1 $x $ty
+    track_point [list $chan $net $ty] $x
+}
+
+proc set_tracks {chan y0 nets} {
+    global track_y
+    set k 0
+    foreach n $nets {
+        set track_y($chan,$n) [expr {$y0 + 0.3 + $k * 0.6}]
+        incr k
+    }
+    return [expr {$y0 + 0.3 + $k * 0.6}]
 }
 
 proc contact_type {type} {
@@ -353,18 +373,58 @@ foreach g {GT GI} {
     lappend sinks [make_island nfet $trim_w $trim_l [list ${g}4 ${g}3] {{TRIM0 top}}]
     lappend sinks [make_island nfet $trim_w $trim_l [list ${g}C ${g}4] {{TRIM1 top}}]
 }
-set half_boost [expr {$sink_boost / 2}]
 foreach g {GT GI} {
-    lappend sinks [fingers nfet $sink_w $sink_l $half_boost VSS ${g}B IREP]
-}
-foreach g {GT GI} {
-    lappend sinks [fingers nfet $sink_w $sink_l [expr {$sink_boost - $half_boost}] VSS ${g}B IREP]
-    lappend sinks [make_island nfet $trim_w $trim_l [list ${g}C ${g}B] {{BOOST top}}]
+    lappend sinks [make_island nfet $trim_w $trim_l [list $g ${g}B] {{BOOST top}}]
 }
 set k 0
 foreach row [pack $sinks] {
     set y [band sink[incr k] $y $row]
 }
+
+# boost sinks: one array with T and I fingers alternating along every row, each column on one
+# m1 stripe through all rows, gate strips tied to a stripe on the left, substrate ties at both ends
+proc sink_block {chan y0 x0 w l rows units drains gnet} {
+    set pitch [expr {$w + 0.85}]
+    set yd0 [expr {$y0 + 0.9}]
+    set col_nets [list VSS]
+    for {set u 0} {$u < $units} {incr u} { lappend col_nets [lindex $drains 0] VSS [lindex $drains 1] VSS }
+    set pcw [contact_width $l]
+    set width [expr {[llength $col_nets] * 0.34 + 4 * $units * $l}]
+    set xg [expr {$x0 - 0.5}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set yd [expr {$yd0 + $r * $pitch}]
+        set x $x0
+        rect ndiff $x0 $yd [expr {$x0 + $width}] [expr {$yd + $w}]
+        set xs {}
+        for {set i 0} {$i < [llength $col_nets]} {incr i} {
+            lappend xs [column nfet $x $yd $w 0.34]
+            set x [expr {$x + 0.34}]
+            if {$i < [llength $col_nets] - 1} {
+                lassign [gate nfet $x $yd $w $l top] sy0 sy1
+                set x [expr {$x + $l}]
+            }
+        }
+        rect li [expr {$xg - 0.13}] [expr {$sy0 - 0.01}] [expr {$x - 0.34 - ($l - $pcw) / 2.0 + 0.08}] [expr {$sy1 + 0.01}]
+        rect mcon [expr {$xg - 0.085}] $sy0 [expr {$xg + 0.085}] $sy1
+    }
+    set ytop [expr {$yd0 + ($rows - 1) * $pitch + $w + 1.27}]
+    foreach yt [list $y0 [expr {$ytop - 0.42}]] {
+        rect psd $x0 $yt [expr {$x0 + $width}] [expr {$yt + 0.42}]
+        rect li [expr {$x0 - 0.1}] [expr {$yt + 0.125}] [expr {$x0 + $width + 0.1}] [expr {$yt + 0.295}]
+        foreach xm $xs net $col_nets {
+            if {$net ne "VSS"} { continue }
+            rect psc [expr {$xm - 0.085}] [expr {$yt + 0.125}] [expr {$xm + 0.085}] [expr {$yt + 0.295}]
+            rect mcon [expr {$xm - 0.085}] [expr {$yt + 0.125}] [expr {$xm + 0.085}] [expr {$yt + 0.295}]
+        }
+    }
+    foreach xm $xs net $col_nets { stub $chan $net $xm [expr {$ytop - 0.06}] }
+    stub $chan $gnet $xg [expr {$yd0 + ($rows - 1) * $pitch + $w + 0.48}]
+    return [expr {$ytop + 0.5}]
+}
+
+if {$sink_boost % (2 * $boost_units)} { error "sink_boost must be a multiple of 2 * boost_units" }
+set y [set_tracks boost $y {IREP GIB GTB VSS}]
+set y [sink_block boost [expr {$y + 0.5}] 2.0 $sink_w $sink_l [expr {$sink_boost / (2 * $boost_units)}] $boost_units {GTB GIB} IREP]
 
 # input mirror, each side a stack of two devices, in four rows A B B A with dummies at the row ends
 proc stack_unit {w l top mid} {
@@ -397,25 +457,6 @@ set row [preset_row nfet $swn_w $swn_tie_w $dumn_w PRESET PRESETB]
 set y [band presetn $y $row "" {FG}]
 set row [preset_row pfetlvt $swp_w $swp_tie_w $dump_w PRESETB PRESET]
 set y [band presetp $y $row VDD {FG}]
-
-# m1 from ybottom up to the track of net
-proc stub_up {chan net x ybottom} {
-    global track_y
-    set ty $track_y($chan,$net)
-    rect m1 [expr {$x - 0.13}] $ybottom [expr {$x + 0.13}] [expr {$ty + 0.35}]
-    via1 $x $ty
-    track_point [list $chan $net $ty] $x
-}
-
-proc set_tracks {chan y0 nets} {
-    global track_y
-    set k 0
-    foreach n $nets {
-        set track_y($chan,$n) [expr {$y0 + 0.3 + $k * 0.6}]
-        incr k
-    }
-    return [expr {$y0 + 0.3 + $k * 0.6}]
-}
 
 # replica rows: every column runs on one m1 stripe through all rows, gates tie to the drain
 # stripes, and a well tie row closes the block at each end
