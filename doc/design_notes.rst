@@ -227,3 +227,28 @@ settles, because leakage on FG moves it once the preset opens. The wake
 record now runs 15.5 ms, more than three adaptation time constants past
 release at ss_cold, and the settled value is OUT's mean over its last
 millisecond.
+
+Core layout
+-----------
+Bringing up ``layout/core.tcl`` met these faults, each found by the DRC or
+LVS of ``signoff run signoff/core.toml``:
+
+- A pad width of max(L, 0.6) is an integer when L = 1 um, and halving it in
+  Tcl gave zero, which left 208 contact-enclosure errors. Every halving is
+  now by 2.0.
+- Magic's rule capm.8 refuses via2 under or near a MIM, which flagged all 52
+  units. The bottom-plate vias moved into the plate margin.
+- With a tap at each row end only, devices lay more than 15 um from a tap
+  (LU.2, LU.3). Every row now has a tie strip under it.
+- The Miller capacitor's bottom-plate track ran at the height of the array's
+  VSS track and shorted to it. The capacitor moved 3 um up.
+- The res_high_po generator paints at the origin whatever the box, so LVS
+  lost the zero resistor. It is now drawn first, turned and moved into place.
+- Extraction takes about 0.36 um off the snake resistor at each bend, and
+  segment lengths on an even multiple of 5 nm lost a further 0.66 um. The
+  script makes up both, so 373 um extracts as 373.01 um.
+- Poly contacts sat 0.22 um from p+ against 0.235 um (licon.9 with psdm.5a).
+  They are now 0.25 um off.
+- With the pair's well tie below its sources, S carried 1.78 fF. A butted
+  tie between the two sources gives 0.97 fF, of which 0.65 fF is well to
+  substrate.
