@@ -55,8 +55,11 @@ $(COSIM): rtl/sequencer_cosim.v rtl/sequencer.sv
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the locked limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: measure-tests signoff
 

@@ -11,17 +11,19 @@ set mirror_l 20
 # adaptation pair and its replicas
 set adapt_w 0.5
 set adapt_l 2
-set replica_count 200
-set replica_columns 20
+set replica_count 50
+set replica_columns 10
 set adapt_source_w 1.08
 
 # replica sinks and trim switches
 set sink_w 1
 set sink_l 8
-set sink_diode 8
+set sink_diode 32
 set sink_unit 1
 set sink_step 3
 set sink_boost 110
+set boost_w 5.5
+set boost_rows 2
 set boost_units 5
 set trim_w 0.42
 set trim_l 1
@@ -357,7 +359,11 @@ set y [band outp $y $outp VDD]
 
 
 # replica sinks, trim switches and cascodes, T and I sides interleaved
-set sinks [list [fingers nfet $sink_w $sink_l $sink_diode VSS IREP IREP]]
+# the diode is split in islands of 16 fingers, which fit the array's width
+set sinks {}
+for {set i 0} {$i < $sink_diode} {incr i 16} {
+    lappend sinks [fingers nfet $sink_w $sink_l [expr {min(16, $sink_diode - $i)}] VSS IREP IREP]
+}
 foreach g {GT GI} {
     lappend sinks [fingers nfet [expr {$casc_w / double($casc_fingers)}] $casc_l $casc_fingers ${g}C $g IREP]
 }
@@ -422,9 +428,9 @@ proc sink_block {chan y0 x0 w l rows units drains gnet} {
     return [expr {$ytop + 0.5}]
 }
 
-if {$sink_boost % (2 * $boost_units)} { error "sink_boost must be a multiple of 2 * boost_units" }
+if {abs($boost_rows * $boost_units * 2 * $boost_w - $sink_boost) > 0.01} { error "boost array must hold sink_boost unit widths a side" }
 set y [set_tracks boost $y {IREP GIB GTB VSS}]
-set y [sink_block boost [expr {$y + 0.5}] 2.0 $sink_w $sink_l [expr {$sink_boost / (2 * $boost_units)}] $boost_units {GTB GIB} IREP]
+set y [sink_block boost [expr {$y + 0.5}] 2.0 $boost_w $sink_l $boost_rows $boost_units {GTB GIB} IREP]
 
 # input mirror, each side a stack of two devices, in four rows A B B A with dummies at the row ends
 proc stack_unit {w l top mid} {
