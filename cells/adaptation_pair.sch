@@ -24,24 +24,24 @@ C {devices/lab_pin.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=GI}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=S}
 T {matched to mt, well on s} 560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MRT L=2 W=0.5 nf=1 mult=50 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MRT L=2 W=0.5 nf=1 mult=200 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l9 sig_type=std_logic lab=GT}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l10 sig_type=std_logic lab=GT}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l11 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l12 sig_type=std_logic lab=OUT}
-T {50 pair units, I_a is 1/50 of the sink} 960 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MRI L=2 W=0.5 nf=1 mult=50 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {200 pair units, I_a is 1/200, fewer slow the gates} 960 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MRI L=2 W=0.5 nf=1 mult=200 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l13 sig_type=std_logic lab=GI}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l14 sig_type=std_logic lab=GI}
 C {devices/lab_pin.sym} 1320 70 0 1 {name=l15 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l16 sig_type=std_logic lab=VREF}
-T {50 pair units, I_a is 1/50 of the sink} 1360 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MD L=8 W=1 nf=1 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {200 pair units, I_a is 1/200, fewer slow the gates} 1360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=MD L=8 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 270 0 1 {name=l17 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l18 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 120 330 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 300 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {32 units take 5 nA, 156 pA a unit} 160 250 0 0 0.2 0.2 {}
+T {8 units take 5 nA} 160 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MST0 L=8 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l21 sig_type=std_logic lab=GTC}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l22 sig_type=std_logic lab=IREP}

@@ -252,3 +252,37 @@ LVS of ``signoff run signoff/core.toml``:
 - With the pair's well tie below its sources, S carried 1.78 fF. A butted
   tie between the two sources gives 0.97 fF, of which 0.65 fF is well to
   substrate.
+
+Replica count and the ripple walk
+---------------------------------
+The drawn core first carried 860 devices, 400 of them replica units and
+220 boost units, and a 300 ms THD record on its extraction took about
+11 minutes. The boost sinks are now 20 fingers of 5.5 um a side instead of
+110 of 1 um, which LVS merges to the same width. The replicas were also
+tried at 50 and 100 units, with the IREP diode at 32 and 16 units so that
+I_a stayed the same, and the ``ripple`` bench on the extraction gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica units
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 50
+     - -118 mV
+     - -12 mV
+     - -161 mV
+   * - 100
+     - -73 mV
+     - +44 mV
+     - -167 mV
+   * - 200
+     - -12 mV
+     - +98 mV
+     - -94 mV
+
+With fewer units the sink current falls with the replica capacitance, but
+the wiring and cascode capacitance on GT and GI stays, so the gates lag OUT
+more at 10 kHz. The design keeps 200 units, whose worst corner is the
+smallest.

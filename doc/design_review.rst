@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below is a failing case, worked by
 hand, with the fix that the design carries and the test or run that covers it.
-Cases C1 to C3 come from a second reading of the plan and were each checked
-by the shortest simulation that shows them, except C3, whose cell is not
-built. Rows marked *not built* are listed in ``signoff/pending``.
+Findings R12 to R16 come from a later review of the first complete circuit
+on the schematic, which read its netlists, benches and sign-off logs and
+reproduced some cases with short simulations. Cases C1 to C3 come from a
+second reading of the plan and were each checked by the shortest simulation
+that shows them, except C3, whose cell is not built. Rows marked *not built*
+are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +33,8 @@ built. Rows marked *not built* are listed in ``signoff/pending``.
    * - R2
      - With the follower shift, f_L moves 2.4 to 14 times from tt to ff_hot.
      - high
-     - I_a is the replica current (a trimmed bias copy) divided by 200 unit
-       devices, so f_L follows 1/(R C2).
+     - I_a is the replica current (a trimmed bias copy) divided by the
+       replica's unit devices, so f_L follows 1/(R C2).
      - ``ac`` bench at every corner. The model record of f_L from 0 to 70 C
        is not built.
    * - R3
@@ -48,8 +51,8 @@ built. Rows marked *not built* are listed in ``signoff/pending``.
      - high
      - Input pair, class-AB control and output pfet are lvt; every stacked
        branch keeps at least 50 mV beyond saturation at ss_cold.
-     - ``make headroom`` prints V_DS - V_DSsat of fifteen stacked devices at
-       ss_cold; ``ac`` and ``quiescent`` benches.
+     - ``make headroom`` prints V_DS - V_DSsat of seventeen stacked devices
+       at ss_cold on the core's schematic; ``ac`` and ``quiescent`` benches.
    * - R5
      - With EN tied high during a VDD ramp READY can power up high.
      - high
@@ -58,25 +61,29 @@ built. Rows marked *not built* are listed in ``signoff/pending``.
    * - R6
      - An FG error at release reaches OUT times 11.5 and decays over 4 ms.
      - medium
-     - Five preset cycles, READY one edge later, dummies on FG.
-     - ``wake`` bench prints OUT against the preset value at release, at
+     - Five preset cycles, then five boost cycles (R13), READY on the edge
+       that ends the boost, dummies on FG.
+     - ``wake`` bench prints OUT against its settled value at release, at
        READY and 2 ms later, at every corner.
    * - R7
      - Pair mismatch rectifies a full-swing tone and walks OUT's DC.
      - medium
-     - Not yet met: the pair is 1 um2 per device, chosen for THD (case C2),
-       and the walk under mismatch is larger than 60 mV.
-     - A 12-sample mismatch run of the ``thd`` bench at tt (``signoff sim``
-       with ``--samples 12``, outside CI) gave a walk of 55 mV sigma over
-       30 ms. The 0.5 s model record is not built.
+     - Not met. The replica sinks are cascoded, so the two saturation
+       currents agree within 0.5% without mismatch, but the 1 um2 pair
+       devices mismatch by far more than the 60 mV walk allows, and larger
+       devices slow the FG-side gate's recovery (design notes).
+     - Row ``pair_walk``: the ``thd`` bench, 300 ms with the last 100 ms
+       kept, on 12 mismatch samples at tt, 3 sigma within 60 mV, and row
+       ``pair_walk_thd`` for THD in the same samples. @PAIRWALK@ The 0.5 s
+       model record is not built.
    * - R8
      - ngspice's default gmin puts 2.7 pA on FG against I_a of 6 pA.
      - medium
      - gmin is 1e-15 S in the project's spice options; benches print OUT
-       minus VREF and the pair current at the operating point.
+       minus VREF and OUT minus FG at the operating point.
      - ``ac`` bench, row ``operating_offset`` (OUT minus VREF within 5 mV at
-       the operating point); the planted fault ``fg_leak`` puts 1 pA on FG
-       and must fail that row.
+       the operating point); the planted fault ``fg_leak`` puts 1 pA on the
+       drawn core's FG net from the top level and must fail that row.
    * - R9
      - The input slope tracked is limited to I_a / C1.
      - medium
@@ -90,8 +97,48 @@ built. Rows marked *not built* are listed in ``signoff/pending``.
    * - R11
      - The locked limits are of kind models, which runs no DRC or LVS.
      - high
-     - A kind analog configuration comes with the drawn core. *Not built.*
-     - ``signoff run --only lock``.
+     - ``signoff/core.toml`` of kind analog includes the locked
+       ``core.limits.toml`` and lists the drawn core and bias.
+     - ``signoff run signoff/core.toml``: DRC, LVS, extraction and row
+       ``core_gain``; ``signoff run --only lock`` on both configurations.
+   * - R12
+     - The amplifier's offset unbalances the adaptation pair: 10 mV walked
+       OUT's mean at full swing by 45 to 61 mV, and the offset was 5.0 mV
+       sigma.
+     - high
+     - Input pair of 512 um2 a device, stacked long mirror and bias units
+       of four times the area: 0.90 mV sigma on the schematic. The thd
+       record now runs 300 ms, more than three walk time constants.
+     - Row ``output_offset`` (30 samples) and row ``pair_walk``.
+   * - R13
+     - READY rises while OUT's mean is off by ten times IN's ripple at
+       release.
+     - high
+     - Five cycles of boost after release (110 more units on each replica
+       sink), READY on the edge that ends the boost.
+     - Row ``wake_ripple`` (2 mV peak of 10 kHz peaking at release, within
+       5 mV at READY) at every corner; the same bench prints 1 kHz.
+   * - R14
+     - The wake measurement took OUT's held value as its settled value.
+     - medium
+     - The settled value is OUT's mean over the last millisecond of a
+       15.5 ms record, more than three adaptation time constants past
+       release at ss_cold.
+     - ``wake`` bench at every corner; the test of the measurement with a
+       record whose held and settled values differ.
+   * - R15
+     - The trim decode gave 1, 2, 3 and 8 units.
+     - medium
+     - The decode is 1, 2, 4 and 8 units.
+     - ``ac`` bench prints the lower edge at all four codes at every corner.
+   * - R16
+     - The stability deck could print a margin from a stale crossover.
+     - medium
+     - ``benches/loop_margin.inc`` resets both measures before each pass and
+       ends the run with an error when no crossing is found.
+     - ``stability`` bench; ``tests/test_loop_margin.py`` runs the same
+       include on a loop that never crosses 0 dB and on two loops of known
+       margin.
    * - C1
      - The n-well on S stores charge that is dumped into FG each time OUT
        falls through VREF, so a 10 kHz ripple walks OUT's DC down.

@@ -11,14 +11,14 @@ set mirror_l 20
 # adaptation pair and its replicas
 set adapt_w 0.5
 set adapt_l 2
-set replica_count 50
-set replica_columns 10
+set replica_count 200
+set replica_columns 20
 set adapt_source_w 1.08
 
 # replica sinks and trim switches
 set sink_w 1
 set sink_l 8
-set sink_diode 32
+set sink_diode 8
 set sink_unit 1
 set sink_step 3
 set sink_boost 110
