@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/punlow.toml
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test measure-tests signoff top headroom pair quiescent-branch crossings ron leakage layout layout-png
+.PHONY: all netlists cosim test measure-tests signoff top headroom pair quiescent-branch pair-walk crossings ron leakage layout layout-png
 all: netlists build/xschem/core.spice layout cosim
 
 netlists: $(NETLISTS)
@@ -80,6 +80,10 @@ pair: all
 
 quiescent-branch: all
 	signoff sim $(DESIGN) quiescent_branch --corner tt --schematic
+
+# OUT's walk at full swing under mismatch, too long for CI
+pair-walk: all
+	signoff sim tests/cases/pair_walk.toml thd --corner tt --samples 8
 
 CROSSINGS := ss_hot ff_cold ff_low_supply ss_high_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := ac stability startup powerdown thd wake

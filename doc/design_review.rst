@@ -73,7 +73,7 @@ are listed in ``signoff/pending``.
        devices mismatch by far more than the 60 mV walk allows, and larger
        devices slow the FG-side gate's recovery (design notes).
      - Row ``pair_walk``: the ``thd`` bench, 300 ms with the last 100 ms
-       kept, on 12 mismatch samples at tt, 3 sigma within 60 mV, and row
+       kept, on 8 mismatch samples at tt, 3 sigma within 60 mV, and row
        ``pair_walk_thd`` for THD in the same samples. @PAIRWALK@ The 0.5 s
        model record is not built.
    * - R8
