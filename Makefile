@@ -100,7 +100,7 @@ crossings: all
 	done; done
 
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-INTERFACE_CELLS := --cell sky130_fd_sc_hd__buf_1=3 --cell sky130_fd_sc_hd__inv_1=2
+INTERFACE_CELLS := --cell sky130_fd_sc_hd__buf_1=4 --cell sky130_fd_sc_hd__inv_1=2
 
 build/sequencer/stat.txt: rtl/sequencer.sv
 	@mkdir -p build/sequencer

@@ -25,7 +25,7 @@ def ac_response(target):
     axis.set_ylabel("gain IN to OUT (dB)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend()
-    axis.set_title("Schematic, trim code 01, 5 pF and 1 Mohm load")
+    axis.set_title("Extracted core and bias, trim code 01, 5 pF and 1 Mohm load")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
@@ -43,7 +43,7 @@ def wake(target):
     axis.set_ylabel("volts")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Schematic, wake from power-down")
+    axis.set_title("Extracted core and bias, wake from power-down")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
