@@ -3,10 +3,11 @@ Punlow datasheet
 
 Punlow is a C4 band-pass amplifier with a gain of 10 (20 dB) from below
 100 Hz to above 10 kHz, drawing about 1 uA from a 1.62 to 1.98 V supply at 0
-to 70 C. Every figure here is from simulation of the schematic netlists
-(xschem leaf cells with junction areas and estimated wire loads, at the
-three corners of the locked limits). The core is not drawn yet, so no figure
-is from an extracted layout and none is signed off.
+to 70 C. The amplifier core and the bias are drawn in Magic, and every figure
+below comes from simulation of their capacitance-only extraction, with the
+kit's interface cells extracted from the kit's layout, at the three corners
+of the locked limits, unless the row says otherwise. The source of each
+table is named above it.
 
 Operating conditions
 --------------------
@@ -21,7 +22,8 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - VREF
-     - VDD / 2, loaded by a gate and one replica branch of about 1.3 nA
+     - VDD / 2, loaded by a gate and one replica branch of about 1.3 nA,
+       about 70 nA for the five boost cycles after a wake
    * - CLK
      - 32.768 kHz
    * - OUT load
@@ -30,7 +32,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Source: ``signoff run signoff/punlow.toml``, schematic, trim code 01.
+Source: ``signoff run signoff/punlow.toml``, extracted core and bias, trim
+code 01.
 
 .. list-table::
    :header-rows: 1
@@ -40,99 +43,125 @@ Source: ``signoff run signoff/punlow.toml``, schematic, trim code 01.
      - ss_cold
      - ff_hot
      - Specification
-   * - Midband gain at 1 kHz
-     - 19.91 dB
-     - 19.90 dB
-     - 19.91 dB
-     - 19.5 to 20.5 dB
-   * - Upper -3 dB edge
-     - 18.0 kHz
-     - 14.3 kHz
-     - 23.7 kHz
-     - at least 10 kHz
-   * - Lower -3 dB edge
-     - 45.9 Hz
-     - 34.3 Hz
-     - 63.8 Hz
-     - at most 100 Hz
-   * - Supply current, no resistive load
-     - 0.995 uA
-     -
-     -
-     - at most 1.2 uA
-   * - Power-down current from VDD
-     - 0.04 nA
-     - 0.001 nA
-     - 4.07 nA
-     - at most 20 nA
-   * - Wake-up time
-     - 243.7 us
-     - 243.7 us
-     - 243.7 us
-     - at most 400 us
-   * - THD, VDD - 0.3 V peak to peak at 1 kHz
-     - 0.20 %
-     - 0.22 %
-     - 0.23 %
-     - at most 1 %
-   * - Input noise, 100 Hz to 10 kHz (estimate from .noise)
-     - 55.0 uVrms
-     - 55.4 uVrms
-     - 54.6 uVrms
-     - at most 80 uVrms (stretch)
-   * - Output offset, mean and 3 sigma, 30 samples
-     - -16.1 to 13.9 mV
-     -
-     -
-     - within 20 mV (stretch)
-   * - Phase margin, gain 10 / preset closed
-     - 89.8 / 70.5 deg
-     - 90.0 / 66.8 deg
-     - 89.7 / 70.4 deg
-     - at least 45 deg
-   * - OUT's mean under a 10 kHz, 0.66 V ripple
-     - -45 mV
-     - +32 mV
-     - -126 mV
-     - within 60 mV (project row, not met)
+@TABLE@
 
-The wake-up time is set by the sequencer: READY rises on the eighth clock
-edge after EN, and OUT is already within 5 mV of its preset value then (the
-largest step at release is 2.1 mV, at ff_hot).
+The stretch rows (noise and offset) gate nothing. The noise is an estimate
+from ``.noise``, which ngspice cannot run on a clocked circuit, so it is
+taken with the sequencer's outputs held.
 
-The sequencer and the five interface cells sit on VDDD. Their leakage, summed
-from the kit's Liberty by ``make leakage`` over the 17 cells that Yosys maps
-the sequencer to and the five interface cells, is 0.12 nW at tt, 25 C,
-1.80 V and 351 nW at ff, 100 C, 1.95 V. The kit has no Liberty at 70 C, so
-the second figure bounds the ff_hot corner from above.
+Wake sequence
+-------------
+
+EN is synchronised to CLK by two flops. The sequencer then raises bias_en,
+holds the preset switch closed for five cycles, raises the replica current
+for five more cycles (boost) and raises READY on the edge that ends the
+boost. EN low clears every output at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Clock edge after EN
+     - Bench (EN just after an edge)
+     - Worst case
+   * - bias_en high, OUT released
+     - 2
+     - 61 us
+     - 92 us
+   * - preset open, boost on
+     - 7
+     - 213 us
+     - 244 us
+   * - boost off, READY high
+     - 12
+     - 366 us
+     - 397 us
+
+Conditions of the wake window
+-----------------------------
+
+OUT rises to VDD for 20 to 43 us after bias_en while the bias starts,
+because the bias's nfet sinks conduct before its pfet sources (design
+notes). READY is low and the preset is closed throughout, and the wake
+bench prints the peak: @GLITCH@.
+
+At release FG keeps C1 times IN's instantaneous ripple, and the boost
+cycles remove most of that before READY. With 2 mV peak of 10 kHz ripple on
+IN, peaking at release, OUT's mean over a ripple period at READY lies
+within 5 mV of its settled mean at every corner (row ``wake_ripple``:
+@WR10@ at tt, ss_cold and ff_hot). The same bench with 1 kHz ripple of
+2 mV peak gives @WR1@, outside the window: at 1 kHz the ripple's mean over
+the boost is not removed. The window therefore holds for ripple on IN of
+2 mV peak at 10 kHz in the phase that the row tests. A sweep of phase and
+frequency was run on the schematic of an earlier revision (before the
+replica cascodes): at any phase the window held up to about 0.9 mV peak at
+10 kHz, and from 1 to 10 kHz up to about 0.4 mV peak, both interpolated
+between 1 mV and 2 mV runs. That sweep has not been repeated on the present
+design.
+
+Trim
+----
+
+TRIM[1:0] sets the replica current of the adaptation pair to 1, 2, 4 or 8
+units for codes 00, 01, 10 and 11, so the lower edge doubles per code.
+Source: bench ``ac`` of the same run, extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ff_hot
+@TRIM@
+
+Input slope
+-----------
+
+The adaptation pair passes at most I_a into FG, so OUT clips when IN moves
+faster than I_a / C1. With I_a of 6.06 pA at tt and code 01 (``make pair``,
+schematic of the core) and C1 of 4.2 pF, the largest slope tracked is about
+1.4 V/s, and half that at code 00. This is a hand calculation from those
+two figures; the supply-ramp record that checks it waits for the model.
+
+Large signals
+-------------
+
+OUT's mean at full swing moves away from VREF as the pair rectifies the
+tone (``thd`` bench, 300 ms, without mismatch): @THDWALK@. Under a 10 kHz
+ripple that swings OUT 0.66 V either side of VREF (``ripple`` bench), OUT's
+mean moves @RIPPLE@, which misses the project's 60 mV row at ss_cold and
+ff_hot. Under mismatch at tt (``make pair-walk``, 8 samples) the walk at
+full swing is @PAIRWALK@.
+
+Sequencer leakage
+-----------------
+
+The sequencer and the six interface cells sit on VDDD. Their leakage,
+summed from the kit's Liberty by ``make leakage`` over the 22 cells that
+Yosys maps the sequencer to and the six interface cells, is 0.13 nW at tt,
+25 C, 1.80 V and 399 nW at ff, 100 C, 1.95 V. The kit has no Liberty at
+70 C, so the second figure bounds the ff_hot corner from above.
 
 Curves
 ------
 
 .. figure:: ac_response.png
 
-   Gain from IN to OUT at the three corners, bench ``ac``.
+   Gain from IN to OUT at the three corners, bench ``ac``, extracted.
 
 .. figure:: wake.png
 
-   Wake from power-down, bench ``wake``. OUT swings towards VDD for about
-   15 us while the bias starts, with READY low, then the preset loop holds it
-   at VREF.
+   Wake from power-down, bench ``wake``, extracted. OUT rises towards VDD
+   while the bias starts, with READY low, then the preset loop holds it at
+   VREF.
 
 Both plots are written by ``doc/plot_curves.py`` from the last ``signoff
-run``.
-
-Trim
-----
-
-TRIM[1:0] sets the replica current of the adaptation pair to 1, 2, 4 or 8
-units for codes 00, 01, 10 and 11, so the lower edge about doubles per code.
-Only code 01 is simulated by the benches.
+run``. The layout is shown in ``doc/layout.rst``.
 
 Not yet characterised
 ---------------------
 
-The largest input slope that the adaptation pair tracks (I_a / C1), the
-lower edge from 0 to 70 C and the one-second supply ramp wait for the model.
-The power-on clear and the layout are not built. ``signoff/pending`` lists
-every open item.
+The lower edge from 0 to 70 C, the one-second supply ramp and the DC walk
+over 0.5 s wait for the model. The power-on clear is not built.
+``signoff/pending`` lists every open item.

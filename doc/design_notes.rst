@@ -112,10 +112,20 @@ OUT down. The walk scales with the capacitance on S: +10, -45, -260 and
 The design keeps the wells on S, 2 um devices and 200 replica units. The row
 ``ripple_walk`` stays listed as a miss.
 
+The ``ripple`` record was then found too short: its 20 ms ended before
+OUT's mean had settled (time constant near 15 ms), and it now runs 60 ms.
+With the present design the walk on the extracted core and bias is
+-12 mV at tt, +98 mV at ss_cold and -94 mV at ff_hot (the extraction puts
+0.97 fF on S). The replica cascodes do not move it (-92.7 mV with them and
+-96.6 mV without at ff_hot, on the schematic), and fewer replica units make
+it worse (see below). At ss_cold the FG-side gate's slow recovery (see
+"Pair area limited by the FG-side gate's recovery") pushes OUT's mean up,
+and at ff_hot the charge stored on S and on the gates pulls it down.
+
 Replica sinks moved with OUT
 ----------------------------
-After 240 ms of the full-swing 1 kHz tone at tt, OUT's mean settled 38 mV
-below VREF without mismatch, against 60 mV for the whole walk budget. The
+In a 240 ms copy of the ``thd`` bench, run on the schematic at tt, OUT's
+mean settled 38 mV below VREF without mismatch, against 60 mV for the whole walk budget. The
 pair bench showed the cause: the FG-side saturation current rose from
 6.26 pA to 7.04 pA as OUT went from 0.15 V to 0.75 V above FG, while the
 OUT-side current stayed near 6.4 pA. The sink under the FG-side gate sees
@@ -130,19 +140,20 @@ about 17.
 
 Pair area limited by the FG-side gate's recovery
 ------------------------------------------------
-A 12-sample pair bench at tt gave a spread of ln(I+/I-) of 0.22 with the
-1 um2 pair (30 samples) and 0.09 with the pair and replicas lengthened to
-8 um, but the longer devices moved the settled walk without mismatch from
--10 mV to +83 mV, with THD at 0.61%, and the 10 kHz ripple walk at tt from
-+27 mV to +103 mV. When OUT swings within V_SG of VSS, the FG-side gate
-cannot follow it down and its replica diode turns off. The replica array's
-gate capacitance, bootstrapped to OUT, then keeps that deficit as OUT rises
-again, and only the sink current restores it, so the FG-side device starts
-each positive half-cycle cut off. The delay scales with one unit's gate
-capacitance over I_a, whatever the number of replica units. A clamp of the
-FG-side gate to VREF through 20 pair units made it worse (-32 mV at 2 um,
-+201 mV at 8 um), because the replicas then store a reverse V_SG. The pair
-keeps 0.5 um by 2 um, so the pair's mismatch still dominates pair_walk.
+The ``pair`` bench under mismatch at tt, on the schematic, gave a spread of
+ln(I+/I-) of 0.22 with the 1 um2 pair (30 samples) and 0.09 (12 samples)
+with the pair and replicas lengthened to 8 um, but the longer devices moved
+the settled walk without mismatch from -10 mV to +83 mV, with THD at 0.61%,
+and the 10 kHz ripple walk at tt from +27 mV to +103 mV. When OUT swings
+within V_SG of VSS, the FG-side gate cannot follow it down and its replica
+diode turns off. The replica array's gate capacitance, bootstrapped to OUT,
+then keeps that deficit as OUT rises again, and only the sink current
+restores it, so the FG-side device starts each positive half-cycle cut off.
+The delay scales with one unit's gate capacitance over I_a, whatever the
+number of replica units. A clamp of the FG-side gate to VREF through 20 pair
+units made it worse (-32 mV at 2 um, +201 mV at 8 um), because the replicas
+then store a reverse V_SG. The pair keeps 0.5 um by 2 um, so the pair's
+mismatch still dominates pair_walk.
 
 Amplifier offset
 ----------------
@@ -286,3 +297,19 @@ With fewer units the sink current falls with the replica capacitance, but
 the wiring and cascode capacitance on GT and GI stays, so the gates lag OUT
 more at 10 kHz. The design keeps 200 units, whose worst corner is the
 smallest.
+
+Pair walk under mismatch (open)
+-------------------------------
+``make pair-walk`` runs the 300 ms ``thd`` record on 8 mismatch samples at
+tt on the extracted core and bias. OUT's settled mean lay between -217 mV
+and +209 mV from VREF (sigma 167 mV, against 60 mV for three sigma), and
+four samples clipped, with THD up to 4.7%. The offset was cut to 0.90 mV
+sigma, so the pair's own mismatch dominates: the 1 um2 pair devices against
+their replicas. Three changes were simulated (see the entries above): the
+cascoded replica sinks, kept, which removed the 38 mV walk without
+mismatch; the pair and replicas lengthened to 8 um, which cut the spread of
+ln(I+/I-) from 0.22 to 0.09 but moved the walk without mismatch to +83 mV;
+and a clamp of the FG-side gate, which made it worse. A pair large enough
+for the row (tens of um2) would slow the FG-side gate and load S, so the row
+needs another way to bound the pair's currents, and it stays listed.
+
