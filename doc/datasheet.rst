@@ -43,7 +43,71 @@ code 01.
      - ss_cold
      - ff_hot
      - Specification
-@TABLE@
+   * - Midband gain at 1 kHz
+     - 19.93 dB
+     - 19.92 dB
+     - 19.92 dB
+     - 19.5 to 20.5 dB
+   * - Upper -3 dB edge
+     - 15.8 kHz
+     - 12.5 kHz
+     - 20.7 kHz
+     - at least 10 kHz
+   * - Lower -3 dB edge
+     - 40.0 Hz
+     - 30.7 Hz
+     - 54.7 Hz
+     - at most 100 Hz
+   * - Supply current, no resistive load
+     - 0.966 uA
+     -
+     -
+     - at most 1.2 uA
+   * - Power-down current from VDD
+     - 0.04 nA
+     - 0.001 nA
+     - 4.08 nA
+     - at most 20 nA
+   * - Wake-up time
+     - 365.7 us
+     - 367.0 us
+     - 365.7 us
+     - at most 400 us
+   * - THD, VDD - 0.3 V peak to peak at 1 kHz
+     - 0.13 %
+     - 0.17 %
+     - 0.19 %
+     - at most 1 %
+   * - Input noise, 100 Hz to 10 kHz (estimate from .noise)
+     - 27.3 uVrms
+     - 27.2 uVrms
+     - 27.9 uVrms
+     - at most 80 uVrms (stretch)
+   * - Output offset, mean and 3 sigma, 30 samples
+     - -2.35 to 1.44 mV
+     -
+     -
+     - within 20 mV (stretch)
+   * - Tone gain of the whole circuit after wake
+     - 19.90 dB
+     - 19.89 dB
+     - 19.91 dB
+     - 19.5 to 20.5 dB
+   * - Phase margin, gain 10 / preset closed
+     - 88.1 / 55.0 deg
+     - 88.4 / 51.2 deg
+     - 87.8 / 54.1 deg
+     - at least 45 deg
+   * - Bias start-up
+     - 50.0 us
+     - 30.6 us
+     - 49.0 us
+     - at most 60 us
+   * - OUT - VREF at the operating point
+     - -0.45 mV
+     - -0.54 mV
+     - 4.08 mV
+     - within 5 mV (project row)
 
 The stretch rows (noise and offset) gate nothing. The noise is an estimate
 from ``.noise``, which ngspice cannot run on a clocked circuit, so it is
@@ -80,24 +144,26 @@ boost. EN low clears every output at once.
 Conditions of the wake window
 -----------------------------
 
-OUT rises to VDD for 20 to 43 us after bias_en while the bias starts,
+OUT rises to VDD for 20 to 48 us after bias_en while the bias starts,
 because the bias's nfet sinks conduct before its pfet sources (design
-notes). READY is low and the preset is closed throughout, and the wake
-bench prints the peak: @GLITCH@.
+notes). READY is low and the preset is closed throughout. The wake bench
+prints the peak, 1.80 V at tt, 1.62 V at ss_cold and 1.98 V at ff_hot, that
+is VDD, and OUT stays above three quarters of VDD for 31.7 us at tt, 47.5 us
+at ss_cold and 20.1 us at ff_hot (read from the same run's wake record).
 
-At release FG keeps C1 times IN's instantaneous ripple, and the boost
-cycles remove most of that before READY. With 2 mV peak of 10 kHz ripple on
-IN, peaking at release, OUT's mean over a ripple period at READY lies
-within 5 mV of its settled mean at every corner (row ``wake_ripple``:
-@WR10@ at tt, ss_cold and ff_hot). The same bench with 1 kHz ripple of
-2 mV peak gives @WR1@, outside the window: at 1 kHz the ripple's mean over
-the boost is not removed. The window therefore holds for ripple on IN of
-2 mV peak at 10 kHz in the phase that the row tests. A sweep of phase and
-frequency was run on the schematic of an earlier revision (before the
-replica cascodes): at any phase the window held up to about 0.9 mV peak at
-10 kHz, and from 1 to 10 kHz up to about 0.4 mV peak, both interpolated
-between 1 mV and 2 mV runs. That sweep has not been repeated on the present
-design.
+At release FG keeps C1 times IN's instantaneous ripple, and the boost cycles
+remove most of that before READY. With 2 mV peak of 10 kHz ripple on IN,
+peaking at release, OUT's mean over a ripple period at READY lies within 5
+mV of its settled mean at every corner (row ``wake_ripple``: +1.43, +2.32
+and -4.21 mV at tt, ss_cold and ff_hot). The same bench with 1 kHz ripple of
+2 mV peak gives +12.7, +13.2 and +8.1 mV, outside the window, so the window
+does not hold for 1 kHz ripple of that level. The window therefore holds for
+ripple on IN of 2 mV peak at 10 kHz in the phase that the row tests. A sweep
+of phase and frequency was run on the schematic of an earlier revision
+(before the replica cascodes): at any phase the window held up to about 0.9
+mV peak at 10 kHz, and from 1 to 10 kHz up to about 0.4 mV peak, both
+interpolated between 1 mV and 2 mV runs. That sweep has not been repeated on
+the present design.
 
 Trim
 ----
@@ -113,7 +179,22 @@ Source: bench ``ac`` of the same run, extracted.
      - tt
      - ss_cold
      - ff_hot
-@TRIM@
+   * - 00
+     - 20.2 Hz
+     - 15.5 Hz
+     - 27.9 Hz
+   * - 01
+     - 40.0 Hz
+     - 30.7 Hz
+     - 54.7 Hz
+   * - 10
+     - 78.6 Hz
+     - 60.4 Hz
+     - 106.5 Hz
+   * - 11
+     - 150.4 Hz
+     - 116.2 Hz
+     - 200.7 Hz
 
 Input slope
 -----------
@@ -128,11 +209,11 @@ Large signals
 -------------
 
 OUT's mean at full swing moves away from VREF as the pair rectifies the
-tone (``thd`` bench, 300 ms, without mismatch): @THDWALK@. Under a 10 kHz
+tone (``thd`` bench, 300 ms, without mismatch): -18.3 mV at tt, -15.8 mV at ss_cold and +75.1 mV at ff_hot. Under a 10 kHz
 ripple that swings OUT 0.66 V either side of VREF (``ripple`` bench), OUT's
-mean moves @RIPPLE@, which misses the project's 60 mV row at ss_cold and
+mean moves -12.3 mV at tt, +97.9 mV at ss_cold and -94.0 mV at ff_hot, which misses the project's 60 mV row at ss_cold and
 ff_hot. Under mismatch at tt (``make pair-walk``, 8 samples) the walk at
-full swing is @PAIRWALK@.
+full swing is -217 to +209 mV over the samples (sigma 167 mV), and four samples clip, with THD up to 4.7%.
 
 Sequencer leakage
 -----------------

@@ -198,16 +198,16 @@ columns, up to 65 um apart. The strip now has a contact every 4 um.
 
 OUT rises during wake (open)
 ----------------------------
-For 20 to 43 us after bias_en rises, OUT reaches VDD while the bias starts
-(READY is low, the preset is closed and FG follows). The start-up injector
-raises vn first, and vn overshoots to about 1 V while vp, a large gate
-capacitance, is still being pulled down. The nfet sinks on IABN and IREFP
-then conduct before the pfet sources: X is pulled to VSS, so the output
-nfet turns off, and IREFP is pulled to about 0.35 V, so the class-AB control
-drags IABP towards X and the output pfet turns fully on. The larger bias
-units stretched the event from about 10 us to about 30 us at tt. Four
-rewirings of the start-up (a pfet on vp with its body on VDD, an nfet
-injector on vp, injection from vp into vn, and the second with a longer
+For 20 to 48 us after bias_en rises (on the extraction), OUT reaches VDD
+while the bias starts (READY is low, the preset is closed and FG follows).
+The start-up injector raises vn first, and vn overshoots to about 1 V while
+vp, a large gate capacitance, is still being pulled down. The nfet sinks on
+IABN and IREFP then conduct before the pfet sources: X is pulled to VSS, so
+the output nfet turns off, and IREFP is pulled to about 0.35 V, so the
+class-AB control drags IABP towards X and the output pfet turns fully on.
+The larger bias units stretched the event from about 10 us to about 30 us at
+tt. Four rewirings of the start-up (a pfet on vp with its body on VDD, an
+nfet injector on vp, injection from vp into vn, and the second with a longer
 injector) either failed to start at ss_cold or took 59.5 us or more. None
 costs less than a gate and works, so the event is stated in the datasheet.
 The ``wake`` bench prints OUT's peak before the release.

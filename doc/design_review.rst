@@ -72,10 +72,12 @@ are listed in ``signoff/pending``.
        currents agree within 0.5% without mismatch, but the 1 um2 pair
        devices mismatch by far more than the 60 mV walk allows, and larger
        devices slow the FG-side gate's recovery (design notes).
-     - Row ``pair_walk``: the ``thd`` bench, 300 ms with the last 100 ms
-       kept, on 8 mismatch samples at tt, 3 sigma within 60 mV, and row
-       ``pair_walk_thd`` for THD in the same samples. @PAIRWALK@ The 0.5 s
-       model record is not built.
+     - Rows ``pair_walk`` (3 sigma within 60 mV) and ``pair_walk_thd`` in
+       ``tests/cases/pair_walk.toml``: the ``thd`` bench, 300 ms with the
+       last 100 ms kept, on 8 mismatch samples at tt, run by ``make
+       pair-walk`` outside CI because a sample takes about 12 minutes on the
+       extraction. It gave -217 to +209 mV (sigma 167 mV) and THD up to 4.7%,
+       both listed as misses. The 0.5 s model record is not built.
    * - R8
      - ngspice's default gmin puts 2.7 pA on FG against I_a of 6 pA.
      - medium
@@ -141,23 +143,25 @@ are listed in ``signoff/pending``.
        margin.
    * - C1
      - The n-well on S stores charge that is dumped into FG each time OUT
-       falls through VREF, so a 10 kHz ripple walks OUT's DC down.
+       falls through VREF, so a 10 kHz ripple walks OUT's DC.
      - high
-     - Still open. Wells on VDD were simulated and are worse, because the
-       replicas' gate-to-well capacitance must then be slewed by the replica
-       current. The S node is kept small and carries a 3 fF estimate.
+     - Still open. The pair's well is as small as the rules allow (0.97 fF
+       on S in the extraction). Wells on VDD, shorter devices, more pair
+       current, replica cascodes and fewer replica units were simulated and
+       none met the row (design notes).
      - ``ripple`` bench (row ``ripple_walk``, within 60 mV), a 10 kHz ripple
-       of 0.66 V amplitude, listed as a miss: -126 mV at ff_hot. Outside
-       CI at tt: +10, -45, -260 and -486 mV for 1, 3, 10 and 20 fF on S,
-       and -260 mV with wells on VDD.
+       of 0.66 V amplitude out at tt, 60 ms record, listed as a miss:
+       -12.3 mV at tt, +97.9 mV at ss_cold and -94.0 mV at ff_hot on the
+       extraction.
    * - C2
      - Pair area bought for matching adds gate capacitance to C2 on one half
        of the swing and breaks THD.
      - medium
-     - Held for THD (0.2% at every corner with 1 um2 devices). The clamp of
-       the FG-side gate and the larger pair that matching needs are open,
-       with R7.
-     - ``thd`` bench at every corner; 12-sample mismatch run above.
+     - Held for THD (0.19% worst on the extraction) with 1 um2 devices. A
+       pair of 4 um2 moved the walk without mismatch to +83 mV and THD to
+       0.61%, and a clamp of the FG-side gate made the walk worse, so the
+       larger pair that matching needs stays open, with R7.
+     - ``thd`` bench at every corner; ``make pair-walk``.
    * - C3
      - With EN tied high and a 100 ms VDD ramp, READY rises while OUT heads
        for a rail because VREF keeps moving.

@@ -17,7 +17,7 @@ from the GDS.
 Core
 ----
 
-The core is 230.5 um by 228.2 um (52,598 um2). From the top it holds the
+The core is 230.5 um by 220.5 um (50,834 um2). From the top it holds the
 capacitor array, the adaptation group, the preset switch, the input pair,
 the mirror, the replica sinks with their trim switches, cascodes and boost
 array, the output stage and the zero resistor. The 26 um Miller capacitor
@@ -49,7 +49,7 @@ from IN, OUT and the switch drivers. VSS is the only substrate ground.
        which is S, is 0.86 um by 6.3 um with a butted tie between the two
        sources, and S carries 0.97 fF in the extraction.
    * - Boost sinks
-     - One array of 11 rows, T and I fingers alternating.
+     - One array of two rows of 5.5 um fingers, T and I alternating.
    * - Preset switch
      - Each switch is two fingers around a shared FG column, with its dummy
        split into halves on either side, so the switch is symmetric about FG.

@@ -106,8 +106,11 @@ Crossings
 
 ``make crossings`` runs the ac, stability, startup, powerdown, thd and wake
 benches at six crossings of the specification's ranges that the locked
-corners leave out (``tests/cases/crossings.toml``). No row was missed. The
-worst figures of that run were:
+corners leave out (``tests/cases/crossings.toml``). The figures below come
+from a run of the first complete circuit on the schematic, before the offset
+fix, the boost cycles and the layout, when no row was missed. The crossings
+have not been run on the present, drawn design. The worst figures of that
+run were:
 
 .. list-table::
    :header-rows: 1

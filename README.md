@@ -12,7 +12,9 @@ The amplifier is a capacitively coupled current conveyor (C4). C1 (20 units of
 cap_mim_m3_1) couples IN to the adaptation node FG, C2 (2 units) closes the
 loop from OUT, and a pair of subthreshold pfets across C2 sets the lower band
 edge. A SystemVerilog wake sequencer, clocked at 32.768 kHz, starts the bias,
-holds a preset switch across C2 for five cycles and then raises READY.
+holds a preset switch across C2 for five cycles, raises the pair's current for
+five more so that OUT forgets the ripple held at release, and then raises
+READY. The core and the bias are drawn in Magic; the core is 230.5 by 220.5 um and the bias 223.9 by 48.3 um.
 
 ```
                  C1 (20 units)         C2 (2 units)
@@ -33,38 +35,48 @@ holds a preset switch across C2 for five cycles and then raises READY.
 
 ## Results
 
-Every figure below is from `signoff run signoff/punlow.toml` on the
-schematic netlists (leaf cells from xschem with junction areas and estimated
-wire loads). Nothing is drawn or extracted yet, so no figure is from an
-extracted layout, and the specification's binding rows are not signed off.
+Every figure below is from `signoff run signoff/punlow.toml` (which
+`make test` runs) on the capacitance-only extraction of the drawn core and
+bias, with the kit's interface cells extracted from the kit's layout, except
+the pair walk, which is from `make pair-walk` on the same netlists.
+`signoff run signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the
+kit's KLayout deck and Magic's full rules, an LVS match for the core and the
+bias, and the core's own gain row (19.93, 19.92 and 19.92 dB at tt, ss_cold
+and ff_hot). `signoff run signoff/punlow.toml` ends in SIGNOFF OPEN: every
+binding row is met, and the open items are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Midband gain at 1 kHz | 19.5 to 20.5 dB | 19.91 | 19.90 | 19.91 | schematic, bench ac |
-| Upper -3 dB edge | at least 10 kHz | 18.0 kHz | 14.3 kHz | 23.7 kHz | schematic, bench ac |
-| Lower -3 dB edge, code 01 | at most 100 Hz | 45.9 Hz | 34.3 Hz | 63.8 Hz | schematic, bench ac |
-| Quiescent supply current | at most 1.2 uA | 0.995 uA | | | schematic, bench quiescent |
-| Power-down current, EN low | at most 20 nA | 0.04 nA | 0.001 nA | 4.07 nA | schematic, bench powerdown |
-| Wake-up time | at most 400 us | 243.7 us | 243.7 us | 243.7 us | schematic, bench wake |
-| THD, VDD - 0.3 V pp at 1 kHz | at most 1% | 0.20% | 0.22% | 0.23% | schematic, bench thd |
-| Input noise, 100 Hz to 10 kHz (stretch) | at most 80 uVrms | 55.0 | 55.4 | 54.6 | schematic, bench noise |
-| Output offset, 3 sigma of 30 samples (stretch) | within 20 mV | -16.1 to 13.9 mV | | | schematic, bench offset |
-| Whole circuit, tone gain after wake | 19.5 to 20.5 dB | 19.88 | 19.87 | 19.89 | schematic, bench top |
-| Phase margin, gain 10 | at least 45 deg | 89.8 | 90.0 | 89.7 | schematic, bench stability |
-| Phase margin, preset closed | at least 45 deg | 70.5 | 66.8 | 70.4 | schematic, bench stability |
-| Bias start-up | at most 60 us | 14.9 us | 15.7 us | 13.3 us | schematic, bench startup |
-| Preset switch R_on, largest (project row) | at most 80 kohm | 11.2 | 35.6 | 7.1 | schematic, bench ron |
-| OUT - VREF at the operating point (project row) | within 5 mV | -0.56 | -0.37 | 1.99 | schematic, bench ac |
+| Midband gain at 1 kHz | 19.5 to 20.5 dB | 19.93 | 19.92 | 19.92 | extracted, bench ac |
+| Upper -3 dB edge | at least 10 kHz | 15.8 kHz | 12.5 kHz | 20.7 kHz | extracted, bench ac |
+| Lower -3 dB edge, code 01 | at most 100 Hz | 40.0 Hz | 30.7 Hz | 54.7 Hz | extracted, bench ac |
+| Quiescent supply current | at most 1.2 uA | 0.966 uA | | | extracted, bench quiescent |
+| Power-down current, EN low | at most 20 nA | 0.04 nA | 0.001 nA | 4.08 nA | extracted, bench powerdown |
+| Wake-up time | at most 400 us | 365.7 us | 367.0 us | 365.7 us | extracted, bench wake |
+| THD, VDD - 0.3 V pp at 1 kHz | at most 1% | 0.13% | 0.17% | 0.19% | extracted, bench thd |
+| Input noise, 100 Hz to 10 kHz (stretch) | at most 80 uVrms | 27.3 | 27.2 | 27.9 | extracted, bench noise |
+| Output offset, mean and 3 sigma of 30 samples (stretch) | within 20 mV | -2.35 to 1.44 mV | | | extracted, bench offset |
+| Whole circuit, tone gain after wake | 19.5 to 20.5 dB | 19.90 | 19.89 | 19.91 | extracted, bench top |
+| Phase margin, gain 10 | at least 45 deg | 88.1 | 88.4 | 87.8 | extracted, bench stability |
+| Phase margin, preset closed | at least 45 deg | 55.0 | 51.2 | 54.1 | extracted, bench stability |
+| Bias start-up | at most 60 us | 50.0 us | 30.6 us | 49.0 us | extracted, bench startup |
+| Preset switch R_on, largest (project row) | at most 80 kohm | 11.2 | 35.6 | 7.1 | core schematic, bench ron |
+| OUT - VREF at the operating point (project row) | within 5 mV | -0.45 | -0.54 | 4.08 | extracted, bench ac |
 | Sequencer in d_cosim, edges and bit order (project row) | 0 errors | 0 | | | RTL in d_cosim, bench cosim_order |
-| OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -45 | +32 | **-126, not met** | schematic, bench ripple |
+| OUT's mean at READY under 2 mV of 10 kHz ripple (project row) | within 5 mV | +1.43 | +2.32 | -4.21 | extracted, bench wake_ripple |
+| OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -12.3 | **+97.9, not met** | **-94.0, not met** | extracted, bench ripple |
+| OUT's walk at full swing, mean and 3 sigma of 8 samples (project row) | within 60 mV | **-482 to +520 mV, not met** | | | extracted, make pair-walk |
 
-The datasheet (doc/datasheet.rst) has the curves, the sequencer's leakage and
-the conditions; doc/verification.rst describes the benches and the corner
-crossings.
+The preset switch's on-resistance is a DC figure, so it is taken from the
+switch's schematic inside the core netlist, which a capacitance-only
+extraction leaves unchanged. The datasheet (doc/datasheet.rst) has the
+curves, the trim table, the wake conditions and the sequencer's leakage;
+doc/verification.rst describes the benches, doc/layout.rst the layout, and
+doc/design_notes.rst the failures met on the way.
 
 The model row, the sequencer's testbench, reset test and flow rows, the por
-cell, the model and the layout are not built yet. They stand in
-`signoff/pending`, with the figures that are still open.
+cell and the model are not built yet. They stand in `signoff/pending`, with
+the two large-signal rows that are still missed.
 
 ## Pins
 
@@ -85,12 +97,13 @@ cell, the model and the layout are not built yet. They stand in
 |---|---|
 | cells/ | xschem leaf cells: bias, input_pair, output_stage, adaptation_pair, preset_switch, cap_array |
 | spice/ | hand-written levels above them (core, punlow) and the sequencer's co-simulation subcircuit |
+| layout/ | Magic Tcl scripts that draw the core and the bias |
 | rtl/ | the wake sequencer and its wrapper for d_cosim |
 | benches/ | ngspice decks, one per figure of the specification |
 | punlow/ | measurement code used by the benches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code, test inputs and planted faults |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations (punlow, core), the locked limits and the pending list |
+| tests/ | tests of the measurement code, test inputs, design configurations and planted faults |
+| doc/ | datasheet, verification, layout, design review and design notes |
 
 ## Use
 
@@ -105,13 +118,20 @@ The whole circuit at the typical corner, from power-down through wake to a
     make top
 
 The tests (measurement code, then `signoff run` on every configuration in
-signoff/):
+signoff/, which builds the netlists, the layouts and the co-simulation
+library first):
 
     make test
 
-Other targets: `make headroom` prints V_DS - V_DSsat of every stacked branch
-at ss_cold, `make ron` the preset switch's on-resistance, `make crossings`
-runs the block benches at six crossings of the ranges, and `make leakage`
-sums the sequencer's leakage from the kit's Liberty.
+`make layout` draws the core and the bias (build/layout/), and `make
+layout-png` redraws doc/core_layout.png. Longer or schematic-only runs are
+make targets outside CI: `make pair-walk` runs OUT's walk at full swing on 8
+mismatch samples (about 12 minutes a sample), `make headroom` prints
+V_DS - V_DSsat of every stacked branch at ss_cold, `make pair` the
+adaptation pair's saturation currents and `make quiescent-branch` the
+output stage's current (these three on the core's schematic), `make ron` the
+preset switch's on-resistance, `make crossings` runs the block benches at
+six crossings of the ranges, and `make leakage` sums the sequencer's
+leakage from the kit's Liberty.
 
 Python packages come from requirements.txt (numpy, scipy, matplotlib, pytest).
