@@ -26,7 +26,7 @@ build/xschem/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
 layout: build/layout/core.mag
 
 # magic returns 0 after a Tcl error, so the script's outputs are removed first and checked after
-build/layout/core.mag: layout/core.tcl
+build/layout/core.mag: layout/core.tcl layout/wiring.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/core.mag build/layout/core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
@@ -34,7 +34,7 @@ build/layout/core.mag: layout/core.tcl
 
 layout: build/layout/bias.mag
 
-build/layout/bias.mag: layout/bias.tcl
+build/layout/bias.mag: layout/bias.tcl layout/wiring.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/bias.mag build/layout/bias.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl < /dev/null > build/layout/bias.log 2>&1

@@ -70,32 +70,7 @@ drc off
 snap internal
 cellname rename (UNNAMED) core
 
-proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {type x0 y0 x1 y1} {
-    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
-    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
-    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    paint $type
-}
-
-# track bookkeeping: m2 tracks per channel, m3 spines per net
-set tracks [dict create]
-proc track_point {key x} {
-    global tracks
-    dict lappend tracks $key $x
-}
-
-proc via1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y + 0.02}] [expr {$x + 0.13}] [expr {$y + 0.28}] }
-
-# m1 from ytop down to the track of net, with a via onto it
-proc stub {chan net x ytop} {
-    global track_y
-    set ty $track_y($chan,$net)
-    rect m1 [expr {$x - 0.13}] [expr {$ty - 0.05}] [expr {$x + 0.13}] $ytop
-    via1 $x $ty
-    track_point [list $chan $net $ty] $x
-}
+source layout/wiring.tcl
 
 # m1 from ybottom up to the track of net
 proc stub_up {chan net x ybottom} {
@@ -104,16 +79,6 @@ proc stub_up {chan net x ybottom} {
     rect m1 [expr {$x - 0.13}] $ybottom [expr {$x + 0.13}] [expr {$ty + 0.35}]
     via1 $x $ty
     track_point [list $chan $net $ty] $x
-}
-
-proc set_tracks {chan y0 nets} {
-    global track_y
-    set k 0
-    foreach n $nets {
-        set track_y($chan,$n) [expr {$y0 + 0.3 + $k * 0.6}]
-        incr k
-    }
-    return [expr {$y0 + 0.3 + $k * 0.6}]
 }
 
 proc contact_type {type} {
@@ -578,7 +543,6 @@ set row_nets {{VSS} {IN OUTF VSS} {IN OUTF VSS} {VSS}}
 set row_track_y {{0.15} {0.15 0.75 -0.45} {0.15 0.75 -0.45} {0.15}}
 set fg_line [expr {$ay + $cap_pitch + $plate}]
 
-proc via2 {x ty} { rect via2 [expr {$x - 0.14}] [expr {$ty + 0.01}] [expr {$x + 0.14}] [expr {$ty + 0.29}] }
 proc via3 {x y} { rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
 
 for {set r 0} {$r < 4} {incr r} {
