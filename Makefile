@@ -23,22 +23,14 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 build/xschem/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice > $@
 
-layout: build/layout/core.mag
+layout: build/layout/core.mag build/layout/bias.mag
 
 # magic returns 0 after a Tcl error, so the script's outputs are removed first and checked after
-build/layout/core.mag: layout/core.tcl layout/wiring.tcl
+build/layout/%.mag: layout/%.tcl layout/wiring.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/core.mag build/layout/core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
-	@test -s build/layout/core.mag -a -s build/layout/core.gds || { grep -i error build/layout/core.log; echo "magic wrote no layout"; exit 1; }
-
-layout: build/layout/bias.mag
-
-build/layout/bias.mag: layout/bias.tcl layout/wiring.tcl
-	@mkdir -p build/layout
-	rm -f build/layout/bias.mag build/layout/bias.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl < /dev/null > build/layout/bias.log 2>&1
-	@test -s build/layout/bias.mag -a -s build/layout/bias.gds || { grep -i error build/layout/bias.log; echo "magic wrote no layout"; exit 1; }
+	rm -f build/layout/$*.mag build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s build/layout/$*.mag -a -s build/layout/$*.gds || { grep -i error build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
 
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core_layout.png

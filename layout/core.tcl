@@ -663,17 +663,4 @@ foreach net $ports {
     incr index
 }
 
-select top cell
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-save $out/core.mag
-gds write $out/core.gds
-if {[info exists env(LAYOUT_DRC)]} {
-    drc on
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "drc count [drc list count total]"
-    foreach {why boxes} [drc listall why] { puts "drc: $why ([llength $boxes]) [lrange $boxes 0 2]" }
-}
-quit -noprompt
+write_cell core

@@ -37,3 +37,22 @@ proc set_tracks {chan y0 nets} {
     }
     return [expr {$y0 + 0.3 + $k * 0.6}]
 }
+
+# writes the cell to LAYOUT_DIR (default build/layout); LAYOUT_DRC also prints Magic's full-rule errors
+proc write_cell {name} {
+    global env
+    select top cell
+    set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+    file mkdir $out
+    save $out/$name.mag
+    gds write $out/$name.gds
+    if {[info exists env(LAYOUT_DRC)]} {
+        drc on
+        drc style drc(full)
+        drc check
+        drc catchup
+        puts "drc count [drc list count total]"
+        foreach {why boxes} [drc listall why] { puts "drc: $why ([llength $boxes]) [lrange $boxes 0 2]" }
+    }
+    quit -noprompt
+}
