@@ -260,20 +260,7 @@ foreach net [lsort [dict keys $chans]] {
 }
 
 # m2 tracks out to their spines, then the spines
-set spans [dict create]
-dict for {key xs_track} $tracks {
-    lassign $key chan net ty
-    set xa [expr {[tcl::mathfunc::min {*}$xs_track] - 0.2}]
-    set xb [expr {[tcl::mathfunc::max {*}$xs_track] + 0.2}]
-    if {[dict exists $spine_x $net]} {
-        set sx [dict get $spine_x $net]
-        set xa [expr {min($xa, $sx - 0.2)}]
-        set xb [expr {max($xb, $sx + 0.2)}]
-        via2 $sx $ty
-        dict lappend spans $net $ty
-    }
-    rect m2 $xa $ty $xb [expr {$ty + 0.3}]
-}
+set spans [route_tracks $spine_x]
 dict for {net ys} $spans {
     set sx [dict get $spine_x $net]
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.1}]

@@ -629,20 +629,7 @@ via2 $tab_x [expr {$cy - 1.4}]
 track_point [list cc IABN [expr {$cy - 1.4}]] $tab_x
 
 # m2 tracks out to their spines, then the spines
-set spans [dict create]
-dict for {key xs} $tracks {
-    lassign $key chan net ty
-    set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-    set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-    if {[dict exists $spine_x $net]} {
-        set sx [dict get $spine_x $net]
-        set xa [expr {min($xa, $sx - 0.2)}]
-        set xb [expr {max($xb, $sx + 0.2)}]
-        via2 $sx $ty
-        dict lappend spans $net $ty
-    }
-    rect m2 $xa $ty $xb [expr {$ty + 0.3}]
-}
+set spans [route_tracks $spine_x]
 dict lappend spans FG [expr {$ay - 1.5}]
 dict for {net ys} $spans {
     set sx [dict get $spine_x $net]

@@ -38,6 +38,26 @@ proc set_tracks {chan y0 nets} {
     return [expr {$y0 + 0.3 + $k * 0.6}]
 }
 
+# every m2 track out to its net's spine with a via2; returns the track heights of each spined net
+proc route_tracks {spine_x} {
+    global tracks
+    set spans [dict create]
+    dict for {key xs} $tracks {
+        lassign $key chan net ty
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            set xa [expr {min($xa, $sx - 0.2)}]
+            set xb [expr {max($xb, $sx + 0.2)}]
+            via2 $sx $ty
+            dict lappend spans $net $ty
+        }
+        rect m2 $xa $ty $xb [expr {$ty + 0.3}]
+    }
+    return $spans
+}
+
 # writes the cell to LAYOUT_DIR (default build/layout); LAYOUT_DRC also prints Magic's full-rule errors
 proc write_cell {name} {
     global env
