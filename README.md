@@ -110,7 +110,7 @@ the two large-signal rows that are still missed.
 `signoff` is a tool the project needs: it runs the benches at every corner of
 the locked limits and judges each figure. Only a run whose last line is
 SIGNOFF PASS is signed off. The SKY130 kit must be under `PDK_ROOT`, with
-ngspice, xschem and Verilator on the path.
+ngspice, xschem, Verilator, Magic, Netgen and KLayout on the path.
 
 The whole circuit at the typical corner, from power-down through wake to a
 1 kHz tone:
