@@ -542,6 +542,19 @@ def number(text):
     return value
 
 
+def _wake_arguments(command):
+    command.add_argument("file")
+    command.add_argument("--out", required=True)
+    command.add_argument("--ready", required=True)
+    command.add_argument("--preset", required=True)
+    command.add_argument("--en-time", type=number, required=True, help="seconds, EN rising")
+    command.add_argument("--level", type=number, required=True, help="logic threshold in volts")
+    command.add_argument("--settle-after", type=number, required=True,
+                         help="seconds the record must run after release")
+    command.add_argument("--settle-span", type=number, default=1e-3,
+                         help="seconds at the end of the record averaged for the settled value")
+
+
 def _parser():
     parser = _Parser(prog="punlow.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -579,31 +592,13 @@ def _parser():
     tone.set_defaults(run=_run_tone)
 
     wake = commands.add_parser("wake", help="wake-up time and OUT against its settled value")
-    wake.add_argument("file")
-    wake.add_argument("--out", required=True)
-    wake.add_argument("--ready", required=True)
-    wake.add_argument("--preset", required=True)
-    wake.add_argument("--en-time", type=number, required=True, help="seconds, EN rising")
-    wake.add_argument("--level", type=number, required=True, help="logic threshold in volts")
+    _wake_arguments(wake)
     wake.add_argument("--tol", type=number, required=True, help="volts either side")
-    wake.add_argument("--settle-after", type=number, required=True,
-                      help="seconds the record must run after release")
-    wake.add_argument("--settle-span", type=number, default=1e-3,
-                      help="seconds at the end of the record averaged for the settled value")
     wake.set_defaults(run=_run_wake)
 
     ripple = commands.add_parser("ripple", help="OUT's mean per ripple period at READY")
-    ripple.add_argument("file")
-    ripple.add_argument("--out", required=True)
-    ripple.add_argument("--ready", required=True)
-    ripple.add_argument("--preset", required=True)
-    ripple.add_argument("--en-time", type=number, required=True, help="seconds, EN rising")
-    ripple.add_argument("--level", type=number, required=True, help="logic threshold in volts")
+    _wake_arguments(ripple)
     ripple.add_argument("--ripple-hz", type=number, required=True)
-    ripple.add_argument("--settle-after", type=number, required=True,
-                        help="seconds the record must run after release")
-    ripple.add_argument("--settle-span", type=number, default=1e-3,
-                        help="seconds at the end of the record averaged for the settled mean")
     ripple.add_argument("--label", required=True, help="names the figures, ripple_LABEL_...")
     ripple.set_defaults(run=_run_ripple)
 
