@@ -1,0 +1,195 @@
+import math
+from dataclasses import asdict, dataclass, field, replace
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+CODES = ("00", "01", "10", "11")
+NOMINAL_CODE = "01"
+
+
+def thermal_voltage(temperature_c):
+    return BOLTZMANN * (temperature_c + KELVIN) / CHARGE
+
+
+@dataclass(frozen=True)
+class Pair:
+    """Adaptation pair: i = I+ tanh(v / 2nU_T) for v = OUT - FG above zero, I- below."""
+
+    positive_a: float
+    negative_a: float
+    slope_factor: float
+    # d ln I / d(FG - VREF), 1/V, for each polarity
+    positive_offset_per_v: float = 0.0
+    negative_offset_per_v: float = 0.0
+
+    def saturation(self, fg_minus_vref=0.0):
+        return (self.positive_a * math.exp(self.positive_offset_per_v * fg_minus_vref),
+                self.negative_a * math.exp(self.negative_offset_per_v * fg_minus_vref))
+
+    def current(self, v, u_t, fg_minus_vref=0.0):
+        """Current from OUT into FG."""
+        positive, negative = self.saturation(fg_minus_vref)
+        v = np.asarray(v, dtype=float)
+        swing = np.tanh(v / (2 * self.slope_factor * u_t))
+        return np.where(v >= 0, positive, negative) * swing
+
+    def conductance(self, u_t):
+        """Small-signal conductance at v = 0, the mean of the two sides."""
+        return (self.positive_a + self.negative_a) / 2 / (2 * self.slope_factor * u_t)
+
+
+@dataclass(frozen=True)
+class Parameters:
+    temperature_c: float
+    vdd: float
+    # feedback network on FG
+    c1: float
+    c2: float
+    c_fg: float
+    # first stage into X, second stage into OUT, Miller branch from X to OUT
+    gm1: float
+    go1: float
+    c_x: float
+    gm2: float
+    go2: float
+    c_out: float
+    cc: float
+    rz: float
+    # poles of the two transconductances (mirror, class-AB control)
+    input_pole_hz: float = math.inf
+    output_pole_hz: float = math.inf
+    # adaptation pair at every code, leakage into FG with OUT at FG
+    pairs: dict = field(default_factory=dict)
+    leakage_a: float = 0.0
+    # amplifier input noise S_v = white (1 + corner / f), pair current noise, white
+    noise_white_v2: float = 0.0
+    noise_corner_hz: float = 0.0
+    pair_noise_a2: float = 0.0
+    # OUT's limits with the loop open
+    out_low_v: float = 0.0
+    out_high_v: float = 0.0
+    # bench load
+    load_c: float = 5e-12
+    load_g: float = 1e-6
+
+    @property
+    def u_t(self):
+        return thermal_voltage(self.temperature_c)
+
+    def pair(self, code=NOMINAL_CODE):
+        return self.pairs[code]
+
+    def as_dict(self):
+        values = asdict(self)
+        values["pairs"] = {code: asdict(pair) for code, pair in self.pairs.items()}
+        return values
+
+    @classmethod
+    def from_dict(cls, values):
+        values = dict(values)
+        values["pairs"] = {code: Pair(**pair) for code, pair in values["pairs"].items()}
+        return cls(**values)
+
+
+def miller_admittance(p, s):
+    return s * p.cc / (1 + s * p.cc * p.rz)
+
+
+def first_stage(p, s):
+    return p.gm1 / (1 + s / (2 * math.pi * p.input_pole_hz))
+
+
+def second_stage(p, s):
+    return p.gm2 / (1 + s / (2 * math.pi * p.output_pole_hz))
+
+
+def _network(p, s, pair_g):
+    """Nodal admittance of FG, X and OUT, and the column driven by IN."""
+    feedback = s * p.c2 + pair_g
+    miller = miller_admittance(p, s)
+    out_self = p.go2 + p.load_g + s * (p.c_out + p.load_c)
+    matrix = np.zeros(s.shape + (3, 3), dtype=complex)
+
+    # FG: C1 to IN, C2 and the pair to OUT, C_FG to ground
+    matrix[..., 0, 0] = s * (p.c1 + p.c_fg) + feedback
+    matrix[..., 0, 2] = -feedback
+
+    # X: the first stage puts gm1 (VREF - FG) into X
+    matrix[..., 1, 0] = first_stage(p, s)
+    matrix[..., 1, 1] = p.go1 + s * p.c_x + miller
+    matrix[..., 1, 2] = -miller
+
+    # OUT: the second stage puts gm2 v(X) into OUT
+    matrix[..., 2, 0] = -feedback
+    matrix[..., 2, 1] = -second_stage(p, s) - miller
+    matrix[..., 2, 2] = out_self + miller + feedback
+
+    drive = np.zeros(s.shape + (3,), dtype=complex)
+    drive[..., 0] = s * p.c1
+    return matrix, drive
+
+
+def _solve(matrix, drive):
+    return np.linalg.solve(matrix, drive[..., None])[..., 0]
+
+
+def transfer(p, frequency, code=NOMINAL_CODE):
+    """v(OUT) / v(IN)."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    matrix, drive = _network(p, s, p.pair(code).conductance(p.u_t))
+    return _solve(matrix, drive)[..., 2]
+
+
+def amplifier_gain(p, frequency):
+    """Open-loop v(OUT) / v(FG) of the two stages with the bench load."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    miller = miller_admittance(p, s)
+    gm1, gm2 = first_stage(p, s), second_stage(p, s)
+    x_self = p.go1 + s * p.c_x + miller
+    out_self = p.go2 + p.load_g + s * (p.c_out + p.load_c) + miller
+    # X: x_self v_x - miller v_out = -gm1 v_fg; OUT: (gm2 + miller) v_x = out_self v_out
+    return -gm1 * (gm2 + miller) / (x_self * out_self - miller * (gm2 + miller))
+
+
+def noise_transfers(p, frequency, code=NOMINAL_CODE):
+    """OUT per amplifier input noise voltage, and per noise current into FG."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    matrix, _ = _network(p, s, p.pair(code).conductance(p.u_t))
+
+    # a voltage e in series with VREF: the first stage puts gm1 e into X
+    voltage = np.zeros(s.shape + (3,), dtype=complex)
+    voltage[..., 1] = first_stage(p, s)
+    current = np.zeros(s.shape + (3,), dtype=complex)
+    current[..., 0] = 1.0
+    return _solve(matrix, voltage)[..., 2], _solve(matrix, current)[..., 2]
+
+
+def input_noise_density(p, frequency, code=NOMINAL_CODE):
+    """Input-referred noise at IN, V/sqrt(Hz)."""
+    frequency = np.asarray(frequency, dtype=float)
+    voltage_gain, current_gain = noise_transfers(p, frequency, code)
+    amplifier = p.noise_white_v2 * (1 + p.noise_corner_hz / frequency)
+    output = np.abs(voltage_gain) ** 2 * amplifier + np.abs(current_gain) ** 2 * p.pair_noise_a2
+    return np.sqrt(output) / np.abs(transfer(p, frequency, code))
+
+
+def input_noise_rms(p, low_hz=100.0, high_hz=10e3, code=NOMINAL_CODE, points=400):
+    frequency = np.geomspace(low_hz, high_hz, points)
+    density = input_noise_density(p, frequency, code)
+    return math.sqrt(np.trapezoid(density ** 2, frequency))
+
+
+def lower_edge_estimate(p, code=NOMINAL_CODE):
+    """f_L = I_a / (4 pi n U_T C2), the pair's conductance against C2."""
+    return p.pair(code).conductance(p.u_t) / (2 * math.pi * p.c2)
+
+
+def with_code_scale(p, scale):
+    """Every code's saturation currents times scale."""
+    pairs = {code: replace(pair, positive_a=pair.positive_a * scale,
+                           negative_a=pair.negative_a * scale)
+             for code, pair in p.pairs.items()}
+    return replace(p, pairs=pairs)
