@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 SWEEP_STEP = 5e-3
 SWEEP_MARGIN = 0.15
-OFFSETS_MV = (-10, 0, 10)
+OFFSETS_MV = (-300, -100, -30, -10, 0, 10, 30, 100, 300)
 CODE_LEVELS = {"00": (0, 0), "01": (1, 0), "10": (0, 1), "11": (1, 1)}
 
 # frequency windows of the fits, away from the band edges and the second pole
@@ -23,6 +23,7 @@ LOW_HZ = (0.1, 2.0)
 MID_HZ = (100.0, 10e3)
 MILLER_HZ = (1e3, 100e3)
 SMALL_SIGNAL_V = 0.02
+NO_CURRENT = 1e-17
 
 
 def run_deck(name, body, directory, header, netlist, timeout):
@@ -58,16 +59,18 @@ def pair_control(vdd):
     low, high = SWEEP_MARGIN, vdd - SWEEP_MARGIN
     for code, (bit0, bit1) in CODE_LEVELS.items():
         lines += [f"alter vtrim0 dc = {bit0 * vdd:.6g}", f"alter vtrim1 dc = {bit1 * vdd:.6g}"]
+        # the whole curve with FG at VREF, its two ends at every other offset
         for offset_mv in OFFSETS_MV:
             fg = vdd / 2 + 1e-3 * offset_mv
+            step = SWEEP_STEP if offset_mv == 0 else high - low
             lines += [f"alter vfg dc = {fg:.6g}",
-                      f"dc voutf {low:.6g} {high:.6g} {SWEEP_STEP:g}",
+                      f"dc voutf {low:.6g} {high:.6g} {step:.6g}",
                       "let into_fg = i(vfg)",
                       f"wrdata pair_{code}_{offset_mv}mv.dat into_fg"]
 
     # OUT against FG with the loop open, for its limits
     lines += ["alter vtrim0 dc = %.6g" % vdd, "alter vtrim1 dc = 0",
-              f"alter voutf dc = {vdd / 2:.6g}", "alter rhold = 1e12",
+              f"alter voutf dc = {vdd / 2:.6g}", "alter rhold = 1e12", "alter rholdx = 1e12",
               f"dc vfg {vdd / 2 - 0.05:.6g} {vdd / 2 + 0.05:.6g} 1m",
               "let out = v(out)", "wrdata open_loop.dat out", ".endc"]
     return "\n".join(lines)
@@ -157,39 +160,46 @@ def fit_amplifier(directory):
                 c1=c1, c2=c2, c_fg=c_fg, load_c=out_load_c, load_g=out_load_g)
 
 
-def fit_pair(directory, u_t, code):
-    """Saturation currents, slope factor and their dependence on FG - VREF for one code."""
-    curves = {}
+def fit_pair(directory, u_t, code, vdd=None):
+    """Saturation currents at every offset of FG from VREF, slope factor and leakage, one code."""
+    ends = {}
     for offset_mv in OFFSETS_MV:
         record = read_wrdata(directory / f"pair_{code}_{offset_mv}mv.dat")
-        curves[offset_mv] = (record.scale, record.vector("into_fg"))
+        current = record.vector("into_fg")
+        ends[offset_mv] = (float(current[-1]), float(-current[0]))
+        if offset_mv == 0:
+            outf = record.scale
+            v = outf - 0.5 * (outf[0] + outf[-1])
+            curve = current
+    positive, negative = ends[0]
+    for offset_mv in (-10, 0, 10):
+        high, low = ends[offset_mv]
+        if high <= 0 or low <= 0:
+            raise MeasureError(f"pair code {code} at {offset_mv} mV: saturation currents "
+                               f"{high:g}, {low:g} not positive")
 
-    def saturation(offset_mv):
-        outf, current = curves[offset_mv]
-        fg = 0.5 * (outf[0] + outf[-1]) + 1e-3 * offset_mv
-        v = outf - fg
-        return float(current[-1]), float(-current[0]), v, current
-
-    positive, negative, v, current = saturation(0)
-    if positive <= 0 or negative <= 0:
-        raise MeasureError(f"pair code {code}: saturation currents {positive}, {negative} not positive")
+    # far from VREF one side stops conducting and leakage is all that is left: the table
+    # holds a floor there, because it is interpolated in the logarithm
+    ends = {offset: (max(high, NO_CURRENT), max(low, NO_CURRENT))
+            for offset, (high, low) in ends.items()}
 
     # slope factor from the small-signal region on each side, leakage from v = 0
-    leakage = float(np.interp(0.0, v, current))
+    if len(v) < 10:
+        raise MeasureError(f"pair code {code}: the curve at VREF has {len(v)} points")
+    leakage = float(np.interp(0.0, v, curve))
     side_factors = []
     for sign, saturated in ((1, positive), (-1, negative)):
         chosen = (sign * v > 0) & (sign * v <= SMALL_SIGNAL_V)
         if chosen.sum() < 2:
             raise MeasureError(f"pair code {code}: too few points near v = 0")
-        slope = np.polyfit(v[chosen], current[chosen] - leakage, 1)[0]
+        slope = np.polyfit(v[chosen], curve[chosen] - leakage, 1)[0]
         side_factors.append(saturated / (2 * u_t * slope))
     slope_factor = float(np.mean(side_factors))
 
-    positive_low, negative_low, _, _ = saturation(-10)
-    positive_high, negative_high, _, _ = saturation(10)
-    positive_per_v = math.log(positive_high / positive_low) / 0.02
-    negative_per_v = math.log(negative_high / negative_low) / 0.02
-    pair = model.Pair(positive, negative, slope_factor, positive_per_v, negative_per_v)
+    pair = model.Pair(positive, negative, slope_factor,
+                      offsets_v=tuple(1e-3 * offset for offset in OFFSETS_MV),
+                      positive_table_a=tuple(ends[offset][0] for offset in OFFSETS_MV),
+                      negative_table_a=tuple(ends[offset][1] for offset in OFFSETS_MV))
     return pair, leakage
 
 
@@ -235,6 +245,7 @@ def characterise(directory, header, netlist, temperature_c, vdd, timeout=600):
     out_low, out_high = open_loop_limits(directory)
     parameters = model.Parameters(
         temperature_c=temperature_c, vdd=vdd, pairs=pairs, leakage_a=leakage,
+        offset_v=1e-3 * _printed(amplifier_log, "fg_minus_vref_mv"),
         noise_white_v2=white, noise_corner_hz=corner, pair_noise_a2=pair_noise,
         out_low_v=out_low, out_high_v=out_high, **values)
     transistors = transistor_figures(directory, amplifier_log)

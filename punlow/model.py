@@ -16,18 +16,26 @@ def thermal_voltage(temperature_c):
 
 @dataclass(frozen=True)
 class Pair:
-    """Adaptation pair: i = I+ tanh(v / 2nU_T) for v = OUT - FG above zero, I- below."""
+    """Adaptation pair: i = I+ tanh(v / 2nU_T) for v = OUT - FG above zero, I- below.
+
+    I+ and I- move with FG - VREF (R12): they are tabulated at a few offsets and
+    interpolated in their logarithm, held at the ends of the table."""
 
     positive_a: float
     negative_a: float
     slope_factor: float
-    # d ln I / d(FG - VREF), 1/V, for each polarity
-    positive_offset_per_v: float = 0.0
-    negative_offset_per_v: float = 0.0
+    offsets_v: tuple = (0.0,)
+    positive_table_a: tuple = ()
+    negative_table_a: tuple = ()
+
+    def _table(self, table, at_zero, fg_minus_vref):
+        if not table:
+            return at_zero * np.ones_like(np.asarray(fg_minus_vref, dtype=float))
+        return np.exp(np.interp(fg_minus_vref, self.offsets_v, np.log(table)))
 
     def saturation(self, fg_minus_vref=0.0):
-        return (self.positive_a * math.exp(self.positive_offset_per_v * fg_minus_vref),
-                self.negative_a * math.exp(self.negative_offset_per_v * fg_minus_vref))
+        return (self._table(self.positive_table_a, self.positive_a, fg_minus_vref),
+                self._table(self.negative_table_a, self.negative_a, fg_minus_vref))
 
     def current(self, v, u_t, fg_minus_vref=0.0):
         """Current from OUT into FG."""
@@ -68,6 +76,8 @@ class Parameters:
     noise_white_v2: float = 0.0
     noise_corner_hz: float = 0.0
     pair_noise_a2: float = 0.0
+    # FG - VREF that the amplifier holds, its input offset
+    offset_v: float = 0.0
     # OUT's limits with the loop open
     out_low_v: float = 0.0
     out_high_v: float = 0.0
@@ -90,7 +100,9 @@ class Parameters:
     @classmethod
     def from_dict(cls, values):
         values = dict(values)
-        values["pairs"] = {code: Pair(**pair) for code, pair in values["pairs"].items()}
+        values["pairs"] = {code: Pair(**{name: tuple(value) if isinstance(value, list) else value
+                                     for name, value in pair.items()})
+                       for code, pair in values["pairs"].items()}
         return cls(**values)
 
 
@@ -193,3 +205,91 @@ def with_code_scale(p, scale):
                            negative_a=pair.negative_a * scale)
              for code, pair in p.pairs.items()}
     return replace(p, pairs=pairs)
+
+
+def open_loop_gain(p):
+    return abs(p.gm1 * p.gm2) / (p.go1 * (p.go2 + p.load_g))
+
+
+def gain_bandwidth_hz(p):
+    return abs(p.gm1) / (2 * math.pi * p.cc)
+
+
+def slope_limit(p, code=NOMINAL_CODE):
+    """Fastest input slope, V/s, that the pair can follow without OUT leaving the loop."""
+    pair = p.pair(code)
+    return min(pair.positive_a, pair.negative_a) / p.c1
+
+
+def simulate(p, time, v_in, code=NOMINAL_CODE, out_start=None):
+    """Large-signal C4 in time: the amplifier as one pole with OUT limited to its open-loop
+    range, FG's charge moved by the pair and the leakage.
+
+    For mismatch samples, p holds an array of offsets in offset_v and a list of pairs in
+    pairs[code]; time is uniform. Returns OUT and FG, one row per time point and one column
+    per sample."""
+    time = np.asarray(time, dtype=float)
+    v_in = np.asarray(v_in, dtype=float)
+    step = time[1] - time[0]
+    if not np.allclose(np.diff(time), step, rtol=1e-6, atol=0):
+        raise ValueError("simulate needs a uniform time step")
+    pairs = p.pair(code)
+    pairs = list(pairs) if isinstance(pairs, (list, tuple)) else [pairs]
+    offsets = np.asarray(pairs[0].offsets_v, dtype=float)
+    if any(tuple(pair.offsets_v) != tuple(offsets) for pair in pairs):
+        raise ValueError("every sample's pair must be tabulated at the same offsets")
+
+    def table(pair, values, at_zero):
+        return np.log(values) if values else np.full(len(offsets), math.log(at_zero))
+
+    log_positive = np.array([table(pair, pair.positive_table_a, pair.positive_a) for pair in pairs])
+    log_negative = np.array([table(pair, pair.negative_table_a, pair.negative_a) for pair in pairs])
+    width = 2 * np.array([pair.slope_factor for pair in pairs]) * p.u_t
+    rows = np.arange(len(pairs))
+
+    def saturation(error):
+        if len(offsets) == 1:
+            return np.exp(log_positive[:, 0]), np.exp(log_negative[:, 0])
+        index = np.clip(np.searchsorted(offsets, error) - 1, 0, len(offsets) - 2)
+        share = np.clip((error - offsets[index]) / (offsets[index + 1] - offsets[index]), 0, 1)
+        return tuple(np.exp(log[rows, index] * (1 - share) + log[rows, index + 1] * share)
+                     for log in (log_positive, log_negative))
+
+    vref = p.vdd / 2
+    c_total = p.c1 + p.c2 + p.c_fg
+    gain = open_loop_gain(p)
+    pole = 2 * math.pi * gain_bandwidth_hz(p) / gain
+    offset = np.asarray(p.offset_v, dtype=float)
+
+    # start settled: FG at VREF plus the offset, OUT at out_start (default VREF plus offset)
+    out = np.broadcast_to(vref + offset if out_start is None else np.asarray(out_start, float),
+                          np.broadcast(rows, offset).shape).astype(float).copy()
+    fg = vref + offset + 0 * out
+    charge = c_total * fg - p.c1 * v_in[0] - p.c2 * out
+
+    def rates(charge, out, v_in_now):
+        fg = (charge + p.c1 * v_in_now + p.c2 * out) / c_total
+        error = fg - vref
+        v = out - fg
+        saturation_pos, saturation_neg = saturation(np.broadcast_to(error, rows.shape))
+        into_fg = np.where(v >= 0, saturation_pos, saturation_neg) * np.tanh(v / width)
+        into_fg = into_fg + p.leakage_a
+        # the charge on FG's plates: the pair's current leaves OUT's side for FG
+        d_charge = into_fg
+        d_out = -pole * (out - vref + gain * (error - offset))
+        return fg, d_charge, d_out
+
+    outs = np.empty((len(time),) + out.shape)
+    fgs = np.empty_like(outs)
+    for index in range(len(time)):
+        fg, d_charge, d_out = rates(charge, out, v_in[index])
+        outs[index], fgs[index] = out, fg
+        if index + 1 == len(time):
+            break
+        # Heun's step, OUT held inside its range
+        charge_guess = charge + step * d_charge
+        out_guess = np.clip(out + step * d_out, p.out_low_v, p.out_high_v)
+        _, d_charge_next, d_out_next = rates(charge_guess, out_guess, v_in[index + 1])
+        charge = charge + step / 2 * (d_charge + d_charge_next)
+        out = np.clip(out + step / 2 * (d_out + d_out_next), p.out_low_v, p.out_high_v)
+    return outs, fgs

@@ -14,7 +14,7 @@ def parameters(**changes):
         temperature_c=27.0, vdd=1.8, c1=4e-12, c2=0.4e-12, c_fg=0.6e-12,
         gm1=-2e-6, go1=10e-9, c_x=0.4e-12, gm2=-25e-6, go2=0.3e-6, c_out=0.7e-12,
         cc=1.5e-12, rz=350e3, input_pole_hz=300e3, output_pole_hz=1.3e6,
-        pairs={code: model.Pair(3e-12 * scale, 3e-12 * scale, 1.05, 2.0, -1.0)
+        pairs={code: model.Pair(3e-12 * scale, 3e-12 * scale, 1.05)
                for code, scale in zip(model.CODES, (1, 2, 4, 8))},
         leakage_a=1e-15, noise_white_v2=4e-14, noise_corner_hz=500.0, pair_noise_a2=1e-29,
         out_low_v=0.01, out_high_v=1.79)
@@ -62,10 +62,12 @@ def test_pair_law_polarity_and_saturation():
     assert current[1] == pytest.approx(-1e-12, rel=1e-6)
     assert current[2] == 0
     assert current[3] == pytest.approx(4e-12 * math.tanh(1.0))
-    # saturation moves with FG - VREF at its own rate for each side
-    shifted = model.Pair(4e-12, 1e-12, 1.0, 100.0, -100.0).saturation(0.01)
-    assert shifted[0] == pytest.approx(4e-12 * math.e)
-    assert shifted[1] == pytest.approx(1e-12 / math.e)
+    # saturation moves with FG - VREF along its table, held beyond its ends
+    shifted = model.Pair(4e-12, 1e-12, 1.0, (-0.01, 0.0, 0.01), (2e-12, 4e-12, 8e-12),
+                         (1e-12, 1e-12, 3e-12))
+    positive, negative = shifted.saturation(np.array([0.005, 0.01, 0.5, -0.5]))
+    assert positive == pytest.approx([4e-12 * math.sqrt(2), 8e-12, 8e-12, 2e-12])
+    assert negative == pytest.approx([math.sqrt(3) * 1e-12, 3e-12, 3e-12, 1e-12])
 
 
 def measured(p, frequency):
@@ -157,24 +159,33 @@ def write_pair_runs(directory, pair, u_t, vdd=1.8, leakage=0.0, code="01"):
     outf = np.arange(0.15, vdd - 0.15 + 1e-9, 5e-3)
     for offset_mv in characterise.OFFSETS_MV:
         fg = vdd / 2 + 1e-3 * offset_mv
-        current = pair.current(outf - fg, u_t, 1e-3 * offset_mv) + leakage
+        sweep = outf if offset_mv == 0 else outf[[0, -1]]
+        current = pair.current(sweep - fg, u_t, 1e-3 * offset_mv) + leakage
         with open(directory / f"pair_{code}_{offset_mv}mv.dat", "w") as handle:
             handle.write(" v-sweep into_fg\n")
-            for x, y in zip(outf, current):
+            for x, y in zip(sweep, current):
                 handle.write(f" {x:.10e} {y:.10e}\n")
+
+
+def known_pair(positive, negative):
+    offsets = tuple(1e-3 * offset for offset in characterise.OFFSETS_MV)
+    return model.Pair(positive, negative, 1.1, offsets,
+                      tuple(positive * math.exp(3.0 * x) for x in offsets),
+                      tuple(negative * math.exp(-20.0 * x) for x in offsets))
 
 
 @pytest.mark.parametrize("positive, negative", [(6e-12, 3e-12), (3e-12, 6e-12)])
 def test_pair_fit_recovers_unequal_sides(tmp_path, positive, negative):
     u_t = model.thermal_voltage(27)
-    pair = model.Pair(positive, negative, 1.1, 3.0, -2.0)
+    pair = known_pair(positive, negative)
     write_pair_runs(tmp_path, pair, u_t, leakage=2e-15)
     fitted, leakage = characterise.fit_pair(tmp_path, u_t, "01")
     assert fitted.positive_a == pytest.approx(positive, rel=1e-3)
     assert fitted.negative_a == pytest.approx(negative, rel=1e-3)
     assert fitted.slope_factor == pytest.approx(1.1, rel=0.05)
-    assert fitted.positive_offset_per_v == pytest.approx(3.0, rel=0.01)
-    assert fitted.negative_offset_per_v == pytest.approx(-2.0, rel=0.01)
+    assert fitted.positive_table_a == pytest.approx(pair.positive_table_a, rel=1e-3)
+    assert fitted.negative_table_a == pytest.approx(pair.negative_table_a, rel=1e-3)
+    assert fitted.offsets_v == pytest.approx(pair.offsets_v)
     assert leakage == pytest.approx(2e-15, rel=0.05)
 
 
@@ -187,7 +198,7 @@ def test_pair_fit_refuses_a_reversed_pair(tmp_path):
 
 def test_pair_fit_fails_on_a_missing_offset(tmp_path):
     u_t = model.thermal_voltage(27)
-    write_pair_runs(tmp_path, model.Pair(3e-12, 3e-12, 1.0), u_t)
+    write_pair_runs(tmp_path, known_pair(3e-12, 3e-12), u_t)
     (tmp_path / "pair_01_10mv.dat").unlink()
     with pytest.raises(MeasureError):
         characterise.fit_pair(tmp_path, u_t, "01")

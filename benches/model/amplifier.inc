@@ -26,7 +26,8 @@ set wr_vecnames
 save all
 op
 let out_minus_vref_mv = 1000*(v(out)-v(vref))
-print out_minus_vref_mv
+let fg_minus_vref_mv = 1000*(v(xcore.fg)-v(vref))
+print out_minus_vref_mv fg_minus_vref_mv
 
 * transistors' closed loop, IN to OUT
 alter vin ac = 1

@@ -20,8 +20,9 @@ rtrim0 trim0_source trim0 1k
 vtrim1 trim1_source 0 0
 rtrim1 trim1_source trim1 1k
 
-xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
+* in the top level's order, so a mismatch sample draws the same devices as in the benches
 xcore vdd 0 in vref out outf itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 boost core
+xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
 
 * load
 vmid mid 0 {vdd/2}
