@@ -11,16 +11,26 @@ Wake sequencer co-simulation, vector bit order and clock edges
 .param en_fall=480u
 .param en_again=500u
 .param en_cut=780u
+.param en_last=820u
+.param por_sleep=486u
+.param por_wake=900u
+.param por_width=5u
 
 * supply and inputs
 vddd vddd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} {clock_start} 1n 1n {clock_period/2-1n} {clock_period})
 rclk clk_source clk 1k
-* the second wake is cut while boost is high, to see boost clear at once
-ven en_source 0 pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd} {en_fall} {vdd} {en_fall+1n} 0 {en_again} 0 {en_again+1n} {vdd} {en_cut} {vdd} {en_cut+1n} 0)
+
+* the second wake is cut while boost is high, to see boost clear at once, and the third is
+* cut by a por pulse shorter than a clock period, after which the preset takes the long count
+ven en_source 0 pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd} {en_fall} {vdd} {en_fall+1n} 0 {en_again} 0 {en_again+1n} {vdd} {en_cut} {vdd} {en_cut+1n} 0 {en_last} 0 {en_last+1n} {vdd})
 ren en_source en 1k
 
-xsequencer en clk bias_en preset ready boost vddd 0 sequencer_cosim vddd={vdd}
+* a por pulse while EN is low must leave the next wake short
+vpor por_source 0 pwl(0 0 {por_sleep} 0 {por_sleep+1n} {vdd} {por_sleep+por_width} {vdd} {por_sleep+por_width+1n} 0 {por_wake} 0 {por_wake+1n} {vdd} {por_wake+por_width} {vdd} {por_wake+por_width+1n} 0)
+rpor por_source por 1k
+
+xsequencer en clk por bias_en preset ready boost vddd 0 sequencer_cosim vddd={vdd}
 
 * output buffers
 xbias_en bias_en 0 0 vddd vddd bias_en_out sky130_fd_sc_hd__buf_1
@@ -30,8 +40,8 @@ xboost boost 0 0 vddd vddd boost_out sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save v(vddd) v(en) v(clk) v(bias_en_out) v(preset_out) v(ready_out) v(boost_out)
-tran 10n 800u
+save v(vddd) v(en) v(clk) v(por) v(bias_en_out) v(preset_out) v(ready_out) v(boost_out)
+tran 10n 1.3m
 
 let half = v(vddd)[0]/2
 let high = 0.9*v(vddd)[0]
@@ -60,6 +70,24 @@ let preset_start = -1
 let bias_en_start = -1
 let ready_start = -1
 let boost_start = -1
+let en_again_at = -1
+let edge7_again = -1
+let boost_again_on = -1
+let por_sleep_off = -1
+let preset_sleep = -1
+let bias_en_sleep = -1
+let ready_sleep = -1
+let boost_sleep = -1
+let por_wake_on = -1
+let por_wake_off = -1
+let bias_en_before_por = -1
+let bias_en_por_off = -1
+let edge2_por = -1
+let edge12_por = -1
+let bias_en_por_on = -1
+let preset_cold = -1
+let ready_cold = -1
+let boost_cold = -1
 
 meas tran en_on when v(en)=$&half rise=1
 meas tran en_off when v(en)=$&half fall=1
@@ -90,6 +118,31 @@ meas tran bias_en_start find v(bias_en_out) at=20u
 meas tran ready_start find v(ready_out) at=20u
 meas tran boost_start find v(boost_out) at=20u
 
+* por while EN is low, then the short wake that follows
+meas tran por_sleep_off when v(por)=$&half fall=1
+let after_sleep_por = por_sleep_off + 3u
+meas tran preset_sleep find v(preset_out) at=$&after_sleep_por
+meas tran bias_en_sleep find v(bias_en_out) at=$&after_sleep_por
+meas tran ready_sleep find v(ready_out) at=$&after_sleep_por
+meas tran boost_sleep find v(boost_out) at=$&after_sleep_por
+meas tran en_again_at when v(en)=$&half rise=2
+meas tran edge7_again when v(clk)=$&half rise=7 td=$&en_again_at
+meas tran boost_again_on when v(boost_out)=$&half rise=2
+
+* por during the third wake, then the long count
+meas tran por_wake_on when v(por)=$&half rise=2
+meas tran por_wake_off when v(por)=$&half fall=2
+let before_por = por_wake_on - 1u
+meas tran bias_en_before_por find v(bias_en_out) at=$&before_por
+meas tran bias_en_por_off when v(bias_en_out)=$&half fall=1 td=$&por_wake_on
+meas tran edge2_por when v(clk)=$&half rise=2 td=$&por_wake_off
+meas tran edge12_por when v(clk)=$&half rise=12 td=$&por_wake_off
+meas tran bias_en_por_on when v(bias_en_out)=$&half rise=1 td=$&por_wake_off
+let after_edge12_por = edge12_por + 10u
+meas tran preset_cold find v(preset_out) at=$&after_edge12_por
+meas tran ready_cold find v(ready_out) at=$&after_edge12_por
+meas tran boost_cold find v(boost_out) at=$&after_edge12_por
+
 let bias_en_us = (bias_en_on - en_on)*1e6
 let preset_fall_us = (preset_off - en_on)*1e6
 let ready_us = (ready_on - en_on)*1e6
@@ -108,6 +161,8 @@ if boost_clear_time > clear
   let clear = boost_clear_time
 end
 let clear_ns = clear*1e9
+let por_clear = bias_en_por_off - por_wake_on
+let por_clear_ns = por_clear*1e9
 
 * checks
 let sequence_errors = 0
@@ -147,6 +202,26 @@ if preset_op < high | preset_start < high | bias_en_start < 0 | bias_en_start > 
   echo "Error: outputs not in the power-down state before wake"
   let sequence_errors = sequence_errors + 1
 end
+if por_sleep_off < 0 | preset_sleep < high | bias_en_sleep < 0 | bias_en_sleep > low | ready_sleep < 0 | ready_sleep > low | boost_sleep < 0 | boost_sleep > low
+  echo "Error: outputs left the power-down state after por with EN low"
+  let sequence_errors = sequence_errors + 1
+end
+if en_again_at < 0 | edge7_again < 0 | boost_again_on < edge7_again | boost_again_on > edge7_again + window
+  echo "Error: the wake after por with EN low did not take the short count"
+  let sequence_errors = sequence_errors + 1
+end
+if por_wake_on < 0 | bias_en_before_por < high | bias_en_por_off < 0 | por_clear > clear_limit
+  echo "Error: bias_en did not clear at once when por rose during a wake"
+  let sequence_errors = sequence_errors + 1
+end
+if por_wake_off < 0 | edge2_por < 0 | bias_en_por_on < edge2_por | bias_en_por_on > edge2_por + window
+  echo "Error: bias_en did not rise at clock edge 2 after por fell"
+  let sequence_errors = sequence_errors + 1
+end
+if edge12_por < 0 | preset_cold < high | ready_cold < 0 | ready_cold > low | boost_cold < 0 | boost_cold > low
+  echo "Error: the preset did not take the long count after por fell with EN high"
+  let sequence_errors = sequence_errors + 1
+end
 
 * figures, or failed where a measure found nothing
 if bias_en_on < 0 | en_on < 0
@@ -168,6 +243,11 @@ if bias_en_off < 0 | preset_on < 0 | ready_off < 0 | en_off < 0 | boost_clear < 
   echo "clear_ns = failed"
 else
   print clear_ns
+end
+if bias_en_por_off < 0 | por_wake_on < 0
+  echo "por_clear_ns = failed"
+else
+  print por_clear_ns
 end
 print sequence_errors
 .endc

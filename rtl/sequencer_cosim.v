@@ -1,5 +1,5 @@
 module sequencer_cosim (
-  input  logic [1:0] in_vec,
+  input  logic [2:0] in_vec,
   output logic [3:0] out_vec
 );
 
@@ -8,6 +8,7 @@ module sequencer_cosim (
   sequencer u_sequencer (
     .clk     (in_vec[0]),
     .en      (in_vec[1]),
+    .por     (in_vec[2]),
     .bias_en (out_vec[0]),
     .preset  (preset),
     .boost   (out_vec[3]),

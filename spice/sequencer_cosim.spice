@@ -1,12 +1,12 @@
 * vddd gives the bridges' logic level, since their thresholds and output levels are parameters and not nodes
-.subckt sequencer_cosim EN CLK BIAS_EN PRESET READY BOOST VDDD VSS vddd=1.8
+.subckt sequencer_cosim EN CLK POR BIAS_EN PRESET READY BOOST VDDD VSS vddd=1.8
 
 * inputs
-ainput [%vd(EN VSS) %vd(CLK VSS)] [en_bit clk_bit] input_bridge
+ainput [%vd(EN VSS) %vd(CLK VSS) %vd(POR VSS)] [en_bit clk_bit por_bit] input_bridge
 .model input_bridge adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
 
 * sequencer, vector bits most significant first
-asequencer [en_bit clk_bit] [boost_bit ready_bit preset_n_bit bias_en_bit] verilated_sequencer
+asequencer [por_bit en_bit clk_bit] [boost_bit ready_bit preset_n_bit bias_en_bit] verilated_sequencer
 .model verilated_sequencer d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so" delay=400p
 
 * d_cosim leaves every output at zero until its first step after the operating point,
