@@ -104,3 +104,19 @@ build/sequencer/stat.txt: rtl/sequencer.sv
 leakage: build/sequencer/stat.txt
 	@for corner in tt_025C_1v80 ff_100C_1v95; do echo "$$corner"; \
 	  $(PYTHON) -m punlow.liberty $(LIBERTY)/sky130_fd_sc_hd__$$corner.lib --stat $< $(INTERFACE_CELLS); done
+
+# sequencer testbenches in Icarus, each ending on its figure
+SEQUENCER_BENCHES := sequencer_tb:failures sequencer_reset_tb:reset_unknowns
+
+.PHONY: sequencer-bench
+sequencer-bench:
+	@mkdir -p build/sequencer
+	@for entry in $(SEQUENCER_BENCHES); do \
+	  bench=$${entry%%:*}; figure=$${entry#*:}; \
+	  rm -f build/sequencer/$$bench.vvp build/sequencer/$$bench.log; \
+	  iverilog -g2012 -Wno-timescale -o build/sequencer/$$bench.vvp tb/$$bench.sv rtl/sequencer.sv || exit 1; \
+	  vvp -n build/sequencer/$$bench.vvp > build/sequencer/$$bench.log; status=$$?; \
+	  cat build/sequencer/$$bench.log; \
+	  test $$status -eq 0 || { echo "$$bench exited with status $$status"; exit 1; }; \
+	  tail -n 1 build/sequencer/$$bench.log | grep -Eq "^$$figure = [0-9]+$$" || { echo "$$bench printed no $$figure figure"; exit 1; }; \
+	done
