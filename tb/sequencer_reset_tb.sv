@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// One sequencer powered up on its own stimulus. Every input is unknown until POWER_UP, when
-// VDD is taken to be up: por rises from x as the power-on clear cell drives it, and EN and
-// CLK take their first values. Unknown outputs are counted from POWER_UP on.
 module sequencer_power_up #(
   parameter bit  EN_AT_POWER_UP = 1'b1,
   parameter bit  POR_USED       = 1'b1,
@@ -39,7 +36,9 @@ module sequencer_power_up #(
     .ready   (ready)
   );
 
-  // inputs
+  // Inputs are unknown until POWER_UP (1 ns), when por rises from x as the power-on cell
+  // drives it and EN and CLK take their first values. The clear starts there, so unknown
+  // outputs are counted from 1 ps after it.
   initial begin
     clk = 1'bx;
     por = 1'bx;
