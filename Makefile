@@ -109,3 +109,19 @@ leakage: build/sequencer/stat.txt
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# sequencer testbenches in Icarus, each ending on its figure
+SEQUENCER_BENCHES := sequencer_tb:failures sequencer_reset_tb:reset_unknowns
+
+.PHONY: sequencer-bench
+sequencer-bench:
+	@mkdir -p build/sequencer
+	@for entry in $(SEQUENCER_BENCHES); do \
+	  bench=$${entry%%:*}; figure=$${entry#*:}; \
+	  rm -f build/sequencer/$$bench.vvp build/sequencer/$$bench.log; \
+	  iverilog -g2012 -Wno-timescale -o build/sequencer/$$bench.vvp tb/$$bench.sv rtl/sequencer.sv || exit 1; \
+	  vvp -n build/sequencer/$$bench.vvp > build/sequencer/$$bench.log; status=$$?; \
+	  cat build/sequencer/$$bench.log; \
+	  test $$status -eq 0 || { echo "$$bench exited with status $$status"; exit 1; }; \
+	  tail -n 1 build/sequencer/$$bench.log | grep -Eq "^$$figure = [0-9]+$$" || { echo "$$bench printed no $$figure figure"; exit 1; }; \
+	done
