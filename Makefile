@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/punlow.toml
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test measure-tests signoff top headroom pair quiescent-branch pair-walk crossings ron leakage layout layout-png
+.PHONY: all netlists cosim test measure-tests signoff top headroom pair quiescent-branch pair-walk crossings ron leakage layout layout-png model-ramp model-temperature model-walk
 all: netlists build/xschem/core.spice layout cosim
 
 netlists: $(NETLISTS)
@@ -125,3 +125,32 @@ sequencer-bench:
 	  test $$status -eq 0 || { echo "$$bench exited with status $$status"; exit 1; }; \
 	  tail -n 1 build/sequencer/$$bench.log | grep -Eq "^$$figure = [0-9]+$$" || { echo "$$bench printed no $$figure figure"; exit 1; }; \
 	done
+
+# long records of the model, outside CI; each prints its figures and leaves them in build/model
+MODEL_TEMPERATURES := 0 10 20 35 50 60 70
+
+model-ramp: all
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner ss_cold --out build/model/ss_cold > build/model/ss_cold.log
+	$(PYTHON) -m punlow.records ramp build/model/ss_cold/spec/model/ss_cold/parameters.json --code 00 \
+	  --write build/model/ramp.txt | tee build/model/ramp.log
+
+model-temperature: all
+	@mkdir -p build/model
+	@for temperature in $(MODEL_TEMPERATURES); do \
+	  signoff sim tests/cases/model_temperature.toml model --corner tt_$${temperature}c \
+	    --out build/model/tt_$${temperature}c > build/model/tt_$${temperature}c.log 2>&1 & \
+	done; wait
+	$(PYTHON) -m punlow.records temperature $(MODEL_TEMPERATURES:%=build/model/tt_%c/spec/model/tt_%c/parameters.json) \
+	  --write build/model/lower_edge_temperature.csv | tee build/model/temperature.log
+
+# the walk under mismatch from the model, then one transistor run of sample 1 started at its point
+WALK_SAMPLES := 1 2 3 4 5 6 7 8
+
+model-walk: all
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner tt --samples 8 --out build/model/walk > build/model/walk.log
+	$(PYTHON) -m punlow.records walk $(WALK_SAMPLES:%=build/model/walk/spec/model/tt_sample_%/parameters.json) \
+	  --start-sample 1 --write-start build/model/walk_start.inc | tee build/model/walk_model.log
+	signoff sim tests/cases/walk_start.toml walk_start --corner tt --samples 1 --out build/model/walk_start \
+	  | tee build/model/walk_start.log

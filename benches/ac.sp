@@ -37,6 +37,8 @@ foreach figure lower_edge_code00_hz lower_edge_code10_hz lower_edge_code11_hz
   shift trim0_levels
   shift trim1_levels
   ac dec 50 0.5 10meg
+  let gain = v(out)/v(in)
+  wrdata {$figure}.dat gain
   let gain_db = db(v(out)/v(in))
   let mid_db = -1000
   meas ac mid_db find gain_db at=1k

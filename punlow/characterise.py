@@ -13,7 +13,8 @@ from punlow.measure import MeasureError, band_edges, gain_db, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-SWEEP_STEP = 5e-3
+SWEEP_STEP = 2.5e-3
+CURVE_V = 0.06
 SWEEP_MARGIN = 0.15
 OFFSETS_MV = (-300, -100, -30, -10, 0, 10, 30, 100, 300)
 CODE_LEVELS = {"00": (0, 0), "01": (1, 0), "10": (0, 1), "11": (1, 1)}
@@ -59,14 +60,17 @@ def pair_control(vdd):
     low, high = SWEEP_MARGIN, vdd - SWEEP_MARGIN
     for code, (bit0, bit1) in CODE_LEVELS.items():
         lines += [f"alter vtrim0 dc = {bit0 * vdd:.6g}", f"alter vtrim1 dc = {bit1 * vdd:.6g}"]
-        # the whole curve with FG at VREF, its two ends at every other offset
+        # the two ends of the sweep at every offset, and the small-signal region at VREF
         for offset_mv in OFFSETS_MV:
             fg = vdd / 2 + 1e-3 * offset_mv
-            step = SWEEP_STEP if offset_mv == 0 else high - low
             lines += [f"alter vfg dc = {fg:.6g}",
-                      f"dc voutf {low:.6g} {high:.6g} {step:.6g}",
+                      f"dc voutf {low:.6g} {high:.6g} {high - low:.6g}",
                       "let into_fg = i(vfg)",
                       f"wrdata pair_{code}_{offset_mv}mv.dat into_fg"]
+        lines += [f"alter vfg dc = {vdd / 2:.6g}",
+                  f"dc voutf {vdd / 2 - CURVE_V:.6g} {vdd / 2 + CURVE_V:.6g} {SWEEP_STEP:g}",
+                  "let into_fg = i(vfg)",
+                  f"wrdata pair_{code}_curve.dat into_fg"]
 
     # OUT against FG with the loop open, for its limits
     lines += ["alter vtrim0 dc = %.6g" % vdd, "alter vtrim1 dc = 0",
@@ -160,17 +164,21 @@ def fit_amplifier(directory):
                 c1=c1, c2=c2, c_fg=c_fg, load_c=out_load_c, load_g=out_load_g)
 
 
-def fit_pair(directory, u_t, code, vdd=None):
+def fit_pair(directory, u_t, code):
     """Saturation currents at every offset of FG from VREF, slope factor and leakage, one code."""
+    record = read_wrdata(directory / f"pair_{code}_curve.dat")
+    v = record.scale - 0.5 * (record.scale[0] + record.scale[-1])
+    curve = record.vector("into_fg")
+    if len(v) < 10:
+        raise MeasureError(f"pair code {code}: the curve at VREF has {len(v)} points")
+    leakage = float(np.interp(0.0, v, curve))
+
+    # the pair's own saturation currents, the leakage at v = 0 taken off both ends
     ends = {}
     for offset_mv in OFFSETS_MV:
         record = read_wrdata(directory / f"pair_{code}_{offset_mv}mv.dat")
         current = record.vector("into_fg")
-        ends[offset_mv] = (float(current[-1]), float(-current[0]))
-        if offset_mv == 0:
-            outf = record.scale
-            v = outf - 0.5 * (outf[0] + outf[-1])
-            curve = current
+        ends[offset_mv] = (float(current[-1]) - leakage, leakage - float(current[0]))
     positive, negative = ends[0]
     for offset_mv in (-10, 0, 10):
         high, low = ends[offset_mv]
@@ -183,10 +191,7 @@ def fit_pair(directory, u_t, code, vdd=None):
     ends = {offset: (max(high, NO_CURRENT), max(low, NO_CURRENT))
             for offset, (high, low) in ends.items()}
 
-    # slope factor from the small-signal region on each side, leakage from v = 0
-    if len(v) < 10:
-        raise MeasureError(f"pair code {code}: the curve at VREF has {len(v)} points")
-    leakage = float(np.interp(0.0, v, curve))
+    # slope factor from the small-signal region on each side
     side_factors = []
     for sign, saturated in ((1, positive), (-1, negative)):
         chosen = (sign * v > 0) & (sign * v <= SMALL_SIGNAL_V)

@@ -155,6 +155,15 @@ def _run_walk(arguments):
     walks = walk_record(samples)
     for path, walk in zip(arguments.parameters, walks):
         print(f"{path}: walk_mv = {walk:.4g}")
+    if arguments.write_start:
+        if not 1 <= arguments.start_sample <= len(samples):
+            raise MeasureError(f"no sample {arguments.start_sample} among {len(samples)}")
+        chosen = samples[arguments.start_sample - 1]
+        vref = chosen.vdd / 2
+        Path(arguments.write_start).write_text(
+            f"* written by python3 -m punlow.records walk from {arguments.parameters[arguments.start_sample - 1]}\n"
+            f".ic v(out)={vref + 1e-3 * walks[arguments.start_sample - 1]:.6f} "
+            f"v(xdut.xcore.fg)={vref + chosen.offset_v:.6f}\n")
     mean, sigma = float(walks.mean()), float(walks.std(ddof=1)) if len(walks) > 1 else 0.0
     print_figures({"walk_mean_mv": mean, "walk_sigma_mv": sigma,
                    "walk_low_3sigma_mv": mean - 3 * sigma, "walk_high_3sigma_mv": mean + 3 * sigma})
@@ -174,6 +183,8 @@ def _parser():
     temperature.set_defaults(run=_run_temperature)
     walk = commands.add_parser("walk", help="OUT's DC walk at full swing under mismatch")
     walk.add_argument("parameters", nargs="+")
+    walk.add_argument("--start-sample", type=int, default=1)
+    walk.add_argument("--write-start")
     walk.set_defaults(run=_run_walk)
     return parser
 

@@ -156,15 +156,18 @@ def test_amplifier_fit_fails_on_a_garbled_run(tmp_path):
 
 
 def write_pair_runs(directory, pair, u_t, vdd=1.8, leakage=0.0, code="01"):
-    outf = np.arange(0.15, vdd - 0.15 + 1e-9, 5e-3)
-    for offset_mv in characterise.OFFSETS_MV:
-        fg = vdd / 2 + 1e-3 * offset_mv
-        sweep = outf if offset_mv == 0 else outf[[0, -1]]
-        current = pair.current(sweep - fg, u_t, 1e-3 * offset_mv) + leakage
-        with open(directory / f"pair_{code}_{offset_mv}mv.dat", "w") as handle:
+    def write(name, sweep, fg, offset):
+        current = pair.current(sweep - fg, u_t, offset) + leakage
+        with open(directory / name, "w") as handle:
             handle.write(" v-sweep into_fg\n")
             for x, y in zip(sweep, current):
                 handle.write(f" {x:.10e} {y:.10e}\n")
+
+    for offset_mv in characterise.OFFSETS_MV:
+        fg = vdd / 2 + 1e-3 * offset_mv
+        write(f"pair_{code}_{offset_mv}mv.dat", np.array([0.15, vdd - 0.15]), fg, 1e-3 * offset_mv)
+    curve = vdd / 2 + np.arange(-0.06, 0.06 + 1e-9, 2.5e-3)
+    write(f"pair_{code}_curve.dat", curve, vdd / 2, 0.0)
 
 
 def known_pair(positive, negative):
@@ -200,6 +203,10 @@ def test_pair_fit_fails_on_a_missing_offset(tmp_path):
     u_t = model.thermal_voltage(27)
     write_pair_runs(tmp_path, known_pair(3e-12, 3e-12), u_t)
     (tmp_path / "pair_01_10mv.dat").unlink()
+    with pytest.raises(MeasureError):
+        characterise.fit_pair(tmp_path, u_t, "01")
+    write_pair_runs(tmp_path, known_pair(3e-12, 3e-12), u_t)
+    (tmp_path / "pair_01_curve.dat").unlink()
     with pytest.raises(MeasureError):
         characterise.fit_pair(tmp_path, u_t, "01")
 
