@@ -313,3 +313,46 @@ and a clamp of the FG-side gate, which made it worse. A pair large enough
 for the row (tens of um2) would slow the FG-side gate and load S, so the row
 needs another way to bound the pair's currents, and it stays listed.
 
+
+Model: Miller capacitance read from the wrong side
+--------------------------------------------------
+The first fit of the model took the Miller branch from the current that a
+shorted OUT draws per volt on X. That current holds the output stage's
+transconductance as well, whose class-AB control lags by a pole near
+1.3 MHz, so its imaginary part read as 4.4 pF where the drawn capacitor is
+1.47 pF. The model's upper edge came out at 5.6 kHz against 15.8 kHz for
+the transistors at tt. The Miller branch is now taken from the other side,
+the current into a shorted X per volt on OUT, less the first stage's share
+through C2 and FG, and the output stage's lag is fitted as a pole of its
+own. The upper edge then agrees within 0.5% at the three corners.
+
+Model: pair sweeps and the open amplifier
+-----------------------------------------
+The pair's block run holds FG at VREF and sweeps the feedback side with the
+loop open. With OUT and X free, the open amplifier's high-gain nodes made
+ngspice step gmin at every sweep point, and one corner's pair run took more
+than 20 minutes. OUT and X are now held through 1 ohm during the sweeps,
+which leaves the pair's currents unchanged, and they are released for the
+open-loop run that gives OUT's limits. The full curve is swept only within
+60 mV of FG, and the saturation currents come from the two ends of each
+sweep.
+
+Model: saturation currents far from VREF
+----------------------------------------
+A slope of ln I fitted within 10 mV of VREF was first used for any FG.
+During the supply-ramp record FG moves hundreds of millivolts off VREF and
+the extrapolated current grew without bound. The block run now takes both
+saturation currents at FG - VREF of 0, 10, 30, 100 and 300 mV either way.
+The current out of FG grows about 15 times per 100 mV above VREF and
+vanishes 300 mV below it, while the current into FG moves by about 2%, so
+the model interpolates the table in the logarithm and holds its ends.
+
+Sequencer: power-on flag
+------------------------
+The flag that selects the long preset count after a power-on release was
+first written with two asynchronous controls, set by por and cleared by EN
+low. Yosys with read_slang does not map a flop with two asynchronous loads,
+so the flag is set asynchronously by por and cleared on the rising edge of
+EN while por is low. The outputs are the same in every case, because a wake
+after a clear with por low always starts with EN rising, and the flag
+settles two clock edges before the counter reads it.
