@@ -35,7 +35,7 @@ def load(path):
         raise MeasureError(f"{path}: not JSON ({error})") from None
     try:
         return model.Parameters.from_dict(values)
-    except TypeError as error:
+    except (TypeError, KeyError, AttributeError) as error:
         raise MeasureError(f"{path}: not a parameter set ({error})") from None
 
 
