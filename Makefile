@@ -144,13 +144,12 @@ model-temperature: all
 	$(PYTHON) -m punlow.records temperature $(foreach t,$(MODEL_TEMPERATURES),build/model/tt_$(t)c/spec/model/tt_$(t)c/parameters.json) \
 	  --write build/model/lower_edge_temperature.csv | tee build/model/temperature.log
 
-# the walk under mismatch from the model, then one transistor run of sample 1 started at its point
+# the walk under mismatch from the model, then one transistor run of sample 1 started at its point,
+# on that sample's own header and netlist
 WALK_SAMPLES := 1 2 3 4 5 6 7 8
 
 model-walk: all
 	@mkdir -p build/model
 	signoff sim $(CONFIG) model --corner tt --samples 8 --out build/model/walk > build/model/walk.log
 	$(PYTHON) -m punlow.records walk $(foreach k,$(WALK_SAMPLES),build/model/walk/spec/model/tt_sample_$(k)/parameters.json) \
-	  --start-sample 1 --write-start build/model/walk_start.inc | tee build/model/walk_model.log
-	signoff sim tests/cases/walk_start.toml walk_start --corner tt --samples 1 --out build/model/walk_start \
-	  | tee build/model/walk_start.log
+	  --start-sample 1 --transistor-check build/model/walk_start | tee build/model/walk_model.log

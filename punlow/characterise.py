@@ -27,13 +27,14 @@ SMALL_SIGNAL_V = 0.02
 NO_CURRENT = 1e-17
 
 
-def run_deck(name, body, directory, header, netlist, timeout):
+def run_deck(name, body, directory, header, netlist, timeout, tone_amplitude=0.0, environment=None):
     """One ngspice run on the signoff header and netlist; a failed run raises."""
     deck = directory / f"{name}.sp"
     deck.write_text(
         f"punlow model: {name}\n"
         f".include {header}\n"
         f".include {netlist}\n"
+        f".param tone_amplitude={tone_amplitude:.6g}\n"
         f".include {DECKS / 'circuit.inc'}\n"
         f"{body}\n"
         ".end\n")
@@ -41,7 +42,8 @@ def run_deck(name, body, directory, header, netlist, timeout):
     with open(log, "w") as handle:
         try:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
+                                    stderr=subprocess.STDOUT, timeout=timeout,
+                                    env=environment)
         except subprocess.TimeoutExpired:
             raise MeasureError(f"{name}: ngspice ran past {timeout} s") from None
     text = log.read_text(errors="replace")
@@ -250,14 +252,14 @@ def characterise(directory, header, netlist, temperature_c, vdd, timeout=600):
     out_low, out_high = open_loop_limits(directory)
     parameters = model.Parameters(
         temperature_c=temperature_c, vdd=vdd, pairs=pairs, leakage_a=leakage,
-        offset_v=1e-3 * _printed(amplifier_log, "fg_minus_vref_mv"),
+        offset_v=1e-3 * printed(amplifier_log, "fg_minus_vref_mv"),
         noise_white_v2=white, noise_corner_hz=corner, pair_noise_a2=pair_noise,
         out_low_v=out_low, out_high_v=out_high, **values)
     transistors = transistor_figures(directory, amplifier_log)
     return parameters, transistors
 
 
-def _printed(log, name):
+def printed(log, name):
     for line in log.splitlines():
         fields = line.split("=")
         if len(fields) == 2 and fields[0].strip() == name:
@@ -270,8 +272,8 @@ def transistor_figures(directory, log):
     edges = band_edges(record.scale, gain_db(record.vector("gain")))
     return dict(gain_1k_db=edges.gain_1k_db, upper_edge_hz=edges.upper_edge_hz,
                 lower_edge_hz=edges.lower_edge_hz,
-                input_noise_uvrms=_printed(log, "input_noise_uvrms"),
-                out_minus_vref_mv=_printed(log, "out_minus_vref_mv"))
+                input_noise_uvrms=printed(log, "input_noise_uvrms"),
+                out_minus_vref_mv=printed(log, "out_minus_vref_mv"))
 
 
 def model_figures(parameters):

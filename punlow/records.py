@@ -2,13 +2,14 @@ import argparse
 import csv
 import json
 import math
+import os
 import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from punlow import model
+from punlow import characterise, model
 from punlow.measure import MeasureError, band_edges, gain_db, read_wrdata
 
 RAIL_MARGIN = 0.15
@@ -77,9 +78,13 @@ def ramp_record(p, code):
     return figures, time, v_in, out
 
 
+def tone_amplitude(p):
+    """IN's amplitude that the thd bench uses for VDD - 0.3 V peak to peak at OUT."""
+    return (p.vdd - 2 * RAIL_MARGIN) / (2 * TONE_GAIN)
+
+
 def tone(p, time):
-    amplitude = (p.vdd - 2 * RAIL_MARGIN) / (2 * TONE_GAIN)
-    return p.vdd / 2 + amplitude * np.sin(2 * math.pi * TONE_HZ * time)
+    return p.vdd / 2 + tone_amplitude(p) * np.sin(2 * math.pi * TONE_HZ * time)
 
 
 def stacked(samples, code):
@@ -97,6 +102,28 @@ def walk_record(samples, code=model.NOMINAL_CODE, seconds=WALK_SECONDS, out_star
     out, _ = model.simulate(p, time, tone(p, time), code, out_start=out_start)
     kept = time >= seconds - WALK_KEPT
     return 1e3 * (out[kept].mean(axis=0) - p.vdd / 2)
+
+
+def transistor_walk(p, walk_mv, sample_directory, directory, timeout=3600):
+    """One transistor run of the tone on the sample's own header and netlist, so with its
+    own mismatch, started with OUT at the model's settled walk and FG at VREF plus offset."""
+    directory.mkdir(parents=True, exist_ok=True)
+    vref = p.vdd / 2
+    body = (f".ic v(out)={vref + 1e-3 * walk_mv:.6f} v(xcore.fg)={vref + p.offset_v:.6f}\n"
+            + (characterise.DECKS / "walk_start.inc").read_text())
+    # the same ngspice settings as the block runs, from the folder that signoff sim wrote
+    settings = sample_directory.parents[2] / "spice"
+    if not (settings / ".spiceinit").is_file():
+        raise MeasureError(f"{settings}: no .spiceinit from the block runs")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(settings))
+    log = characterise.run_deck(
+        "walk_start", body, directory, sample_directory / "header.spice",
+        sample_directory / "cells.spice", timeout, tone_amplitude=tone_amplitude(p),
+        environment=environment)
+    early = characterise.printed(log, "walk_early_mv")
+    late = characterise.printed(log, "walk_late_mv")
+    return {"model_walk_mv": float(walk_mv), "transistor_walk_early_mv": early,
+            "transistor_walk_late_mv": late, "transistor_drift_mv": late - early}
 
 
 def lower_edges(p):
@@ -155,15 +182,14 @@ def _run_walk(arguments):
     walks = walk_record(samples)
     for path, walk in zip(arguments.parameters, walks):
         print(f"{path}: walk_mv = {walk:.4g}")
-    if arguments.write_start:
-        if not 1 <= arguments.start_sample <= len(samples):
+    if arguments.transistor_check:
+        index = arguments.start_sample - 1
+        if not 0 <= index < len(samples):
             raise MeasureError(f"no sample {arguments.start_sample} among {len(samples)}")
-        chosen = samples[arguments.start_sample - 1]
-        vref = chosen.vdd / 2
-        Path(arguments.write_start).write_text(
-            f"* written by python3 -m punlow.records walk from {arguments.parameters[arguments.start_sample - 1]}\n"
-            f".ic v(out)={vref + 1e-3 * walks[arguments.start_sample - 1]:.6f} "
-            f"v(xdut.xcore.fg)={vref + chosen.offset_v:.6f}\n")
+        figures = transistor_walk(samples[index], walks[index],
+                                  Path(arguments.parameters[index]).parent,
+                                  Path(arguments.transistor_check))
+        print_figures(figures)
     mean, sigma = float(walks.mean()), float(walks.std(ddof=1)) if len(walks) > 1 else 0.0
     print_figures({"walk_mean_mv": mean, "walk_sigma_mv": sigma,
                    "walk_low_3sigma_mv": mean - 3 * sigma, "walk_high_3sigma_mv": mean + 3 * sigma})
@@ -184,7 +210,8 @@ def _parser():
     walk = commands.add_parser("walk", help="OUT's DC walk at full swing under mismatch")
     walk.add_argument("parameters", nargs="+")
     walk.add_argument("--start-sample", type=int, default=1)
-    walk.add_argument("--write-start")
+    walk.add_argument("--transistor-check", metavar="DIRECTORY",
+                      help="run the start sample's transistors from the model's walk there")
     walk.set_defaults(run=_run_walk)
     return parser
 

@@ -3,7 +3,7 @@
 vdd vdd 0 {vdd}
 vref vref_source 0 {vdd/2}
 rref vref_source vref 1k
-vin in_source 0 {vdd/2}
+vin in_source 0 dc {vdd/2} sin({vdd/2} {tone_amplitude} 1k 0 0 0)
 rin in_source in 1k
 ven en_source 0 {vdd}
 ren en_source en 1k

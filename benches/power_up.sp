@@ -1,0 +1,46 @@
+punlow power up: VDD ramped from 0 V with EN tied high, OUT at READY against its settled value
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/punlow.spice
+.include load.inc
+.param vdd=1.8 ramp=10m
+
+* the longest VDD ramp of the datasheet, analog and logic supplies together
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vddd vddd 0 pwl(0 0 {ramp} {vdd})
+
+* the reference stays at mid-supply, IN is a rail that comes up with VDD, code 01 tied
+evref vref_source 0 vdd 0 0.5
+rref vref_source vref 1k
+ein in_source 0 vdd 0 0.5
+rin in_source in 1k
+rtrim0 vdd trim0 1k
+rtrim1 0 trim1 1k
+
+* EN tied to VDD, CLK from the bench from time zero
+ren vdd en 1k
+vclk clk_source 0 pulse(0 {vdd} 10u 1n 1n {0.5/32768-1n} {1/32768})
+rclk clk_source clk 1k
+
+.include ../spice/sequencer_cosim.spice
+xsequencer en clk seq_por seq_bias_en seq_preset seq_ready seq_boost vddd 0 sequencer_cosim vddd={vdd}
+xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_preset seq_ready seq_boost seq_por punlow
+cready ready 0 5f
+
+* the record runs 12 ms past READY, three adaptation time constants of ss_cold, for the
+* settled value
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(ready) v(xdut.preset) v(vdd) v(seq_por)
+tran 1u 40m 0 2u
+let final_vdd = v(vdd)[length(v(vdd))-1]
+let ready_share = v(ready)/final_vdd
+let preset_share = v(xdut.preset)/final_vdd
+let por_share = v(seq_por)/final_vdd
+meas tran por_release_ms when por_share=0.5 fall=1
+let por_release_ms = 1e3*por_release_ms
+print por_release_ms
+wrdata power_up.dat v(out) ready_share preset_share
+.endc
+.end
