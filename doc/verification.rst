@@ -91,6 +91,23 @@ Benches
        inside the drawn core, so the bench takes its schematic from the
        core netlist, whose DC resistance a capacitance-only extraction
        keeps
+   * - model
+     - upper_edge_error_pct, the model's and the transistors' edges, gain
+       and noise, and the fitted parameters
+     - command bench ``python3 -m punlow.characterise`` on the extracted
+       core and bias at the corner: the block runs below, the model's
+       parameters fitted from them (``parameters.json`` in the run folder),
+       and the model's transfer function against the closed loop's ac
+       response of the same operating point
+   * - sequencer
+     - failures, reset_unknowns
+     - ``make sequencer-bench``: the self-checking testbench and the reset
+       test in Icarus
+   * - flow
+     - setup_slack_ns, hold_slack_ns, route_violations
+     - ``flow/run.sh``: the sequencer through the OpenROAD flow on
+       sky130hd, timed at the slow and fast Liberty corners with a 5%
+       derate on the routed design
    * - core_ac (``signoff/core.toml``)
      - gain_1k_db
      - the drawn core alone, fed by the drawn bias
@@ -100,6 +117,123 @@ the core's schematic, from ``tests/cases/design.toml``: ``make headroom``
 prints V_DS - V_DSsat of every stacked branch at ss_cold, ``make pair`` the
 adaptation pair's two saturation currents over the output range, and
 ``make quiescent-branch`` the output stage's quiescent current.
+
+Model
+-----
+
+The model (``punlow/model.py``) is the C4 written as three nodes, FG, X
+(the first stage's output) and OUT: C1 from IN and C2 from OUT onto FG with
+FG's own capacitance, the pair's conductance across C2, the first stage's
+gm1 into X with its output conductance, capacitance and mirror pole, the
+Miller branch (Cc in series with RZ) from X to OUT, and the output stage's
+gm2 into OUT with its conductance, its pole and the bench load. The pair
+follows I+ tanh(v / 2nU_T) above zero and I- tanh(v / 2nU_T) below, with
+both saturation currents tabulated against FG - VREF. Noise is the first
+stage's input voltage noise (white plus 1/f) and the current noise into
+FG.
+
+Its parameters come from block runs of the extracted core and bias at the
+same corner, all on the closed loop's operating point, so that the core is
+biased as in the product:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Gives
+   * - X shorted to AC ground, VREF driven
+     - gm1 and the mirror pole
+   * - OUT shorted, current into X
+     - go1 and X's capacitance, gm2 and its pole
+   * - X shorted, current into OUT
+     - the Miller branch (from the current into X), go2 and OUT's
+       capacitance, C2 against FG's total
+   * - X and OUT shorted, current into FG, then IN driven
+     - FG's total capacitance and C1
+   * - loop open, FG held at VREF and at 10, 30, 100 and 300 mV either
+       side, the feedback side swept
+     - I+ and I- at every code and offset, the slope factor n, the
+       leakage into FG
+   * - noise of the current into a shorted X, and into a shorted FG
+     - the first stage's input noise, the pair's current noise
+   * - FG swept with the loop open
+     - OUT's limits
+
+A short is a 1 F capacitor behind a zero-volt source switched in by
+``alter``, so the operating point is the same in every run. The model's
+upper edge is compared with the closed loop's ac response on the same
+operating point, which is row ``model_upper_edge``.
+
+The long records are make targets outside CI, each on parameters from one
+``signoff sim`` of bench ``model``: ``make model-ramp`` (ss_cold, code 00),
+``make model-temperature`` (tt at seven temperatures from 0 to 70 C,
+``tests/cases/model_temperature.toml``) and ``make model-walk`` (8
+mismatch samples at tt, then one transistor run of sample 1 started from
+the model's walk, on that sample's own header and netlist). A mismatch
+sample of the model's decks draws the same devices as the benches', because
+core and bias are instantiated in the same order: the offset of sample 1
+is -0.874 mV in both the model's amplifier run and bench ``offset``.
+
+Sequencer
+---------
+
+``tb/sequencer_tb.sv`` holds a reference model of the sequencer, written
+from its behaviour and not from the RTL, and compares all four outputs 1 ns
+after every clock edge, every change of EN or por and every change of an
+output, and checks the clock edge on which each output moves in every wake.
+It covers a wake by EN, EN dropped at every step of the short count and at
+several steps of the long one, EN pulses shorter than a clock period at
+several phases, por during a wake and during power-down, a por release with
+EN high against a wake by EN after a por release with EN low, and the boost
+cycles. It fails when it makes fewer than 50,000 checks or overruns its time
+limit.
+
+``tb/sequencer_reset_tb.sv`` powers up six copies side by side: EN high
+from time zero with por released after 2 ms, the same with the clock
+starting only after the release, EN high with por released 5 ns after a
+clock edge, EN low at power-up raised after and before the release, and
+EN low with por held low. Every input is x until 1 ns, when por rises and
+the clear starts, and every output is sampled from 1.001 ns, 1 ps after
+every edge of any port and on a 100 ns grid. Any x or z is counted.
+
+``flow/run.sh`` takes ``rtl/sequencer.sv`` through the kit's OpenROAD flow
+(``flow/sequencer/config.mk``, ``constraint.sdc``) on an 80 by 80 um die
+with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and
+reads the worst setup and hold slack of each corner from the routed design,
+and the detailed router's last violation count. The removal check of the
+asynchronous clear is waived, because every flop but the synchroniser's
+first stage holds its reset value at a release, and the power-on flag,
+clocked by EN, is untimed.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to
+a copy of the project, and each must fail its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Row that must fail
+   * - ``trim_decode``
+     - a trim switch of code 11 decoded from TRIM0, schematic and layout
+     - ``lower_edge``
+   * - ``fg_leak``
+     - 1 pA onto FG at the top level
+     - ``operating_offset``
+   * - ``tail_mirror``
+     - half the tail mirror's fingers on VDD, schematic and layout; the
+       model's gm1 moves with it
+     - ``upper_edge``
+   * - ``por_count_width``
+     - the counter sized from the short counts only, so the long preset
+       ends after 8 cycles
+     - ``sequencer_bench``
+   * - ``fg_via_missing`` (``signoff/core.toml``)
+     - a via missing on FG in the layout
+     - LVS
 
 Crossings
 ---------

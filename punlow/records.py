@@ -187,8 +187,8 @@ def _run_walk(arguments):
         if not 0 <= index < len(samples):
             raise MeasureError(f"no sample {arguments.start_sample} among {len(samples)}")
         figures = transistor_walk(samples[index], walks[index],
-                                  Path(arguments.parameters[index]).parent,
-                                  Path(arguments.transistor_check))
+                                  Path(arguments.parameters[index]).resolve().parent,
+                                  Path(arguments.transistor_check).resolve())
         print_figures(figures)
     mean, sigma = float(walks.mean()), float(walks.std(ddof=1)) if len(walks) > 1 else 0.0
     print_figures({"walk_mean_mv": mean, "walk_sigma_mv": sigma,
