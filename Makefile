@@ -104,3 +104,7 @@ build/sequencer/stat.txt: rtl/sequencer.sv
 leakage: build/sequencer/stat.txt
 	@for corner in tt_025C_1v80 ff_100C_1v95; do echo "$$corner"; \
 	  $(PYTHON) -m punlow.liberty $(LIBERTY)/sky130_fd_sc_hd__$$corner.lib --stat $< $(INTERFACE_CELLS); done
+
+# power-on clear
+CELLS += por
+netlists: build/xschem/por.spice
