@@ -108,3 +108,4 @@ leakage: build/sequencer/stat.txt
 # power-on clear
 CELLS += por
 netlists: build/xschem/por.spice
+layout: build/layout/por.mag

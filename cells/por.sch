@@ -11,11 +11,11 @@ T {reference} 240 -1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -900 0 0 {name=M1
 W=75
 L=4
-nf=15
+nf=10
 mult=1
-ad=11.6 as=11.6
-pd=84.64 ps=84.64
-nrd=0.058 nrs=0.058
+ad=10.875 as=13.05
+pd=77.9 ps=93.48
+nrd=0.038667 nrs=0.038667
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -260,6 +260,10 @@ C {devices/lab_pin.sym} 1570 -300 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1570 -330 0 1 {name=l61 sig_type=std_logic lab=compare}
 C {devices/lab_pin.sym} 1570 -270 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {holds compare low at power-up} 1490 -255 0 0 0.16 0.16 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=C5 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -330 0 1 {name=l63 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 1800 -270 0 1 {name=l64 sig_type=std_logic lab=compare}
+T {release drags compare along, ahead of the kick back from hold} 1740 -255 0 0 0.16 0.16 {}
 T {power-up detector} 240 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M15
 W=0.42
@@ -273,10 +277,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 0 0 0 {name=l63 sig_type=std_logic lab=release}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l64 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l66 sig_type=std_logic lab=stack}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l65 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l68 sig_type=std_logic lab=stack}
 T {cuts the stack once released} 240 45 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 0 0 0 {name=M16
 W=0.42
@@ -290,10 +294,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 530 0 0 0 {name=l67 sig_type=std_logic lab=stack_mid}
-C {devices/lab_pin.sym} 570 0 0 1 {name=l68 sig_type=std_logic lab=stack}
-C {devices/lab_pin.sym} 570 -30 0 1 {name=l69 sig_type=std_logic lab=stack}
-C {devices/lab_pin.sym} 570 30 0 1 {name=l70 sig_type=std_logic lab=stack_mid}
+C {devices/lab_pin.sym} 530 0 0 0 {name=l69 sig_type=std_logic lab=stack_mid}
+C {devices/lab_pin.sym} 570 0 0 1 {name=l70 sig_type=std_logic lab=stack}
+C {devices/lab_pin.sym} 570 -30 0 1 {name=l71 sig_type=std_logic lab=stack}
+C {devices/lab_pin.sym} 570 30 0 1 {name=l72 sig_type=std_logic lab=stack_mid}
 T {pmos diode in its own well} 490 45 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M17
 W=0.42
@@ -307,27 +311,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 0 0 0 {name=l71 sig_type=std_logic lab=stack_mid}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l73 sig_type=std_logic lab=stack_mid}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l74 sig_type=std_logic lab=stack_out}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l73 sig_type=std_logic lab=stack_mid}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l75 sig_type=std_logic lab=stack_mid}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l76 sig_type=std_logic lab=stack_out}
 T {nmos diode, long for about 1.1 V in all} 740 45 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1050 0 0 0 {name=M18
-W=50
+W=52.5
 L=4
-nf=10
+nf=7
 mult=1
-ad=7.25 as=8.7
-pd=52.9 ps=63.48
-nrd=0.058 nrs=0.058
+ad=8.7 as=8.7
+pd=62.32 ps=62.32
+nrd=0.038667 nrs=0.038667
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1030 0 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1070 0 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1070 -30 0 1 {name=l77 sig_type=std_logic lab=stack_out}
-C {devices/lab_pin.sym} 1070 30 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1030 0 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1070 0 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1070 -30 0 1 {name=l79 sig_type=std_logic lab=stack_out}
+C {devices/lab_pin.sym} 1070 30 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {leakage sink of the stack} 990 45 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M19
 W=0.42
@@ -341,10 +345,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l79 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1320 0 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 -30 0 1 {name=l81 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 30 0 1 {name=l82 sig_type=std_logic lab=feed}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l81 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l84 sig_type=std_logic lab=feed}
 T {mirror raises undervolt} 1240 45 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 0 0 0 {name=M20
 W=0.42
@@ -358,10 +362,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1530 0 0 0 {name=l83 sig_type=std_logic lab=release}
-C {devices/lab_pin.sym} 1570 0 0 1 {name=l84 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1570 -30 0 1 {name=l85 sig_type=std_logic lab=feed}
-C {devices/lab_pin.sym} 1570 30 0 1 {name=l86 sig_type=std_logic lab=undervolt}
+C {devices/lab_pin.sym} 1530 0 0 0 {name=l85 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 1570 0 0 1 {name=l86 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1570 -30 0 1 {name=l87 sig_type=std_logic lab=feed}
+C {devices/lab_pin.sym} 1570 30 0 1 {name=l88 sig_type=std_logic lab=undervolt}
 T {no feed once released} 1490 45 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M21
 W=0.42
@@ -375,10 +379,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l87 sig_type=std_logic lab=stack_out}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l89 sig_type=std_logic lab=undervolt}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l89 sig_type=std_logic lab=stack_out}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l91 sig_type=std_logic lab=undervolt}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {lowers undervolt once the stack conducts} 1740 45 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 0 0 0 {name=M22
 W=0.42
@@ -392,33 +396,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2030 0 0 0 {name=l91 sig_type=std_logic lab=release}
-C {devices/lab_pin.sym} 2070 0 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2070 -30 0 1 {name=l93 sig_type=std_logic lab=undervolt}
-C {devices/lab_pin.sym} 2070 30 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2030 0 0 0 {name=l93 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 2070 0 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2070 -30 0 1 {name=l95 sig_type=std_logic lab=undervolt}
+C {devices/lab_pin.sym} 2070 30 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {holds undervolt low once released} 1990 45 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 0 0 0 {name=C4 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 -30 0 1 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2300 30 0 1 {name=l96 sig_type=std_logic lab=undervolt}
+C {devices/lab_pin.sym} 2300 -30 0 1 {name=l97 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2300 30 0 1 {name=l98 sig_type=std_logic lab=undervolt}
 T {undervolt follows a fast ramp} 2240 45 0 0 0.16 0.16 {}
 T {outputs} 240 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=M23
-W=0.42
+W=1
 L=0.5
 nf=1
 mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.690476 nrs=0.690476
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 300 0 0 {name=l97 sig_type=std_logic lab=compare}
-C {devices/lab_pin.sym} 320 300 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 270 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l100 sig_type=std_logic lab=hold}
-T {long enough to leak little} 240 345 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l99 sig_type=std_logic lab=compare}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l102 sig_type=std_logic lab=hold}
+T {raises hold early on a fast ramp} 240 345 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 300 0 0 {name=M24
 W=0.42
 L=0.5
@@ -431,10 +435,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 530 300 0 0 {name=l101 sig_type=std_logic lab=compare}
-C {devices/lab_pin.sym} 570 300 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 570 270 0 1 {name=l103 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 570 330 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 530 300 0 0 {name=l103 sig_type=std_logic lab=compare}
+C {devices/lab_pin.sym} 570 300 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 570 270 0 1 {name=l105 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 570 330 0 1 {name=l106 sig_type=std_logic lab=VSS}
 T {long enough to leak little} 490 345 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M25
 W=0.42
@@ -448,10 +452,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 300 0 0 {name=l105 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l108 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l107 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l110 sig_type=std_logic lab=release}
 T {inverter} 740 345 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 300 0 0 {name=M26
 W=0.42
@@ -465,28 +469,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1030 300 0 0 {name=l109 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1070 300 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1070 270 0 1 {name=l111 sig_type=std_logic lab=release}
-C {devices/lab_pin.sym} 1070 330 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1030 300 0 0 {name=l111 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1070 300 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1070 270 0 1 {name=l113 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 1070 330 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {inverter} 990 345 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=M27
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 300 0 0 {name=M27
 W=0.42
-L=0.5
+L=4
 nf=1
 mult=1
 ad=0.1218 as=0.1218
 pd=1.42 ps=1.42
 nrd=0.690476 nrs=0.690476
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 300 0 0 {name=l113 sig_type=std_logic lab=release}
-C {devices/lab_pin.sym} 1320 300 0 1 {name=l114 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 270 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 330 0 1 {name=l116 sig_type=std_logic lab=POR}
-T {drives the sequencer input} 1240 345 0 0 0.16 0.16 {}
+C {devices/lab_pin.sym} 1280 300 0 0 {name=l115 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 1320 300 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 270 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 330 0 1 {name=l118 sig_type=std_logic lab=POR}
+T {lvt, conducts early on a fast ramp, long for leakage} 1240 345 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 300 0 0 {name=M28
 W=0.42
 L=0.5
@@ -499,66 +503,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1530 300 0 0 {name=l117 sig_type=std_logic lab=release}
-C {devices/lab_pin.sym} 1570 300 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1570 270 0 1 {name=l119 sig_type=std_logic lab=POR}
-C {devices/lab_pin.sym} 1570 330 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1530 300 0 0 {name=l119 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 1570 300 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1570 270 0 1 {name=l121 sig_type=std_logic lab=POR}
+C {devices/lab_pin.sym} 1570 330 0 1 {name=l122 sig_type=std_logic lab=VSS}
 T {drives the sequencer input} 1490 345 0 0 0.16 0.16 {}
-T {wire loads} 240 480 0 0 0.3 0.3 {}
-T {estimated wire loads of the main nets} 240 520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 600 0 0 {name=C10
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 300 570 0 1 {name=l121 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 300 630 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 600 0 0 {name=C11
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 420 570 0 1 {name=l123 sig_type=std_logic lab=clamp}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 540 600 0 0 {name=C12
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 540 570 0 1 {name=l125 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 540 630 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 660 600 0 0 {name=C13
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 660 570 0 1 {name=l127 sig_type=std_logic lab=compare}
-C {devices/lab_pin.sym} 660 630 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 780 600 0 0 {name=C14
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 780 570 0 1 {name=l129 sig_type=std_logic lab=undervolt}
-C {devices/lab_pin.sym} 780 630 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 900 600 0 0 {name=C15
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 900 570 0 1 {name=l131 sig_type=std_logic lab=sink}
-C {devices/lab_pin.sym} 900 630 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1020 600 0 0 {name=C16
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l133 sig_type=std_logic lab=stack_out}
-C {devices/lab_pin.sym} 1020 630 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1140 600 0 0 {name=C17
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 1140 570 0 1 {name=l135 sig_type=std_logic lab=POR}
-C {devices/lab_pin.sym} 1140 630 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 270 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1800 330 0 1 {name=l124 sig_type=std_logic lab=hold}
+T {hold follows a fast ramp before the inverters can} 1740 345 0 0 0.16 0.16 {}
