@@ -475,13 +475,13 @@ C {devices/lab_pin.sym} 1070 270 0 1 {name=l113 sig_type=std_logic lab=release}
 C {devices/lab_pin.sym} 1070 330 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {inverter} 990 345 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 300 0 0 {name=M27
-W=0.42
+W=0.84
 L=4
 nf=1
 mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.690476 nrs=0.690476
+ad=0.2436 as=0.2436
+pd=2.26 ps=2.26
+nrd=0.345238 nrs=0.345238
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -508,7 +508,7 @@ C {devices/lab_pin.sym} 1570 300 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1570 270 0 1 {name=l121 sig_type=std_logic lab=POR}
 C {devices/lab_pin.sym} 1570 330 0 1 {name=l122 sig_type=std_logic lab=VSS}
 T {drives the sequencer input} 1490 345 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C6 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 270 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1800 330 0 1 {name=l124 sig_type=std_logic lab=hold}
 T {hold follows a fast ramp before the inverters can} 1740 345 0 0 0.16 0.16 {}

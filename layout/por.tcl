@@ -17,6 +17,7 @@ set stack_l 8
 set switch_w 0.42
 set switch_l 0.5
 set pull_w 1
+set driver_w 0.84
 set driver_l 4
 set detect_l 1
 
@@ -26,7 +27,7 @@ set sink_cap 2
 set clamp_cap 2.5
 set undervolt_cap 2
 set feedback_cap 2.5
-set hold_cap 3
+set hold_cap 4
 set plate_margin 1.2
 
 drc off
@@ -216,7 +217,7 @@ set pmos [list \
     [island pfet $switch_w $switch_l {feed undervolt} {release}] \
     [island pfet $pull_w $switch_l {hold VDD} {compare}] \
     [island pfet $switch_w $switch_l {VDD release} {hold}] \
-    [island pfetlvt $switch_w $driver_l {VDD POR} {release}]]
+    [island pfetlvt $driver_w $driver_l {VDD POR} {release}]]
 
 set y 1.4
 set right 0
