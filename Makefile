@@ -109,3 +109,4 @@ leakage: build/sequencer/stat.txt
 CELLS += por
 netlists: build/xschem/por.spice
 layout: build/layout/por.mag
+CROSSING_BENCHES += por
