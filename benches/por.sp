@@ -42,6 +42,12 @@ foreach ramp 10u 1m 10m
   tran 10u 100m
   set ramp_plots = ( $ramp_plots $curplot )
 end
+
+* power cycle: up in 10 ms, down in 1 ms, 10 ms off, up again in 10 ms
+set cycle_start = 51m
+alter @vdd[pwl] = [ 0 0 10m $&supply_final 40m $&supply_final 41m 0 51m 0 61m $&supply_final 100m $&supply_final ]
+tran 10u 100m
+set cycle_plot = $curplot
 .endc
 
 .include por_measure.inc

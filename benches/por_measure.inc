@@ -2,7 +2,8 @@
 
 * The deck names slow_plot (supply up to supply_final, held to hold_end, then down to zero),
 * current_plot (held at 1.62 V to 60 ms, then at 1.98 V to 120 ms), asserted_plot (held at
-* 1.0 V to 60 ms) and ramp_plots (supply up to supply_final and held to the end), and gives
+* 1.0 V to 60 ms), ramp_plots (supply up to supply_final and held to the end) and cycle_plot
+* (powered, switched off, then up again from cycle_start and held to the end), and gives
 * supply_final as a vector, from .csparam. Each holds v(vdd), v(por) and i(vdd).
 .control
 * POR is judged from 0.9 V of supply up; below it a 10 us ramp outruns the output inverter
@@ -73,13 +74,21 @@ print asserted_current_na
 let glitches = $glitch_total + (por_asserted lt 0.9)
 set glitch_total = "$&glitches"
 
-* power-up ramps
+* power-up ramps, the last one after a power cycle that leaves charge on the inner nodes
+set ramp_starts = ( )
+foreach ramp_plot $ramp_plots
+  set ramp_starts = ( $ramp_starts 0 )
+end
+set ramp_plots = ( $ramp_plots $cycle_plot )
+set ramp_starts = ( $ramp_starts $cycle_start )
 foreach ramp_plot $ramp_plots
   setplot $ramp_plot
+  set ramp_start = $ramp_starts[1]
+  shift ramp_starts
   let ramp_end = time[length(time)-1]
   let t_valid = -1
   let t_release = -1
-  meas tran t_valid when v(vdd)=$valid_v rise=1
+  meas tran t_valid when v(vdd)=$valid_v rise=1 from=$ramp_start
   meas tran t_release when v(por)=$&supply_final/2 fall=last from=$&t_valid
   if t_valid < 0
     echo "Error: the supply in $ramp_plot never reaches $valid_v V"

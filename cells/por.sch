@@ -512,3 +512,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=C6 model=cap_mim_m3_1 W=4 L
 C {devices/lab_pin.sym} 1800 270 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1800 330 0 1 {name=l124 sig_type=std_logic lab=hold}
 T {hold follows a fast ramp before the inverters can} 1740 345 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2050 300 0 0 {name=M29
+W=0.42
+L=4
+nf=1
+mult=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2030 300 0 0 {name=l125 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2070 300 0 1 {name=l126 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2070 270 0 1 {name=l127 sig_type=std_logic lab=compare}
+C {devices/lab_pin.sym} 2070 330 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {drains compare while the supply is off, so a quick power cycle asserts again} 1990 345 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 300 0 0 {name=M30
+W=0.42
+L=4
+nf=1
+mult=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2280 300 0 0 {name=l129 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 300 0 1 {name=l130 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 270 0 1 {name=l131 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 2320 330 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {the same for release} 2240 345 0 0 0.16 0.16 {}

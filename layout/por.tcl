@@ -217,7 +217,8 @@ set pmos [list \
     [island pfet $switch_w $switch_l {feed undervolt} {release}] \
     [island pfet $pull_w $switch_l {hold VDD} {compare}] \
     [island pfet $switch_w $switch_l {VDD release} {hold}] \
-    [island pfetlvt $driver_w $driver_l {VDD POR} {release}]]
+    [island pfetlvt $driver_w $driver_l {VDD POR} {release}] \
+    [island pfetlvt $switch_w $driver_l {compare VSS release} {VDD VDD}]]
 
 set y 1.4
 set right 0

@@ -21,10 +21,13 @@ def figures_of(result):
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
 
-def known_deck(tmp_path, low_na, high_na):
+def known_deck(tmp_path, low_na=1.5, high_na=0.8, cycle_por=None):
     text = (CASES / "por_measure_known.sp").read_text()
     text = text.replace(".csparam low_na=1.5 high_na=0.8", f".csparam low_na={low_na} high_na={high_na}")
     text = text.replace(".include ../../benches/por_measure.inc", f".include {MEASURE}")
+    if cycle_por is not None:
+        text = text.replace("alter @vpor[pwl] = [ 0 0 7.778m 1.4 7.788m 0 51m 0 58.778m 1.4 58.788m 0 100m 0 ]",
+                            f"alter @vpor[pwl] = [ {cycle_por} ]")
     deck = tmp_path / "por_measure_known.sp"
     deck.write_text(text)
     return deck
@@ -50,6 +53,21 @@ def test_current_is_the_larger_of_both_supplies(tmp_path, low_na, high_na, worst
     assert figures["current_low_na"] == pytest.approx(low_na, rel=0.01)
     assert figures["current_high_na"] == pytest.approx(high_na, rel=0.01)
     assert figures["current_na"] == pytest.approx(worst, rel=0.01)
+
+
+def test_power_cycle_is_judged_from_its_second_ramp(tmp_path):
+    # POR comes back high on the second ramp but drops below 90% of VDD once before its release
+    dip = "0 0 7.778m 1.4 7.788m 0 51m 0 56m 0.9 56.1m 0.45 56.5m 0.495 56.6m 1.0 58.778m 1.4 58.788m 0 100m 0"
+    result = run_deck(known_deck(tmp_path, cycle_por=dip))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures_of(result)["glitch_count"] == 4
+
+
+def test_missing_release_after_power_cycle_fails(tmp_path):
+    result = run_deck(known_deck(tmp_path, cycle_por="0 0 7.778m 1.4 7.788m 0 100m 0"))
+    assert result.returncode != 0
+    assert "Error: POR is not released in" in result.stdout
+    assert "glitch_count" not in figures_of(result)
 
 
 def test_missing_release_fails():

@@ -41,6 +41,13 @@ set ramp_plots = ( $ramp_plots $curplot )
 alter @vpor[pwl] = [ 0 0 0.6111m 1.1 0.6211m 0.559 0.7m 0.63 0.71m 1.278 0.7778m 1.4 0.7878m 0 100m 0 ]
 tran 10u 100m
 set ramp_plots = ( $ramp_plots $curplot )
+
+* a clean power cycle: released at 1.4 V, off from 41 ms, up again from 51 ms and released at 1.4 V
+set cycle_start = 51m
+alter @vdd[pwl] = [ 0 0 10m 1.8 40m 1.8 41m 0 51m 0 61m 1.8 100m 1.8 ]
+alter @vpor[pwl] = [ 0 0 7.778m 1.4 7.788m 0 51m 0 58.778m 1.4 58.788m 0 100m 0 ]
+tran 10u 100m
+set cycle_plot = $curplot
 .endc
 
 .include ../../benches/por_measure.inc
