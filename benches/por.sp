@@ -12,7 +12,7 @@ xpor vdd 0 por por
 xseq por 0 0 vddd vddd seq_por sky130_fd_sc_hd__buf_1
 cwire por 0 2f
 
-* node currents are a few picoamperes at the slow cold corner, far under the default tolerances
+* the nodes carry picoamperes: with the default tolerances POR stays asserted after a 10 us ramp at ss_cold
 .option abstol=1e-15 chgtol=1e-18 method=gear
 
 .control
