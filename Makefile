@@ -153,3 +153,9 @@ model-walk: all
 	signoff sim $(CONFIG) model --corner tt --samples 8 --out build/model/walk > build/model/walk.log
 	$(PYTHON) -m punlow.records walk $(foreach k,$(WALK_SAMPLES),build/model/walk/spec/model/tt_sample_$(k)/parameters.json) \
 	  --start-sample 1 --transistor-check build/model/walk_start | tee build/model/walk_model.log
+
+# power-on clear
+CELLS += por
+netlists: build/xschem/por.spice
+layout: build/layout/por.mag
+CROSSING_BENCHES += por
