@@ -9,4 +9,6 @@ rready ready_source seq_ready 1k
 vboost boost_source 0 0
 rboost boost_source seq_boost 1k
 cready ready 0 5f
-xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_preset seq_ready seq_boost punlow
+xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_preset seq_ready seq_boost seq_por punlow
+* the sequencer's input that POR drives
+cpor seq_por 0 2f

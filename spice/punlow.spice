@@ -3,9 +3,10 @@
 .include core.spice
 
 * VDDD feeds the sequencer's standard cells, so VDD carries the analog current alone
-.subckt punlow VDD VSS VDDD IN VREF OUT READY TRIM0 TRIM1 SEQ_BIAS_EN SEQ_PRESET SEQ_READY SEQ_BOOST
+.subckt punlow VDD VSS VDDD IN VREF OUT READY TRIM0 TRIM1 SEQ_BIAS_EN SEQ_PRESET SEQ_READY SEQ_BOOST SEQ_POR
 xcore VDD VSS IN VREF OUT OUT ITAIL IABP IABN IREFP IREFN IREP EN ENB PRESET PRESETB TRIM0 TRIM1 BOOST core
 xbias VDD VSS EN ENB ITAIL IABP IABN IREFP IREFN IREP bias
+xpor VDD VSS SEQ_POR por
 
 * interface buffers
 xen SEQ_BIAS_EN VSS VSS VDDD VDDD EN sky130_fd_sc_hd__buf_1
