@@ -199,21 +199,131 @@ Source: bench ``ac`` of the same run, extracted.
 Input slope
 -----------
 
-The adaptation pair passes at most I_a into FG, so OUT clips when IN moves
-faster than I_a / C1. With I_a of 6.06 pA at tt and code 01 (``make pair``,
-schematic of the core) and C1 of 4.2 pF, the largest slope tracked is about
-1.4 V/s, and half that at code 00. This is a hand calculation from those
-two figures; the supply-ramp record that checks it waits for the model.
+The adaptation pair passes a bounded current into FG, so OUT clips when IN
+moves faster than the pair can follow. Into FG the bound is I+ and barely
+depends on FG, so a falling IN is tracked up to I+ / C1. Out of FG the
+bound I- grows about 15 times per 100 mV that FG rises above VREF, so a
+rising IN that outruns the pair lifts FG and is then tracked with OUT
+clipped. The model's records below are from ``make model-ramp``, the model
+with parameters from block runs of the extracted core and bias at ss_cold
+and code 00, the slowest case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record on IN, ss_cold, code 00
+     - OUT clipped (more than 0.15 V beyond a rail's reach)
+   * - Largest slope tracked, I+ / C1
+     - 0.49 V/s
+   * - Ramp from 0 to 1.2 V in 1 s
+     - from 92 ms (IN at 110 mV) until 1.08 s, 80 ms after the ramp ends
+   * - Droop step of 20 mV, then of 50 mV
+     - never
+   * - Droop step of 100 mV
+     - 68 ms
+   * - Droop step of 200 mV
+     - 270 ms
+
+A droop step larger than about 65 mV drives OUT beyond its range, and OUT
+stays clipped until the pair has moved the step's charge, C1 times the
+excess, at I+. At tt and code 01 the pair's current is 2.5 times larger
+and the clipped times are shorter in that ratio.
 
 Large signals
 -------------
 
 OUT's mean at full swing moves away from VREF as the pair rectifies the
-tone (``thd`` bench, 300 ms, without mismatch): -18.3 mV at tt, -15.8 mV at ss_cold and +75.1 mV at ff_hot. Under a 10 kHz
-ripple that swings OUT 0.66 V either side of VREF (``ripple`` bench), OUT's
-mean moves -12.3 mV at tt, +97.9 mV at ss_cold and -94.0 mV at ff_hot, which misses the project's 60 mV row at ss_cold and
-ff_hot. Under mismatch at tt (``make pair-walk``, 8 samples) the walk at
-full swing is -217 to +209 mV over the samples (sigma 167 mV), and four samples clip, with THD up to 4.7%.
+tone (``thd`` bench, 300 ms, without mismatch): -18.3 mV at tt, -15.8 mV at
+ss_cold and +75.1 mV at ff_hot. Under a 10 kHz ripple that swings OUT 0.66
+V either side of VREF (``ripple`` bench), OUT's mean moves -12.3 mV at tt,
++97.9 mV at ss_cold and -94.0 mV at ff_hot, which misses the project's 60
+mV row at ss_cold and ff_hot.
+
+Under mismatch the walk at full swing is set by the ratio of the pair's two
+saturation currents. The model (``make model-walk``, 0.6 s of the 1 kHz
+tone at tt, the mean of the last 100 ms) and the transistors (``make
+pair-walk``, 300 ms records, the mean of the last 10 ms, extracted) agree
+sample by sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+   * - Model (mV)
+     - +111
+     - +225
+     - -211
+     - +186
+     - +157
+     - -137
+     - -164
+     - +103
+   * - Transistors (mV)
+     - +91
+     - +209
+     - -217
+     - +165
+     - +133
+     - -141
+     - -168
+     - +81
+
+The model gives a sigma of 175 mV (mean and three sigma -491 to +558 mV),
+the transistors 167 mV. The transistor records were still drifting by 4 to
+11 mV over their last 90 ms. One transistor run of sample 1 started at the
+model's walk of +111 mV moved to +101 mV over 100 ms, towards the
+transistors' own +91 mV, so the model overstates this sample's walk by
+about 15 mV. Four of the eight samples clip at full swing, with THD up to
+4.7% (``make pair-walk``).
+
+Lower edge against temperature
+------------------------------
+
+Because the pair's current is a mirror of the beta multiplier's PTAT
+current, the lower edge follows 1/(R C2) and moves little with
+temperature. Source: ``make model-temperature``, the model with parameters
+from block runs of the extracted core and bias at tt and 1.8 V at each
+temperature, against the transistors' closed loop at code 01 on the same
+operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - 00
+     - 01
+     - 10
+     - 11
+     - 01, transistors
+   * - 0 C
+     - 19.5 Hz
+     - 38.5 Hz
+     - 75.2 Hz
+     - 142.8 Hz
+     - 39.3 Hz
+   * - 35 C
+     - 20.2 Hz
+     - 39.9 Hz
+     - 78.2 Hz
+     - 149.4 Hz
+     - 40.2 Hz
+   * - 70 C
+     - 21.0 Hz
+     - 41.2 Hz
+     - 80.6 Hz
+     - 154.4 Hz
+     - 41.7 Hz
+
+From 0 to 70 C every code moves by 7 to 8%, and the model stays within 2%
+of the transistors.
 
 Sequencer leakage
 -----------------
