@@ -38,8 +38,8 @@ let final_vdd = v(vdd)[length(v(vdd))-1]
 let ready_share = v(ready)/final_vdd
 let preset_share = v(xdut.preset)/final_vdd
 let por_share = v(seq_por)/final_vdd
-meas tran por_release_ms when por_share=0.5 fall=1
-let por_release_ms = 1e3*por_release_ms
+meas tran por_release_time when por_share=0.5 fall=1
+let por_release_ms = 1e3*por_release_time
 print por_release_ms
 wrdata power_up.dat v(out) ready_share preset_share
 .endc
