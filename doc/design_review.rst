@@ -8,8 +8,7 @@ Findings R12 to R16 come from a later review of the first complete circuit
 on the schematic, which read its netlists, benches and sign-off logs and
 reproduced some cases with short simulations. Cases C1 to C3 come from a
 second reading of the plan and were each checked by the shortest simulation
-that shows them, except C3, whose cell is not built. Rows marked *not built*
-are listed in ``signoff/pending``.
+that shows them. Open rows are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +34,8 @@ are listed in ``signoff/pending``.
      - high
      - I_a is the replica current (a trimmed bias copy) divided by the
        replica's unit devices, so f_L follows 1/(R C2).
-     - ``ac`` bench at every corner. The model record of f_L from 0 to 70 C
-       is not built.
+     - ``ac`` bench at every corner; ``make model-temperature``, f_L at
+       every code from 0 to 70 C (7 to 8% at tt).
    * - R3
      - Preset loop with a long nfet switch has 26 to 37 deg of margin.
      - high
@@ -56,8 +55,12 @@ are listed in ``signoff/pending``.
    * - R5
      - With EN tied high during a VDD ramp READY can power up high.
      - high
-     - A por cell joins EN in the sequencer's clear. *Not built.*
-     - Icarus reset test and a VDD-ramp bench. *Not built.*
+     - A por cell, drawn, joins EN in the sequencer's asynchronous clear.
+       It releases between 1.40 and 1.48 V with at least 127 mV of
+       hysteresis and draws at most 1.61 nA (extracted).
+     - Icarus reset test (row ``sequencer_reset``, EN high from time zero);
+       ``por`` bench (rows ``por_release``, ``por_hysteresis``,
+       ``por_current``, ``por_glitches``); ``power_up`` bench.
    * - R6
      - An FG error at release reaches OUT times 11.5 and decays over 4 ms.
      - medium
@@ -77,7 +80,10 @@ are listed in ``signoff/pending``.
        last 100 ms kept, on 8 mismatch samples at tt, run by ``make
        pair-walk`` outside CI because a sample takes about 12 minutes on the
        extraction. It gave -217 to +209 mV (sigma 167 mV) and THD up to 4.7%,
-       both listed as misses. The 0.5 s model record is not built.
+       both listed as misses. ``make model-walk`` runs the model for 0.6 s
+       on the same 8 samples: sigma 175 mV, within 25 mV of the
+       transistors in every sample, and one transistor run of sample 1
+       started from the model's walk stayed within 15 mV of it.
    * - R8
      - ngspice's default gmin puts 2.7 pA on FG against I_a of 6 pA.
      - medium
@@ -89,8 +95,10 @@ are listed in ``signoff/pending``.
    * - R9
      - The input slope tracked is limited to I_a / C1.
      - medium
-     - To be stated in the datasheet. *Not built.*
-     - Model ramp record. *Not built.*
+     - Stated in the datasheet (Input slope) with the clipped times.
+     - ``make model-ramp``: a 1.2 V ramp in 1 s and droop steps of 20 to
+       200 mV on IN at ss_cold and code 00, in the model with parameters
+       from block runs of the extracted core.
    * - R10
      - The quiescent margin absorbs little translinear error.
      - medium
@@ -166,7 +174,9 @@ are listed in ``signoff/pending``.
      - With EN tied high and a 100 ms VDD ramp, READY rises while OUT heads
        for a rail because VREF keeps moving.
      - high
-     - After a por release the preset must last long enough to cover the
-       longest stated VDD ramp; five cycles stay for wakes by EN. *Not
-       built*, with the por cell.
-     - Whole-circuit bench with EN tied high and a VDD ramp. *Not built.*
+     - After a por release the preset is held for 512 cycles (15.6 ms),
+       which covers any VDD ramp of up to 10 ms, the longest that the
+       datasheet allows; a wake by EN keeps five cycles.
+     - ``power_up`` bench (row ``power_up_ready``): EN tied high, VDD from
+       0 V in 10 ms, OUT at READY against its settled value at every
+       corner; ``sequencer`` testbench for both counts.
