@@ -119,7 +119,10 @@ Wake sequence
 EN is synchronised to CLK by two flops. The sequencer then raises bias_en,
 holds the preset switch closed for five cycles, raises the replica current
 for five more cycles (boost) and raises READY on the edge that ends the
-boost. EN low clears every output at once.
+boost. EN low or POR high clears every output at once. After a release by
+POR with EN high the preset lasts 512 cycles, so READY comes on edge 519
+after the release (23.7 ms after the start of a 10 ms VDD ramp at tt,
+bench ``power_up``).
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +143,60 @@ boost. EN low clears every output at once.
      - 12
      - 366 us
      - 397 us
+
+Power-on clear
+--------------
+
+A power-on clear cell (por) on VDD holds the sequencer cleared while VDD is
+below its release threshold, so READY stays low when EN is tied high during
+a VDD ramp. After a release by por with EN high the preset is held for 512
+cycles (15.6 ms) instead of five, which covers any VDD ramp from 0 V of up
+to 10 ms, the longest ramp for which READY is specified. A wake by EN after
+a power-up with EN low keeps the five cycles. Source: bench ``por`` on the
+extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit (project rows)
+   * - Release, VDD rising over 50 ms
+     - 1.400 V
+     - 1.462 V
+     - 1.478 V
+     - 1.0 to 1.55 V
+   * - Asserted again, VDD falling over 500 ms
+     - 1.253 V
+     - 1.090 V
+     - 1.340 V
+     -
+   * - Hysteresis
+     - 147 mV
+     - 373 mV
+     - 138 mV
+     - at least 50 mV
+   * - Supply current released, worst of 1.62 and 1.98 V
+     - 0.067 nA
+     - 0.008 nA
+     - 1.615 nA
+     - at most 2 nA
+   * - Glitches of POR above 0.9 V, ramps of 10 us to 10 ms
+     - 0
+     - 0
+     - 0
+     - none
+
+The cell's current is part of the power-down and quiescent rows. Brown-out
+is detected only on slow falls at cold: at ss_cold POR is asserted again
+at 1.09 V on a 500 ms fall and 0.64 V on a 200 ms fall, and not at all on a
+50 ms fall, because the falling supply starves the cell's picoampere
+reference before its comparator node discharges. A power cycle must hold
+VDD at 0 V for at least 10 ms for POR to be asserted again at ss_cold
+(checked by the bench). POR is judged from 0.9 V of supply up, because it
+lags a 10 us ramp below that.
 
 Conditions of the wake window
 -----------------------------
@@ -329,17 +386,66 @@ Sequencer leakage
 -----------------
 
 The sequencer and the six interface cells sit on VDDD. Their leakage,
-summed from the kit's Liberty by ``make leakage`` over the 22 cells that
-Yosys maps the sequencer to and the six interface cells, is 0.13 nW at tt,
-25 C, 1.80 V and 399 nW at ff, 100 C, 1.95 V. The kit has no Liberty at
+summed from the kit's Liberty by ``make leakage`` over the 49 cells that
+Yosys maps the sequencer to and the six interface cells, is 0.25 nW at tt,
+25 C, 1.80 V and 737 nW at ff, 100 C, 1.95 V. The kit has no Liberty at
 70 C, so the second figure bounds the ff_hot corner from above.
+
+The sequencer's routed layout (``make flow``, OpenROAD on sky130hd, 80 by
+80 um die, 559 um2 of cells) has 24,411 ns of setup slack and 0.11 ns of
+hold slack, the worst of the slow and fast Liberty corners with a 5%
+derate, and no detailed-route violation.
+
+Model
+-----
+
+The Python model (``punlow/model.py``) takes its parameters from block
+runs of the extracted core and bias at each corner (bench ``model``) and
+reproduces the closed loop of the same operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gm1 / gm2
+     - 1.87 / 24.0 uS
+     - 1.63 / 19.3 uS
+     - 2.20 / 30.7 uS
+   * - go1 / go2
+     - 9.5 / 314 nS
+     - 8.4 / 246 nS
+     - 16.3 / 415 nS
+   * - Cc, C1, C2, FG to ground
+     - 1.47, 4.34, 0.44, 0.63 pF
+     - 1.64, 4.90, 0.49, 0.60 pF
+     - 1.31, 3.82, 0.38, 0.67 pF
+   * - Pair I+ / I-, code 01
+     - 5.94 / 5.93 pA
+     - 4.78 / 4.75 pA
+     - 7.32 / 8.47 pA
+   * - Upper edge, model / transistors
+     - 15.87 / 15.83 kHz
+     - 12.51 / 12.48 kHz
+     - 20.80 / 20.71 kHz
+   * - Lower edge, model / transistors
+     - 39.6 / 40.0 Hz
+     - 30.0 / 30.8 Hz
+     - 54.3 / 54.8 Hz
+   * - Input noise, model / transistors
+     - 28.7 / 27.3 uVrms
+     - 28.1 / 27.2 uVrms
+     - 30.3 / 27.9 uVrms
 
 Curves
 ------
 
 .. figure:: ac_response.png
 
-   Gain from IN to OUT at the three corners, bench ``ac``, extracted.
+   Gain from IN to OUT at the three corners and every trim code, bench
+   ``ac``, extracted.
 
 .. figure:: wake.png
 
@@ -347,12 +453,15 @@ Curves
    while the bias starts, with READY low, then the preset loop holds it at
    VREF.
 
-Both plots are written by ``doc/plot_curves.py`` from the last ``signoff
-run``. The layout is shown in ``doc/layout.rst``.
+.. figure:: thd_spectrum.png
 
-Not yet characterised
----------------------
+   Harmonics of OUT at VDD - 0.3 V peak to peak, bench ``thd``, extracted.
 
-The lower edge from 0 to 70 C, the one-second supply ramp and the DC walk
-over 0.5 s wait for the model. The power-on clear is not built.
-``signoff/pending`` lists every open item.
+.. figure:: lower_edge_temperature.png
+
+   Lower edge against temperature at every code, from the model
+   (``make model-temperature``), with the transistors at code 01.
+
+The plots are written by ``doc/plot_curves.py`` from the last ``signoff
+run`` and the last ``make model-temperature``. The layout is shown in
+``doc/layout.rst``.
