@@ -95,12 +95,14 @@ the two large-signal rows that are still missed.
 
 | Folder | Content |
 |---|---|
-| cells/ | xschem leaf cells: bias, input_pair, output_stage, adaptation_pair, preset_switch, cap_array |
+| cells/ | xschem leaf cells: bias, input_pair, output_stage, adaptation_pair, preset_switch, cap_array, por |
 | spice/ | hand-written levels above them (core, punlow) and the sequencer's co-simulation subcircuit |
-| layout/ | Magic Tcl scripts that draw the core and the bias |
+| layout/ | Magic Tcl scripts that draw the core, the bias and the por cell |
 | rtl/ | the wake sequencer and its wrapper for d_cosim |
-| benches/ | ngspice decks, one per figure of the specification |
-| punlow/ | measurement code used by the benches |
+| tb/ | the sequencer's self-checking testbench and its reset test (Icarus) |
+| flow/ | the script and inputs that take the sequencer through the OpenROAD flow |
+| benches/ | ngspice decks, one per figure of the specification; benches/model/ holds the model's block runs |
+| punlow/ | the model (model.py, characterise.py, records.py) and the measurement code used by the benches |
 | signoff/ | sign-off configurations (punlow, core), the locked limits and the pending list |
 | tests/ | tests of the measurement code, test inputs, design configurations and planted faults |
 | doc/ | datasheet, verification, layout, design review and design notes |
@@ -110,7 +112,8 @@ the two large-signal rows that are still missed.
 `signoff` is a tool the project needs: it runs the benches at every corner of
 the locked limits and judges each figure. Only a run whose last line is
 SIGNOFF PASS is signed off. The SKY130 kit must be under `PDK_ROOT`, with
-ngspice, xschem, Verilator, Magic, Netgen and KLayout on the path.
+ngspice, xschem, Verilator, Icarus, Yosys, OpenROAD, Magic, Netgen and
+KLayout on the path and the OpenROAD flow under `FLOW_HOME`.
 
 The whole circuit at the typical corner, from power-down through wake to a
 1 kHz tone:
@@ -123,8 +126,13 @@ library first):
 
     make test
 
-`make layout` draws the core and the bias (build/layout/), and `make
-layout-png` redraws doc/core_layout.png. Longer or schematic-only runs are
+`make layout` draws the core, the bias and the por cell (build/layout/), and
+`make layout-png` redraws doc/core_layout.png. `make sequencer-bench` runs
+the sequencer's testbench and reset test, and `make flow` its OpenROAD flow.
+The model's long records are `make model-ramp` (supply ramp and droop steps
+at ss_cold, code 00), `make model-temperature` (lower edge from 0 to 70 C at
+every code) and `make model-walk` (OUT's walk under mismatch, with one
+transistor run from the model's point). Longer or schematic-only runs are
 make targets outside CI: `make pair-walk` runs OUT's walk at full swing on 8
 mismatch samples (about 12 minutes a sample), `make headroom` prints
 V_DS - V_DSsat of every stacked branch at ss_cold, `make pair` the
