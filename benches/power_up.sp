@@ -26,8 +26,12 @@ xsequencer en clk seq_por seq_bias_en seq_preset seq_ready seq_boost vddd 0 sequ
 xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_preset seq_ready seq_boost seq_por punlow
 cready ready 0 5f
 
-* the record runs 12 ms past READY, three adaptation time constants of ss_cold, for the
-* settled value
+* the por cell's nodes carry picoamperes while VDD ramps: with the default tolerances
+* ngspice needs three times the time at tt, and POR can stay asserted after a fast ramp
+.option abstol=1e-15 chgtol=1e-18 method=gear
+
+* READY comes near 24 ms, so the record runs 16 ms past it, more than three adaptation
+* time constants of ss_cold, for the settled value
 .control
 set num_threads=1
 set wr_singlescale
