@@ -356,3 +356,37 @@ so the flag is set asynchronously by por and cleared on the rising edge of
 EN while por is low. The outputs are the same in every case, because a wake
 after a clear with por low always starts with EN rising, and the flag
 settles two clock edges before the counter reads it.
+
+Power-on clear: oscillation at release
+--------------------------------------
+The first extraction of the por cell oscillated at release: the comparator
+node rose, the hysteresis current switched off, and the node fell back. A
+12 fF capacitor from the release node back onto the comparator node holds
+the decision while the hysteresis current is removed, and the extracted
+cell then releases once on every ramp.
+
+Power-on clear: level on fast ramps
+-----------------------------------
+On a 10 us ramp the output inverters, starved like the rest of the cell,
+left POR below a full level. A 32 fF capacitor from VDD to the first
+inverter's output and a long lvt pull-up on POR keep POR at VDD while the
+supply rises, and two small lvt pfets with their gates on VDD drain the
+comparator and release nodes while the supply is off, so a power cycle of
+10 ms asserts POR again.
+
+Power-on clear: brown-out at cold (open)
+----------------------------------------
+At 0 C the cell's reference carries picoamperes, and a falling supply
+starves the reference mirror before the comparator node discharges. POR is
+asserted again at 1.09 V on a 500 ms fall at ss_cold but not at all on a
+50 ms fall. Larger bias, sink and clamp capacitors were simulated and did
+not fix it; a temperature-flat reference or a pull-down that turns on as
+the supply falls would be needed. The datasheet states the condition.
+
+Power-up bench: run time
+------------------------
+The whole circuit with VDD ramped from 0 V in 10 ms took 913 s for the ramp
+alone at tt, with 13 Newton iterations a time point, and the whole record
+ran past its 20 minute limit. With the tolerances of the por bench (abstol
+1e-15 A, chgtol 1e-18 C) and gear integration the ramp took 288 s, and the
+whole record finishes in about 18 minutes at every corner.
