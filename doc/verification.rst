@@ -4,16 +4,16 @@ Verification
 Every figure comes from a plain ngspice deck in ``benches/``, run by
 ``signoff run signoff/punlow.toml`` at the three locked corners (tt; ss,
 1.62 V, 0 C with high passives; ff, 1.98 V, 70 C with low passives). The
-core and the bias are drawn, so every bench simulates their
+core, the bias and the por cell are drawn, so every bench simulates their
 capacitance-only extraction; the interface cells are the kit's standard
 cells at transistor level. Benches feed IN, VREF, EN, CLK and the trim pins
 through 1 kohm, load OUT with 5 pF and 1 Mohm to mid-supply, set trim code
 01 and drive the enable, preset and boost nets through the kit's standard
 cells on their own supply VDDD. gmin is 1e-15 S.
 
-``signoff run signoff/core.toml`` checks the drawn core and bias with the
-kit's KLayout deck and Magic's full rules, runs LVS against their schematic
-netlists, and simulates the core alone in bench ``core_ac``: the extracted
+``signoff run signoff/core.toml`` checks the drawn core, bias and por cell
+with the kit's KLayout deck and Magic's full rules, runs LVS against their
+schematic netlists, and simulates the core alone in bench ``core_ac``: the extracted
 bias feeds it, OUT and OUTF are joined and loaded as in the product, and
 every input comes through 1 kohm.
 
@@ -74,6 +74,20 @@ Benches
      - as wake, with 2 mV peak of ripple on IN peaking at release: OUT's
        mean over the ripple period at READY against its settled mean, by
        ``punlow.measure ripple``, at 10 kHz (row) and 1 kHz (printed)
+   * - power_up
+     - ready_error_mv, wake_us, por_release_ms and the wake figures
+     - EN tied to VDD through 1 kohm, VDD and VDDD ramped from 0 V to the
+       corner's supply in 10 ms, VREF and IN at half of VDD, sequencer in
+       d_cosim with POR from the por cell: OUT at READY against its
+       settled value (the mean of the last 1 ms of a 40 ms record) by
+       ``punlow.measure wake`` from the start of the ramp; tolerances of the
+       por bench and gear integration
+   * - por
+     - release_v, reassert_v, hysteresis_mv, current_na, glitch_count
+     - the por cell alone driving a kit buffer: VDD up over 50 ms and down
+       over 500 ms for the thresholds, static current at 1.62 V and 1.98 V,
+       ramps of 10 us, 1 ms and 10 ms and a 10 ms power cycle for
+       glitches, measured by ``benches/por_measure.inc``
    * - top
      - tone_gain_db
      - power-down, wake by the sequencer, then 20 mV at 1 kHz on IN from
@@ -95,7 +109,7 @@ Benches
      - upper_edge_error_pct, the model's and the transistors' edges, gain
        and noise, and the fitted parameters
      - command bench ``python3 -m punlow.characterise`` on the extracted
-       core and bias at the corner: the block runs below, the model's
+       core and bias at the corner: the block runs of the Model section, the model's
        parameters fitted from them (``parameters.json`` in the run folder),
        and the model's transfer function against the closed loop's ac
        response of the same operating point
