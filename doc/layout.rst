@@ -67,3 +67,11 @@ in the bands above, and the pfet mirror in the top band between the halves
 of M13. The resistor is 48 res_high_po segments of 42.1 um joined in series,
 with a dummy strip on VSS at each end. The start-up devices are grouped at
 one end so that the start-up node x carries 6.5 fF.
+
+Power-on clear
+--------------
+
+The por cell is drawn in ``layout/por.tcl`` with the same wiring procedures
+and has 30 transistors and six cap_mim_m3_1 capacitors in 3,579 um2. VDD,
+VSS and POR are labelled on metal3 and the cell has one substrate ground.
+``signoff run signoff/core.toml`` judges it with the core and the bias.
