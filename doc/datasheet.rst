@@ -3,11 +3,13 @@ Punlow datasheet
 
 Punlow is a C4 band-pass amplifier with a gain of 10 (20 dB) from below
 100 Hz to above 10 kHz, drawing about 1 uA from a 1.62 to 1.98 V supply at 0
-to 70 C. The amplifier core and the bias are drawn in Magic, and every figure
-below comes from simulation of their capacitance-only extraction, with the
-kit's interface cells extracted from the kit's layout, at the three corners
-of the locked limits, unless the row says otherwise. The source of each
-table is named above it.
+to 70 C. The amplifier core, the bias and the power-on clear are drawn in
+Magic, and every figure below comes from simulation of their
+capacitance-only extraction, with the kit's interface cells extracted from
+the kit's layout, at the three corners of the locked limits, unless the row
+says otherwise. Figures marked as the model's come from the Python model,
+whose parameters are fitted to block runs of the same extraction. The
+source of each table is named above it.
 
 Operating conditions
 --------------------
@@ -19,6 +21,8 @@ Operating conditions
      - Range
    * - VDD, VDDD
      - 1.62 to 1.98 V, VDDD at the level of VDD
+   * - VDD ramp at power-up with EN tied high
+     - from 0 V in at most 10 ms, for READY to follow OUT's settling
    * - Temperature
      - 0 to 70 C
    * - VREF
@@ -32,8 +36,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Source: ``signoff run signoff/punlow.toml``, extracted core and bias, trim
-code 01.
+Source: ``signoff run signoff/punlow.toml`` of the last CI run, extracted
+core, bias and por cell, trim code 01.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +67,10 @@ code 01.
      -
      -
      - at most 1.2 uA
-   * - Power-down current from VDD
-     - 0.04 nA
-     - 0.001 nA
-     - 4.08 nA
+   * - Power-down current from VDD, por cell included
+     - 0.10 nA
+     - 0.006 nA
+     - 5.69 nA
      - at most 20 nA
    * - Wake-up time
      - 365.7 us
@@ -108,6 +112,16 @@ code 01.
      - -0.54 mV
      - 4.08 mV
      - within 5 mV (project row)
+   * - EN tied high, VDD from 0 V in 10 ms: OUT at READY minus settled
+     - -0.06 mV
+     - +0.03 mV
+     - -4.35 mV
+     - within 5 mV (project row)
+   * - Model's upper edge against the transistors'
+     - 0.22 %
+     - 0.26 %
+     - 0.43 %
+     - at most 15 %
 
 The stretch rows (noise and offset) gate nothing. The noise is an estimate
 from ``.noise``, which ngspice cannot run on a clocked circuit, so it is
@@ -425,7 +439,11 @@ reproduces the closed loop of the same operating point:
    * - Pair I+ / I-, code 01
      - 5.94 / 5.93 pA
      - 4.78 / 4.75 pA
-     - 7.32 / 8.47 pA
+     - 7.90 / 7.89 pA
+   * - Leakage out of FG with OUT at FG
+     - 5 fA
+     - 0.15 fA
+     - 579 fA
    * - Upper edge, model / transistors
      - 15.87 / 15.83 kHz
      - 12.51 / 12.48 kHz
