@@ -14,7 +14,10 @@ loop from OUT, and a pair of subthreshold pfets across C2 sets the lower band
 edge. A SystemVerilog wake sequencer, clocked at 32.768 kHz, starts the bias,
 holds a preset switch across C2 for five cycles, raises the pair's current for
 five more so that OUT forgets the ripple held at release, and then raises
-READY. The core and the bias are drawn in Magic; the core is 230.5 by 220.5 um and the bias 223.9 by 48.3 um.
+READY. A power-on clear holds the sequencer cleared while VDD ramps, and
+after its release the preset lasts 512 cycles. The core, the bias and the
+power-on clear are drawn in Magic; the core is 230.5 by 220.5 um, the bias
+223.9 by 48.3 um and the por cell 3,579 um2.
 
 ```
                  C1 (20 units)         C2 (2 units)
@@ -36,14 +39,15 @@ READY. The core and the bias are drawn in Magic; the core is 230.5 by 220.5 um a
 ## Results
 
 Every figure below is from `signoff run signoff/punlow.toml` (which
-`make test` runs) on the capacitance-only extraction of the drawn core and
-bias, with the kit's interface cells extracted from the kit's layout, except
-the pair walk, which is from `make pair-walk` on the same netlists.
-`signoff run signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the
-kit's KLayout deck and Magic's full rules, an LVS match for the core and the
-bias, and the core's own gain row (19.93, 19.92 and 19.92 dB at tt, ss_cold
-and ff_hot). `signoff run signoff/punlow.toml` ends in SIGNOFF OPEN: every
-binding row is met, and the open items are listed in `signoff/pending`.
+`make test` runs) on the capacitance-only extraction of the drawn core, bias
+and por cell, with the kit's interface cells extracted from the kit's
+layout, except the pair walk, which is from `make pair-walk` on the same
+netlists. `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero DRC
+errors in the kit's KLayout deck and Magic's full rules, an LVS match for
+the core, the bias and the por cell, and the core's own gain row (19.93,
+19.92 and 19.92 dB at tt, ss_cold and ff_hot). `signoff run
+signoff/punlow.toml` ends in SIGNOFF OPEN: every binding row is met, and
+the open items are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -51,7 +55,7 @@ binding row is met, and the open items are listed in `signoff/pending`.
 | Upper -3 dB edge | at least 10 kHz | 15.8 kHz | 12.5 kHz | 20.7 kHz | extracted, bench ac |
 | Lower -3 dB edge, code 01 | at most 100 Hz | 40.0 Hz | 30.7 Hz | 54.7 Hz | extracted, bench ac |
 | Quiescent supply current | at most 1.2 uA | 0.966 uA | | | extracted, bench quiescent |
-| Power-down current, EN low | at most 20 nA | 0.04 nA | 0.001 nA | 4.08 nA | extracted, bench powerdown |
+| Power-down current, EN low | at most 20 nA | 0.10 nA | 0.006 nA | 5.69 nA | extracted, bench powerdown |
 | Wake-up time | at most 400 us | 365.7 us | 367.0 us | 365.7 us | extracted, bench wake |
 | THD, VDD - 0.3 V pp at 1 kHz | at most 1% | 0.13% | 0.17% | 0.19% | extracted, bench thd |
 | Input noise, 100 Hz to 10 kHz (stretch) | at most 80 uVrms | 27.3 | 27.2 | 27.9 | extracted, bench noise |
@@ -60,12 +64,23 @@ binding row is met, and the open items are listed in `signoff/pending`.
 | Phase margin, gain 10 | at least 45 deg | 88.1 | 88.4 | 87.8 | extracted, bench stability |
 | Phase margin, preset closed | at least 45 deg | 55.0 | 51.2 | 54.1 | extracted, bench stability |
 | Bias start-up | at most 60 us | 50.0 us | 30.6 us | 49.0 us | extracted, bench startup |
+| Model against transistors, upper edge | at most 15% | 0.22% | 0.26% | 0.43% | model and extracted, bench model |
+| Sequencer testbench, failed checks | 0 | 0 | | | RTL in Icarus, bench sequencer |
+| Sequencer reset test, unknown outputs | 0 | 0 | | | RTL in Icarus, bench sequencer |
+| Sequencer setup / hold slack, slow and fast, 5% derate | at least 0 ns | 24411 / 0.106 ns | | | routed, bench flow |
+| Sequencer detailed-route violations | 0 | 0 | | | routed, bench flow |
 | Preset switch R_on, largest (project row) | at most 80 kohm | 11.2 | 35.6 | 7.1 | core schematic, bench ron |
 | OUT - VREF at the operating point (project row) | within 5 mV | -0.45 | -0.54 | 4.08 | extracted, bench ac |
 | Sequencer in d_cosim, edges and bit order (project row) | 0 errors | 0 | | | RTL in d_cosim, bench cosim_order |
 | OUT's mean at READY under 2 mV of 10 kHz ripple (project row) | within 5 mV | +1.43 | +2.32 | -4.21 | extracted, bench wake_ripple |
+| EN tied high, VDD from 0 V in 10 ms: OUT at READY minus settled (project row) | within 5 mV | -0.06 | +0.03 | -4.35 | extracted, bench power_up |
+| POR release (project row) | 1.0 to 1.55 V | 1.400 | 1.462 | 1.478 | extracted, bench por |
+| POR hysteresis (project row) | at least 50 mV | 147 | 373 | 138 | extracted, bench por |
+| POR supply current, released (project row) | at most 2 nA | 0.067 | 0.008 | 1.615 | extracted, bench por |
+| POR glitches on ramps of 10 us to 10 ms (project row) | 0 | 0 | 0 | 0 | extracted, bench por |
 | OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -12.3 | **+97.9, not met** | **-94.0, not met** | extracted, bench ripple |
 | OUT's walk at full swing, mean and 3 sigma of 8 samples (project row) | within 60 mV | **-482 to +520 mV, not met** | | | extracted, make pair-walk |
+| The same walk from the model, 0.6 s (record) | | -491 to +558 mV | | | model, make model-walk |
 
 The preset switch's on-resistance is a DC figure, so it is taken from the
 switch's schematic inside the core netlist, which a capacitance-only
@@ -74,9 +89,9 @@ curves, the trim table, the wake conditions and the sequencer's leakage;
 doc/verification.rst describes the benches, doc/layout.rst the layout, and
 doc/design_notes.rst the failures met on the way.
 
-The model row, the sequencer's testbench, reset test and flow rows, the por
-cell and the model are not built yet. They stand in `signoff/pending`, with
-the two large-signal rows that are still missed.
+The two large-signal rows that are still missed stand in `signoff/pending`.
+The model's long records (supply ramp, lower edge against temperature, walk
+under mismatch) are in the datasheet with the runs that made them.
 
 ## Pins
 
@@ -89,7 +104,7 @@ the two large-signal rows that are still missed.
 | OUT | analog out | class-AB output, pulled low while EN is low |
 | READY | digital out | high once OUT has settled after wake |
 | TRIM0, TRIM1 | digital in | low-corner trim, code 01 nominal, f_L about doubles per code |
-| EN, CLK | digital in | to the sequencer; EN low powers down and clears it at once |
+| EN, CLK | digital in | to the sequencer; EN low powers down and clears it at once, EN may be tied high |
 
 ## Layout of the repository
 
