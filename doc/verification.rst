@@ -239,8 +239,11 @@ a copy of the project, and each must fail its row.
      - ``operating_offset``
    * - ``tail_mirror``
      - half the tail mirror's fingers on VDD, schematic and layout; the
-       model's gm1 moves with it
-     - ``upper_edge``
+       model's gm1 moves with it (1.87 to 0.98 uS at tt, and the model's
+       upper edge from 15.9 to 8.4 kHz, still within 0.3% of the
+       transistors', by ``signoff sim`` of bench ``model`` on a patched
+       copy)
+     - ``upper_edge`` (8.38 kHz at tt on the patched copy)
    * - ``por_count_width``
      - the counter sized from the short counts only, so the long preset
        ends after 8 cycles
