@@ -231,50 +231,7 @@ set height [expr {max($y, $res_top + 0.5)}]
 # spines: ports in a field on the right, inner nets that leave their channel at the middle of
 # their stubs, which keeps the slow nodes' tracks short
 set ports {VDD VSS EN ENB ITAIL IABP IABN IREFP IREFN IREP}
-set chans [dict create]
-set stubs [dict create]
-dict for {key xs_track} $tracks {
-    lassign $key chan net ty
-    dict lappend chans $net $chan
-    foreach xt $xs_track { dict lappend stubs $net $xt }
-}
-set spine_x [dict create]
-set field [expr {$right + 1.5}]
-set i 0
-foreach net $ports {
-    dict set spine_x $net [expr {$field + $i * 0.9}]
-    incr i
-}
-foreach net [lsort [dict keys $chans]] {
-    if {$net in $ports || [llength [lsort -unique [dict get $chans $net]]] < 2} { continue }
-    set points [lsort -real [dict get $stubs $net]]
-    set sx [lindex $points [expr {[llength $points] / 2}]]
-    set clear 0
-    while {!$clear} {
-        set clear 1
-        foreach xt $points { if {abs($xt - $sx) < 0.5} { set clear 0 } }
-        dict for {other ox} $spine_x { if {abs($ox - $sx) < 0.9} { set clear 0 } }
-        if {!$clear} { set sx [expr {$sx + 0.5}] }
-    }
-    dict set spine_x $net [on_grid $sx]
-}
-
-# m2 tracks out to their spines, then the spines
-set spans [route_tracks $spine_x]
-dict for {net ys} $spans {
-    set sx [dict get $spine_x $net]
-    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.1}]
-    set y1 [expr {max([tcl::mathfunc::max {*}$ys] + 0.4, $y0 + 1.0)}]
-    rect m3 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] $y1
-}
-set index 1
-foreach net $ports {
-    set sx [dict get $spine_x $net]
-    set y0 [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 0.1}]
-    box [on_grid [expr {$sx - 0.2}]]um [on_grid $y0]um [on_grid [expr {$sx + 0.2}]]um [on_grid [expr {$y0 + 0.4}]]um
-    label $net c metal3
-    port make $index
-    incr index
-}
+set spine_x [place_spines $ports [expr {$right + 1.5}] {}]
+draw_spines $ports $spine_x
 
 write_cell bias

@@ -58,6 +58,61 @@ proc route_tracks {spine_x} {
     return $spans
 }
 
+# spine x of each port in a field from field_x rightwards, and of each inner net that spans two
+# channels at the middle of its stubs, moved right until it clears its stubs, the x's in keepout
+# and the other spines
+proc place_spines {ports field_x keepout} {
+    global tracks
+    set chans [dict create]
+    set stubs [dict create]
+    dict for {key xs_track} $tracks {
+        lassign $key chan net ty
+        dict lappend chans $net $chan
+        foreach xt $xs_track { dict lappend stubs $net $xt }
+    }
+    set spine_x [dict create]
+    set i 0
+    foreach net $ports {
+        dict set spine_x $net [expr {$field_x + $i * 0.9}]
+        incr i
+    }
+    foreach net [lsort [dict keys $chans]] {
+        if {$net in $ports || [llength [lsort -unique [dict get $chans $net]]] < 2} { continue }
+        set points [lsort -real [dict get $stubs $net]]
+        set sx [lindex $points [expr {[llength $points] / 2}]]
+        set clear 0
+        while {!$clear} {
+            set clear 1
+            foreach xt $points { if {abs($xt - $sx) < 0.5} { set clear 0 } }
+            foreach xt $keepout { if {abs($xt - $sx) < 0.9} { set clear 0 } }
+            dict for {other ox} $spine_x { if {abs($ox - $sx) < 0.9} { set clear 0 } }
+            if {!$clear} { set sx [expr {$sx + 0.5}] }
+        }
+        dict set spine_x $net [on_grid $sx]
+    }
+    return $spine_x
+}
+
+# m2 tracks out to their spines, the m3 spines, and each port labelled at the foot of its spine
+proc draw_spines {ports spine_x} {
+    set spans [route_tracks $spine_x]
+    dict for {net ys} $spans {
+        set sx [dict get $spine_x $net]
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.1}]
+        set y1 [expr {max([tcl::mathfunc::max {*}$ys] + 0.4, $y0 + 1.0)}]
+        rect m3 [expr {$sx - 0.2}] $y0 [expr {$sx + 0.2}] $y1
+    }
+    set index 1
+    foreach net $ports {
+        set sx [dict get $spine_x $net]
+        set y0 [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 0.1}]
+        box [on_grid [expr {$sx - 0.2}]]um [on_grid $y0]um [on_grid [expr {$sx + 0.2}]]um [on_grid [expr {$y0 + 0.4}]]um
+        label $net c metal3
+        port make $index
+        incr index
+    }
+}
+
 # writes the cell to LAYOUT_DIR (default build/layout); LAYOUT_DRC also prints Magic's full-rule errors
 proc write_cell {name} {
     global env
