@@ -56,7 +56,7 @@ def run_deck(name, body, directory, header, netlist, timeout, tone_amplitude=0.0
 
 
 def pair_control(vdd):
-    """Control section of the pair run: every code, FG at VREF and 10 mV either side."""
+    """Control section of the pair run: every code, FG at every offset of the table."""
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save i(vfg) v(out)"]
     low, high = SWEEP_MARGIN, vdd - SWEEP_MARGIN
