@@ -135,7 +135,7 @@ holds the preset switch closed for five cycles, raises the replica current
 for five more cycles (boost) and raises READY on the edge that ends the
 boost. EN low or POR high clears every output at once. After a release by
 POR with EN high the preset lasts 512 cycles, so READY comes on edge 519
-after the release (23.7 ms after the start of a 10 ms VDD ramp at tt,
+after the release (24.1 ms after the start of a 10 ms VDD ramp at tt, with POR released at 8.25 ms,
 bench ``power_up``).
 
 .. list-table::
