@@ -135,8 +135,8 @@ holds the preset switch closed for five cycles, raises the replica current
 for five more cycles (boost) and raises READY on the edge that ends the
 boost. EN low or POR high clears every output at once. After a release by
 POR with EN high the preset lasts 512 cycles, so READY comes on edge 519
-after the release (24.1 ms after the start of a 10 ms VDD ramp at tt, with POR released at 8.25 ms,
-bench ``power_up``).
+after the release. In bench ``power_up`` at tt, POR is released 8.25 ms
+into a 10 ms VDD ramp and READY rises at 24.1 ms.
 
 .. list-table::
    :header-rows: 1
