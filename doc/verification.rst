@@ -255,13 +255,11 @@ a copy of the project, and each must fail its row.
 Crossings
 ---------
 
-``make crossings`` runs the ac, stability, startup, powerdown, thd and wake
-benches at six crossings of the specification's ranges that the locked
-corners leave out (``tests/cases/crossings.toml``). The figures below come
-from a run of the first complete circuit on the schematic, before the offset
-fix, the boost cycles and the layout, when no row was missed. The crossings
-have not been run on the present, drawn design. The worst figures of that
-run were:
+``make crossings`` runs the ac, stability, startup, powerdown, thd, wake and
+por benches at six crossings of the specification's ranges that the locked
+corners leave out (``tests/cases/crossings.toml``), on the drawn core, bias
+and por cell. The last run gave these worst figures; rows that it missed
+are in bold and listed in ``signoff/pending`` under ``crossings``:
 
 .. list-table::
    :header-rows: 1
@@ -270,26 +268,43 @@ run were:
      - Worst
      - Crossing
    * - Upper -3 dB edge
-     - 13.9 kHz
+     - 12.46 kHz
      - ff, 1.98 V, 70 C, passives high
-   * - Lower -3 dB edge
-     - 61.8 Hz
-     - ff, 1.98 V, 0 C
-   * - Preset phase margin
-     - 60.0 deg
+   * - Lower -3 dB edge, code 01
+     - 53.8 Hz
+     - ss, 1.62 V, 0 C, passives low
+   * - Phase margin, gain 10
+     - 86.9 deg
+     - ss, 1.62 V, 0 C, passives low
+   * - **Preset phase margin**
+     - **40.2 deg, limit 45 deg**
      - ss, 1.62 V, 0 C, passives low
    * - Power-down current
-     - 4.07 nA
+     - 5.69 nA
      - ff, 1.98 V, 70 C, passives high
    * - THD
-     - 0.23 %
+     - 0.18 %
      - ss, 1.98 V, 0 C
    * - OUT's mean in the THD run
-     - -18.6 mV
-     - ff, 1.98 V, 0 C
-   * - Bias start-up
-     - 16.7 us
+     - +95.8 mV
      - ff, 1.98 V, 70 C, passives high
-   * - Wake-up
-     - 243.7 us
-     - every crossing
+   * - **Bias start-up**
+     - **61.1 us, limit 60 us**
+     - ff, 1.98 V, 70 C, passives high
+   * - **Wake-up**
+     - **627.8 us at ss, 1.62 V, 70 C and 606.7 us at ff, 1.98 V, 70 C,
+       passives high, limit 400 us**
+     - READY at 365.7 us at every crossing, but at 70 C the leakage on FG
+       moves OUT's settled value 6.8 to 9.1 mV from the value held by the
+       preset, and OUT is still 5.4 and 5.2 mV off at READY
+   * - **OUT - VREF at the operating point**
+     - **+5.09 mV at ss, 1.62 V, 70 C and +5.69 mV at ff, 1.98 V, 70 C,
+       passives high, limit 5 mV**
+     - the same leakage on FG against the pair's conductance
+   * - POR release, hysteresis, current
+     - 1.480 V, 127 mV, 1.61 nA
+     - ss, 1.98 V, 0 C; ss, 1.62 V, 70 C; ff, 1.62 V, 70 C
+
+The misses at 70 C share one cause, the junction leakage on FG, which the
+locked ff_hot corner shows too but with more pair current to carry it. They
+have not been mended.
