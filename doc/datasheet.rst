@@ -215,6 +215,13 @@ lags a 10 us ramp below that.
 Conditions of the wake window
 -----------------------------
 
+At 70 C with slow process at 1.62 V, or fast process at 1.98 V with high
+passives, the leakage on FG moves OUT's settled value 6.8 to 9.1 mV away
+from the value that the preset holds, and OUT is still 5.4 and 5.2 mV off
+when READY rises, so the 5 mV window is reached only at 628 and 607 us
+(``make crossings``, outside the locked corners, extracted). The locked
+ff_hot corner stays inside the window (-4.36 mV at READY).
+
 OUT rises to VDD for 20 to 48 us after bias_en while the bias starts,
 because the bias's nfet sinks conduct before its pfet sources (design
 notes). READY is low and the preset is closed throughout. The wake bench
