@@ -89,7 +89,11 @@ curves, the trim table, the wake conditions and the sequencer's leakage;
 doc/verification.rst describes the benches, doc/layout.rst the layout, and
 doc/design_notes.rst the failures met on the way.
 
-The two large-signal rows that are still missed stand in `signoff/pending`.
+The two large-signal rows that are still missed stand in `signoff/pending`,
+with the rows that `make crossings` misses outside the locked corners: the
+wake window and the operating offset at 70 C, the preset loop's phase
+margin at ss, 1.62 V, 0 C with low passives, and the bias start-up at ff,
+1.98 V, 70 C with high passives (doc/verification.rst).
 The model's long records (supply ramp, lower edge against temperature, walk
 under mismatch) are in the datasheet with the runs that made them.
 
