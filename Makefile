@@ -26,7 +26,7 @@ build/xschem/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
 layout: build/layout/core.mag build/layout/bias.mag
 
 # magic returns 0 after a Tcl error, so the script's outputs are removed first and checked after
-build/layout/%.mag: layout/%.tcl layout/wiring.tcl
+build/layout/%.mag: layout/%.tcl layout/wiring.tcl layout/devices.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/$*.mag build/layout/$*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1

@@ -26,20 +26,10 @@ snap internal
 cellname rename (UNNAMED) bias
 
 source layout/wiring.tcl
+source layout/devices.tcl
 
 proc contact_type {type} { return [dict get {nfet ndc pfet pdc} $type] }
 proc diff_type {type} { return [dict get {nfet ndiff pfet pdiff} $type] }
-
-# source or drain column: contact, local interconnect and one mcon at its foot
-proc column {type x yd w cw} {
-    set xm [expr {$x + $cw / 2.0}]
-    rect [contact_type $type] [expr {$xm - 0.085}] [expr {$yd + 0.06}] [expr {$xm + 0.085}] [expr {$yd + $w - 0.06}]
-    rect li [expr {$xm - 0.085}] [expr {$yd - 0.02}] [expr {$xm + 0.085}] [expr {$yd + $w + 0.02}]
-    rect mcon [expr {$xm - 0.085}] [expr {$yd + 0.06}] [expr {$xm + 0.085}] [expr {$yd + 0.23}]
-    return $xm
-}
-
-proc contact_width {l} { return [expr {min(0.5, $l - 0.1)}] }
 
 # gate with its poly contact above (top) or below (bottom) the diffusion; returns the contact's y range
 proc gate {xg yd w l side} {
