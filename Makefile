@@ -77,7 +77,7 @@ quiescent-branch: all
 pair-walk: all
 	signoff sim tests/cases/pair_walk.toml thd --corner tt --samples 8
 
-CROSSINGS := ss_hot ff_cold ff_low_supply ss_high_supply ss_passives_low ff_passives_high
+CROSSINGS := ff_cold ff_low_supply ss_high_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := ac stability startup powerdown thd wake
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges

@@ -1,15 +1,7 @@
 include = "signoff/punlow.toml"
 name = "punlow-crossings"
 
-# crossings of the specification's ranges that the three locked corners leave out
-[[corner]]
-name = "ss_hot"
-process = "ss"
-vdd = 1.62
-temp = 70
-res = "high"
-cap = "high"
-
+# crossings of the specification's ranges that the four locked corners leave out
 [[corner]]
 name = "ff_cold"
 process = "ff"
