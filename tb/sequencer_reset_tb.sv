@@ -22,18 +22,22 @@ module sequencer_power_up #(
   logic en;
   logic por;
   logic bias_en;
+  logic out_en;
   logic preset;
   logic boost;
+  logic boost_full;
   logic ready;
 
   sequencer dut (
-    .clk     (clk),
-    .en      (en),
-    .por     (por),
-    .bias_en (bias_en),
-    .preset  (preset),
-    .boost   (boost),
-    .ready   (ready)
+    .clk        (clk),
+    .en         (en),
+    .por        (por),
+    .bias_en    (bias_en),
+    .out_en     (out_en),
+    .preset     (preset),
+    .boost      (boost),
+    .boost_full (boost_full),
+    .ready      (ready)
   );
 
   // Inputs are unknown until POWER_UP (1 ns), when por rises from x as the power-on cell
@@ -80,7 +84,7 @@ module sequencer_power_up #(
 
   task automatic sample();
     samples++;
-    unknowns += $countbits({bias_en, preset, boost, ready}, 1'bx, 1'bz);
+    unknowns += $countbits({bias_en, out_en, preset, boost, boost_full, ready}, 1'bx, 1'bz);
     if (ready === 1'b1) ready_seen = 1'b1;
   endtask
 
@@ -88,7 +92,7 @@ module sequencer_power_up #(
     #(POWER_UP + SAMPLE);
     fork
       forever #GRID if (!end_of_test) sample();
-      forever @(clk or en or por or bias_en or preset or boost or ready) #SAMPLE if (!end_of_test) sample();
+      forever @(clk or en or por or bias_en or out_en or preset or boost or boost_full or ready) #SAMPLE if (!end_of_test) sample();
     join_none
     sample();
   end
@@ -98,7 +102,7 @@ endmodule
 module sequencer_reset_tb;
 
   localparam realtime PERIOD   = 1.0e9 / 32768.0;
-  localparam realtime TEST_END = 19.0e6;
+  localparam realtime TEST_END = 22.0e6;
   localparam int CASES         = 6;
 
   logic end_of_test = 1'b0;
