@@ -12,8 +12,8 @@ Wake sequencer co-simulation, vector bit order and clock edges
 .param en_again=500u
 .param en_cut=780u
 .param en_last=820u
-.param por_sleep=486u
-.param por_wake=900u
+.param por_sleep=790u
+.param por_wake=1060u
 .param por_width=5u
 
 * supply and inputs
@@ -21,27 +21,29 @@ vddd vddd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} {clock_start} 1n 1n {clock_period/2-1n} {clock_period})
 rclk clk_source clk 1k
 
-* the second wake is cut while boost is high, to see boost clear at once, and the third is
-* cut by a por pulse shorter than a clock period, after which the preset takes the long count
+* the second wake is cut while both boost levels are high, to see them clear at once, and
+* the third is cut by a por pulse shorter than a clock period
 ven en_source 0 pwl(0 0 {en_rise} 0 {en_rise+1n} {vdd} {en_fall} {vdd} {en_fall+1n} 0 {en_again} 0 {en_again+1n} {vdd} {en_cut} {vdd} {en_cut+1n} 0 {en_last} 0 {en_last+1n} {vdd})
 ren en_source en 1k
 
-* a por pulse while EN is low must leave the next wake short
+* a por pulse while EN is low gives the third wake the long count, and so does the pulse during it
 vpor por_source 0 pwl(0 0 {por_sleep} 0 {por_sleep+1n} {vdd} {por_sleep+por_width} {vdd} {por_sleep+por_width+1n} 0 {por_wake} 0 {por_wake+1n} {vdd} {por_wake+por_width} {vdd} {por_wake+por_width+1n} 0)
 rpor por_source por 1k
 
-xsequencer en clk por bias_en preset ready boost vddd 0 sequencer_cosim vddd={vdd}
+xsequencer en clk por bias_en out_en preset ready boost boost_full vddd 0 sequencer_cosim vddd={vdd}
 
 * output buffers
 xbias_en bias_en 0 0 vddd vddd bias_en_out sky130_fd_sc_hd__buf_1
 xpreset preset 0 0 vddd vddd preset_out sky130_fd_sc_hd__buf_1
 xready ready 0 0 vddd vddd ready_out sky130_fd_sc_hd__buf_1
 xboost boost 0 0 vddd vddd boost_out sky130_fd_sc_hd__buf_1
+xout_en out_en 0 0 vddd vddd out_en_out sky130_fd_sc_hd__buf_1
+xboost_full boost_full 0 0 vddd vddd boost_full_out sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save v(vddd) v(en) v(clk) v(por) v(bias_en_out) v(preset_out) v(ready_out) v(boost_out)
-tran 10n 1.3m
+save v(vddd) v(en) v(clk) v(por) v(bias_en_out) v(out_en_out) v(preset_out) v(ready_out) v(boost_out) v(boost_full_out)
+tran 10n 1.45m
 
 let half = v(vddd)[0]/2
 let high = 0.9*v(vddd)[0]
@@ -54,103 +56,163 @@ let en_on = -1
 let en_off = -1
 let en_cut_at = -1
 let boost_before_cut = -1
+let boost_full_before_cut = -1
 let edge2 = -1
+let edge4 = -1
 let edge7 = -1
+let edge10 = -1
 let edge12 = -1
 let bias_en_on = -1
+let out_en_on = -1
 let preset_off = -1
 let ready_on = -1
 let boost_on = -1
 let boost_off = -1
+let boost_full_on = -1
+let boost_full_off = -1
 let bias_en_off = -1
+let out_en_off = -1
 let preset_on = -1
 let ready_off = -1
 let boost_clear = -1
+let boost_full_clear = -1
 let preset_start = -1
 let bias_en_start = -1
+let out_en_start = -1
 let ready_start = -1
 let boost_start = -1
+let boost_full_start = -1
 let en_again_at = -1
 let edge7_again = -1
 let boost_again_on = -1
+let boost_full_again_on = -1
 let por_sleep_off = -1
 let preset_sleep = -1
 let bias_en_sleep = -1
+let out_en_sleep = -1
 let ready_sleep = -1
 let boost_sleep = -1
+let boost_full_sleep = -1
+let en_last_at = -1
+let edge7_last = -1
+let preset_last = -1
+let out_en_last = -1
+let boost_last = -1
+let boost_full_last = -1
 let por_wake_on = -1
 let por_wake_off = -1
 let bias_en_before_por = -1
+let out_en_before_por = -1
 let bias_en_por_off = -1
+let out_en_por_off = -1
 let edge2_por = -1
+let edge4_por = -1
 let edge12_por = -1
 let bias_en_por_on = -1
+let out_en_por_on = -1
 let preset_cold = -1
 let ready_cold = -1
 let boost_cold = -1
+let boost_full_cold = -1
 
 meas tran en_on when v(en)=$&half rise=1
 meas tran en_off when v(en)=$&half fall=1
 meas tran en_cut_at when v(en)=$&half fall=2
 meas tran edge2 when v(clk)=$&half rise=2 td=$&en_on
+meas tran edge4 when v(clk)=$&half rise=4 td=$&en_on
 meas tran edge7 when v(clk)=$&half rise=7 td=$&en_on
+meas tran edge10 when v(clk)=$&half rise=10 td=$&en_on
 meas tran edge12 when v(clk)=$&half rise=12 td=$&en_on
 
 * wake
 meas tran bias_en_on when v(bias_en_out)=$&half rise=1
+meas tran out_en_on when v(out_en_out)=$&half rise=1
 meas tran preset_off when v(preset_out)=$&half fall=1
 meas tran ready_on when v(ready_out)=$&half rise=1
 meas tran boost_on when v(boost_out)=$&half rise=1
 meas tran boost_off when v(boost_out)=$&half fall=1
+meas tran boost_full_on when v(boost_full_out)=$&half rise=1
+meas tran boost_full_off when v(boost_full_out)=$&half fall=1
 
 * clear
 meas tran bias_en_off when v(bias_en_out)=$&half fall=1 td=$&en_off
+meas tran out_en_off when v(out_en_out)=$&half fall=1 td=$&en_off
 meas tran preset_on when v(preset_out)=$&half rise=1 td=$&en_off
 meas tran ready_off when v(ready_out)=$&half fall=1 td=$&en_off
 meas tran boost_clear when v(boost_out)=$&half fall=1 td=$&en_cut_at
+meas tran boost_full_clear when v(boost_full_out)=$&half fall=1 td=$&en_cut_at
 let before_cut = en_cut_at - 1u
 meas tran boost_before_cut find v(boost_out) at=$&before_cut
+meas tran boost_full_before_cut find v(boost_full_out) at=$&before_cut
 
 * levels in power-down before wake
 let preset_op = v(preset_out)[0]
 meas tran preset_start find v(preset_out) at=20u
 meas tran bias_en_start find v(bias_en_out) at=20u
+meas tran out_en_start find v(out_en_out) at=20u
 meas tran ready_start find v(ready_out) at=20u
 meas tran boost_start find v(boost_out) at=20u
+meas tran boost_full_start find v(boost_full_out) at=20u
 
-* por while EN is low, then the short wake that follows
+* second wake, short, since no por came before it
+meas tran en_again_at when v(en)=$&half rise=2
+meas tran edge7_again when v(clk)=$&half rise=7 td=$&en_again_at
+meas tran boost_again_on when v(boost_out)=$&half rise=2
+meas tran boost_full_again_on when v(boost_full_out)=$&half rise=2
+
+* por while EN is low leaves the outputs in power-down
 meas tran por_sleep_off when v(por)=$&half fall=1
 let after_sleep_por = por_sleep_off + 3u
 meas tran preset_sleep find v(preset_out) at=$&after_sleep_por
 meas tran bias_en_sleep find v(bias_en_out) at=$&after_sleep_por
+meas tran out_en_sleep find v(out_en_out) at=$&after_sleep_por
 meas tran ready_sleep find v(ready_out) at=$&after_sleep_por
 meas tran boost_sleep find v(boost_out) at=$&after_sleep_por
-meas tran en_again_at when v(en)=$&half rise=2
-meas tran edge7_again when v(clk)=$&half rise=7 td=$&en_again_at
-meas tran boost_again_on when v(boost_out)=$&half rise=2
+meas tran boost_full_sleep find v(boost_full_out) at=$&after_sleep_por
 
-* por during the third wake, then the long count
+* third wake, long because of that por, so the preset is still held after edge 7
+meas tran en_last_at when v(en)=$&half rise=3
+meas tran edge7_last when v(clk)=$&half rise=7 td=$&en_last_at
+let after_edge7_last = edge7_last + 10u
+meas tran preset_last find v(preset_out) at=$&after_edge7_last
+meas tran out_en_last find v(out_en_out) at=$&after_edge7_last
+meas tran boost_last find v(boost_out) at=$&after_edge7_last
+meas tran boost_full_last find v(boost_full_out) at=$&after_edge7_last
+
+* por during the third wake, then the long count again
 meas tran por_wake_on when v(por)=$&half rise=2
 meas tran por_wake_off when v(por)=$&half fall=2
 let before_por = por_wake_on - 1u
 meas tran bias_en_before_por find v(bias_en_out) at=$&before_por
+meas tran out_en_before_por find v(out_en_out) at=$&before_por
 meas tran bias_en_por_off when v(bias_en_out)=$&half fall=1 td=$&por_wake_on
+meas tran out_en_por_off when v(out_en_out)=$&half fall=1 td=$&por_wake_on
 meas tran edge2_por when v(clk)=$&half rise=2 td=$&por_wake_off
+meas tran edge4_por when v(clk)=$&half rise=4 td=$&por_wake_off
 meas tran edge12_por when v(clk)=$&half rise=12 td=$&por_wake_off
 meas tran bias_en_por_on when v(bias_en_out)=$&half rise=1 td=$&por_wake_off
+meas tran out_en_por_on when v(out_en_out)=$&half rise=1 td=$&por_wake_off
 let after_edge12_por = edge12_por + 10u
 meas tran preset_cold find v(preset_out) at=$&after_edge12_por
 meas tran ready_cold find v(ready_out) at=$&after_edge12_por
 meas tran boost_cold find v(boost_out) at=$&after_edge12_por
+meas tran boost_full_cold find v(boost_full_out) at=$&after_edge12_por
 
 let bias_en_us = (bias_en_on - en_on)*1e6
+let out_en_us = (out_en_on - en_on)*1e6
 let preset_fall_us = (preset_off - en_on)*1e6
+let boost_full_fall_us = (boost_full_off - en_on)*1e6
 let ready_us = (ready_on - en_on)*1e6
 let bias_en_clear = bias_en_off - en_off
+let out_en_clear = out_en_off - en_off
 let preset_clear = preset_on - en_off
 let ready_clear = ready_off - en_off
 let boost_clear_time = boost_clear - en_cut_at
+let boost_full_clear_time = boost_full_clear - en_cut_at
 let clear = bias_en_clear
+if out_en_clear > clear
+  let clear = out_en_clear
+end
 if preset_clear > clear
   let clear = preset_clear
 end
@@ -160,18 +222,28 @@ end
 if boost_clear_time > clear
   let clear = boost_clear_time
 end
+if boost_full_clear_time > clear
+  let clear = boost_full_clear_time
+end
 let clear_ns = clear*1e9
 let por_clear = bias_en_por_off - por_wake_on
+if out_en_por_off - por_wake_on > por_clear
+  let por_clear = out_en_por_off - por_wake_on
+end
 let por_clear_ns = por_clear*1e9
 
 * checks
 let sequence_errors = 0
-if en_on < 0 | en_off < 0 | en_cut_at < 0 | edge2 < 0 | edge7 < 0 | edge12 < 0
+if en_on < 0 | en_off < 0 | en_cut_at < 0 | edge2 < 0 | edge4 < 0 | edge7 < 0 | edge10 < 0 | edge12 < 0
   echo "Error: a clock or enable edge was not found"
   let sequence_errors = sequence_errors + 1
 end
 if bias_en_on < edge2 | bias_en_on > edge2 + window
   echo "Error: bias_en did not rise at clock edge 2"
+  let sequence_errors = sequence_errors + 1
+end
+if out_en_on < edge4 | out_en_on > edge4 + window
+  echo "Error: out_en did not rise at clock edge 4"
   let sequence_errors = sequence_errors + 1
 end
 if preset_off < edge7 | preset_off > edge7 + window
@@ -190,7 +262,15 @@ if boost_off < edge12 | boost_off > edge12 + window
   echo "Error: boost did not fall at clock edge 12"
   let sequence_errors = sequence_errors + 1
 end
-if bias_en_clear < 0 | preset_clear < 0 | ready_clear < 0 | clear > clear_limit
+if boost_full_on < edge7 | boost_full_on > edge7 + window
+  echo "Error: boost_full did not rise at clock edge 7"
+  let sequence_errors = sequence_errors + 1
+end
+if boost_full_off < edge10 | boost_full_off > edge10 + window
+  echo "Error: boost_full did not fall at clock edge 10"
+  let sequence_errors = sequence_errors + 1
+end
+if bias_en_clear < 0 | out_en_clear < 0 | preset_clear < 0 | ready_clear < 0 | clear > clear_limit
   echo "Error: the outputs did not clear together when en fell"
   let sequence_errors = sequence_errors + 1
 end
@@ -198,27 +278,39 @@ if boost_before_cut < high | boost_clear < 0 | boost_clear_time > clear_limit
   echo "Error: boost did not clear at once when en fell during the boost"
   let sequence_errors = sequence_errors + 1
 end
-if preset_op < high | preset_start < high | bias_en_start < 0 | bias_en_start > low | ready_start < 0 | ready_start > low | boost_start < 0 | boost_start > low
+if boost_full_before_cut < high | boost_full_clear < 0 | boost_full_clear_time > clear_limit
+  echo "Error: boost_full did not clear at once when en fell during the boost"
+  let sequence_errors = sequence_errors + 1
+end
+if preset_op < high | preset_start < high | bias_en_start < 0 | bias_en_start > low | out_en_start < 0 | out_en_start > low | ready_start < 0 | ready_start > low | boost_start < 0 | boost_start > low | boost_full_start < 0 | boost_full_start > low
   echo "Error: outputs not in the power-down state before wake"
   let sequence_errors = sequence_errors + 1
 end
-if por_sleep_off < 0 | preset_sleep < high | bias_en_sleep < 0 | bias_en_sleep > low | ready_sleep < 0 | ready_sleep > low | boost_sleep < 0 | boost_sleep > low
+if en_again_at < 0 | edge7_again < 0 | boost_again_on < edge7_again | boost_again_on > edge7_again + window | boost_full_again_on < edge7_again | boost_full_again_on > edge7_again + window
+  echo "Error: the second wake did not take the short count"
+  let sequence_errors = sequence_errors + 1
+end
+if por_sleep_off < 0 | preset_sleep < high | bias_en_sleep < 0 | bias_en_sleep > low | out_en_sleep < 0 | out_en_sleep > low | ready_sleep < 0 | ready_sleep > low | boost_sleep < 0 | boost_sleep > low | boost_full_sleep < 0 | boost_full_sleep > low
   echo "Error: outputs left the power-down state after por with EN low"
   let sequence_errors = sequence_errors + 1
 end
-if en_again_at < 0 | edge7_again < 0 | boost_again_on < edge7_again | boost_again_on > edge7_again + window
-  echo "Error: the wake after por with EN low did not take the short count"
+if en_last_at < 0 | edge7_last < 0 | preset_last < high | out_en_last < high | boost_last < 0 | boost_last > low | boost_full_last < 0 | boost_full_last > low
+  echo "Error: the wake after por with EN low did not take the long count"
   let sequence_errors = sequence_errors + 1
 end
-if por_wake_on < 0 | bias_en_before_por < high | bias_en_por_off < 0 | por_clear > clear_limit
-  echo "Error: bias_en did not clear at once when por rose during a wake"
+if por_wake_on < 0 | bias_en_before_por < high | out_en_before_por < high | bias_en_por_off < 0 | out_en_por_off < 0 | por_clear > clear_limit
+  echo "Error: bias_en and out_en did not clear at once when por rose during a wake"
   let sequence_errors = sequence_errors + 1
 end
 if por_wake_off < 0 | edge2_por < 0 | bias_en_por_on < edge2_por | bias_en_por_on > edge2_por + window
   echo "Error: bias_en did not rise at clock edge 2 after por fell"
   let sequence_errors = sequence_errors + 1
 end
-if edge12_por < 0 | preset_cold < high | ready_cold < 0 | ready_cold > low | boost_cold < 0 | boost_cold > low
+if edge4_por < 0 | out_en_por_on < edge4_por | out_en_por_on > edge4_por + window
+  echo "Error: out_en did not rise at clock edge 4 after por fell"
+  let sequence_errors = sequence_errors + 1
+end
+if edge12_por < 0 | preset_cold < high | ready_cold < 0 | ready_cold > low | boost_cold < 0 | boost_cold > low | boost_full_cold < 0 | boost_full_cold > low
   echo "Error: the preset did not take the long count after por fell with EN high"
   let sequence_errors = sequence_errors + 1
 end
@@ -229,22 +321,32 @@ if bias_en_on < 0 | en_on < 0
 else
   print bias_en_us
 end
+if out_en_on < 0 | en_on < 0
+  echo "out_en_us = failed"
+else
+  print out_en_us
+end
 if preset_off < 0 | en_on < 0
   echo "preset_fall_us = failed"
 else
   print preset_fall_us
+end
+if boost_full_off < 0 | en_on < 0
+  echo "boost_full_fall_us = failed"
+else
+  print boost_full_fall_us
 end
 if ready_on < 0 | en_on < 0
   echo "ready_us = failed"
 else
   print ready_us
 end
-if bias_en_off < 0 | preset_on < 0 | ready_off < 0 | en_off < 0 | boost_clear < 0 | en_cut_at < 0
+if bias_en_off < 0 | out_en_off < 0 | preset_on < 0 | ready_off < 0 | en_off < 0 | boost_clear < 0 | boost_full_clear < 0 | en_cut_at < 0
   echo "clear_ns = failed"
 else
   print clear_ns
 end
-if bias_en_por_off < 0 | por_wake_on < 0
+if bias_en_por_off < 0 | out_en_por_off < 0 | por_wake_on < 0
   echo "por_clear_ns = failed"
 else
   print por_clear_ns
