@@ -19,9 +19,6 @@ set_input_delay -clock clk 0 $clear_inputs
 # removal is not checked because a release may land on either side of an edge, and every flop but the synchroniser's first stage holds its reset value on that edge
 set_false_path -hold -from $clear_inputs
 
-# The power-on flag is clocked by en and only changes while the counter is held clear, so
-# it stays untimed; the flow reports it as one unclocked register pin.
-
 # derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
