@@ -125,7 +125,7 @@ module sequencer #(
     end
   end
 
-  // every flop clears to zero, so preset is taken inverted from the release flop
+  // the clear takes every flop on it to zero, so preset is taken inverted from the release flop
   assign bias_en    = en_sync;
   assign out_en     = out_on;
   assign preset     = ~released;
