@@ -1,4 +1,4 @@
-CELLS := bias input_pair output_stage adaptation_pair preset_switch cap_array
+CELLS := bias input_pair output_stage adaptation_pair preset_switch cap_array input_filter
 XSCHEMRC := cells/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/sequencer_cosim.so
@@ -23,7 +23,7 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 build/xschem/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(CORE_LEAVES:%=build/xschem/%.spice) spice/core.spice > $@
 
-layout: build/layout/core.mag build/layout/bias.mag
+layout: build/layout/core.mag build/layout/bias.mag build/layout/input_filter.mag
 
 # magic returns 0 after a Tcl error, so the script's outputs are removed first and checked after
 build/layout/%.mag: layout/%.tcl layout/wiring.tcl layout/devices.tcl

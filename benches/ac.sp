@@ -1,4 +1,4 @@
-punlow ac: midband gain and band edges at trim code 01, lower edge at every code
+punlow ac: midband gain and band edges at trim code 01, lower edge and OUT - VREF at every code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/punlow.spice
 .include fixture.inc
@@ -29,13 +29,21 @@ let gain = v(out)/v(in)
 wrdata ac.dat gain
 
 * other trim codes, lower edge 3 dB below the gain at 1 kHz
-set trim0_levels = ( 0 0 $supply_volts )
-set trim1_levels = ( 0 $supply_volts $supply_volts )
-foreach figure lower_edge_code00_hz lower_edge_code10_hz lower_edge_code11_hz
+* code 00 comes last, so that its pair conductance gives the leakage into FG below
+set trim0_levels = ( 0 $supply_volts 0 )
+set trim1_levels = ( $supply_volts $supply_volts 0 )
+set offset_figures = ( out_minus_vref_code10_mv out_minus_vref_code11_mv out_minus_vref_code00_mv )
+foreach figure lower_edge_code10_hz lower_edge_code11_hz lower_edge_code00_hz
   alter vtrim0 dc = $trim0_levels[1]
   alter vtrim1 dc = $trim1_levels[1]
   shift trim0_levels
   shift trim1_levels
+  op
+  let $offset_figures[1] = 1000*(v(out)-v(vref))
+  print $offset_figures[1]
+  shift offset_figures
+  let pair_drop = v(out)-v(xdut.xcore.fg)
+  set pair_drop_volts = "$&pair_drop"
   ac dec 50 0.5 10meg
   let gain = v(out)/v(in)
   wrdata {$figure}.dat gain
@@ -55,5 +63,10 @@ foreach figure lower_edge_code00_hz lower_edge_code10_hz lower_edge_code11_hz
   end
   print $figure
 end
+
+* the net leakage into FG leaves through the pair at the operating point, I = 2 pi C2 f_L (FG - OUT)
+* at small signals, with C2 at its nominal 0.42 pF
+let fg_leakage_fa = -2*pi*0.42e-12*lower_edge_code00_hz*$pair_drop_volts*1e15
+print fg_leakage_fa
 .endc
 .end

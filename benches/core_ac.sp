@@ -24,9 +24,10 @@ vtrim1 trim1_source 0 0
 rtrim1 trim1_source trim1 1k
 vboost boost_source 0 0
 rboost boost_source boost 1k
+rboost_full boost_source boost_full 1k
 
 * OUT and OUTF joined here as in the level above
-xcore vdd 0 in vref out out itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 boost core
+xcore vdd 0 in vref out out itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 boost boost_full core
 xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
 
 .control

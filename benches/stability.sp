@@ -6,10 +6,11 @@ punlow stability: loop gain with gain-10 feedback and with the preset closed
 .param vdd=1.8 preset_on=0
 vin in_source 0 {vdd/2}
 rin in_source in 1k
+xfilter in inf 0 input_filter
 
 * core with the loop broken between the output stage (out) and the feedback side (feedback)
 xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
-xcore vdd 0 in vref out feedback itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 0 core
+xcore vdd 0 inf vref out feedback itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 0 0 core
 vinject feedback out dc 0 ac 1
 iinject 0 out dc 0 ac 0
 

@@ -2,13 +2,17 @@
 
 vbias_en bias_en_source 0 {vdd*bias_on}
 rbias_en bias_en_source seq_bias_en 1k
+vout_en out_en_source 0 {vdd*bias_on}
+rout_en out_en_source seq_out_en 1k
 vpreset preset_source 0 {vdd*preset_on}
 rpreset preset_source seq_preset 1k
 vready ready_source 0 {vdd*bias_on*(1-preset_on)}
 rready ready_source seq_ready 1k
 vboost boost_source 0 0
 rboost boost_source seq_boost 1k
+vboost_full boost_full_source 0 0
+rboost_full boost_full_source seq_boost_full 1k
 cready ready 0 5f
-xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_preset seq_ready seq_boost seq_por punlow
+xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_out_en seq_preset seq_ready seq_boost seq_boost_full seq_por punlow
 * the sequencer's input that POR drives
 cpor seq_por 0 2f

@@ -1,4 +1,4 @@
-punlow wake: EN high to READY high and OUT within 5 mV of its settled value
+punlow wake: EN high to READY high and OUT within 5 mV of its settled value, codes 01 and 00
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/punlow.spice
 .include fixture.inc
@@ -10,16 +10,24 @@ punlow wake: EN high to READY high and OUT within 5 mV of its settled value
 vin in_source 0 0.5
 rin in_source in 1k
 
-* the record runs more than three adaptation time constants of ss_cold (4.7 ms) past READY,
-* because leakage on FG moves the settled value away from the one held by the preset
+* each record runs more than three adaptation time constants of its code at the slowest corner
+* past READY, because leakage on FG moves the settled value away from the one held by the preset
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(ready) v(xdut.preset) v(vdd)
+save v(out) v(ready) v(xdut.preset) v(vdd) v(vref)
 tran 0.5u 15.5m 0 1u
 let ready_share = v(ready)/v(vdd)
 let preset_share = v(xdut.preset)/v(vdd)
-wrdata wake.dat v(out) ready_share preset_share
+wrdata wake.dat v(out) ready_share preset_share v(vref)
+
+* code 00, whose lower edge is half that of code 01; reset restarts the co-simulated sequencer
+alter vtrim0 dc = 0
+reset
+tran 0.5u 30.5m 0 1u
+let ready_share = v(ready)/v(vdd)
+let preset_share = v(xdut.preset)/v(vdd)
+wrdata wake_code00.dat v(out) ready_share preset_share v(vref)
 .endc
 .end

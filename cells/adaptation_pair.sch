@@ -12,6 +12,7 @@ C {devices/ipin.sym} -200 80 0 0 {name=p4 lab=IREP}
 C {devices/ipin.sym} -200 100 0 0 {name=p5 lab=TRIM0}
 C {devices/ipin.sym} -200 120 0 0 {name=p6 lab=TRIM1}
 C {devices/ipin.sym} -200 140 0 0 {name=p7 lab=BOOST}
+C {devices/ipin.sym} -200 160 0 0 {name=p8 lab=BOOST_FULL}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MT L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l1 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=GT}
@@ -138,24 +139,24 @@ C {devices/lab_pin.sym} 80 1100 0 0 {name=l82 sig_type=std_logic lab=TRIM1}
 C {devices/lab_pin.sym} 120 1130 0 1 {name=l83 sig_type=std_logic lab=GI4}
 C {devices/lab_pin.sym} 120 1100 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {series pair decodes 11} 160 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MSTB L=8 W=5.5 nf=1 mult=20 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.0527 nrs=0.0527 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MSTB L=8 W=5.5 nf=1 mult=8 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.0527 nrs=0.0527 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1270 0 1 {name=l200 sig_type=std_logic lab=GTB}
 C {devices/lab_pin.sym} 80 1300 0 0 {name=l201 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 120 1330 0 1 {name=l202 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 1300 0 1 {name=l203 sig_type=std_logic lab=VSS}
-T {110 unit widths, after release only} 160 1250 0 0 0.2 0.2 {}
+T {44 unit widths, the whole boost} 160 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MWTB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1270 0 1 {name=l204 sig_type=std_logic lab=GT}
 C {devices/lab_pin.sym} 480 1300 0 0 {name=l205 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} 520 1330 0 1 {name=l206 sig_type=std_logic lab=GTB}
 C {devices/lab_pin.sym} 520 1300 0 1 {name=l207 sig_type=std_logic lab=VSS}
 T {boost switch, past the cascode for headroom} 560 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MSIB L=8 W=5.5 nf=1 mult=20 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.0527 nrs=0.0527 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MSIB L=8 W=5.5 nf=1 mult=8 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.0527 nrs=0.0527 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1270 0 1 {name=l208 sig_type=std_logic lab=GIB}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l209 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 920 1330 0 1 {name=l210 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1300 0 1 {name=l211 sig_type=std_logic lab=VSS}
-T {110 unit widths, after release only} 960 1250 0 0 0.2 0.2 {}
+T {44 unit widths, the whole boost} 960 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1300 0 0 {name=MWIB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1270 0 1 {name=l212 sig_type=std_logic lab=GI}
 C {devices/lab_pin.sym} 1280 1300 0 0 {name=l213 sig_type=std_logic lab=BOOST}
@@ -174,3 +175,27 @@ C {devices/lab_pin.sym} 480 1500 0 0 {name=l221 sig_type=std_logic lab=IREP}
 C {devices/lab_pin.sym} 520 1530 0 1 {name=l222 sig_type=std_logic lab=GIC}
 C {devices/lab_pin.sym} 520 1500 0 1 {name=l223 sig_type=std_logic lab=VSS}
 T {cascode, matched to mct} 560 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1700 0 0 {name=MSTF L=8 W=5.5 nf=1 mult=12 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.0527 nrs=0.0527 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1670 0 1 {name=l224 sig_type=std_logic lab=GTF}
+C {devices/lab_pin.sym} 80 1700 0 0 {name=l225 sig_type=std_logic lab=IREP}
+C {devices/lab_pin.sym} 120 1730 0 1 {name=l226 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 1700 0 1 {name=l227 sig_type=std_logic lab=VSS}
+T {66 more for the first cycles, so the boost ends in a step} 160 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1700 0 0 {name=MWTF L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1670 0 1 {name=l228 sig_type=std_logic lab=GT}
+C {devices/lab_pin.sym} 480 1700 0 0 {name=l229 sig_type=std_logic lab=BOOST_FULL}
+C {devices/lab_pin.sym} 520 1730 0 1 {name=l230 sig_type=std_logic lab=GTF}
+C {devices/lab_pin.sym} 520 1700 0 1 {name=l231 sig_type=std_logic lab=VSS}
+T {full boost switch} 560 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=MSIF L=8 W=5.5 nf=1 mult=12 ad=1.595 as=1.595 pd=11.58 ps=11.58 nrd=0.0527 nrs=0.0527 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1670 0 1 {name=l232 sig_type=std_logic lab=GIF}
+C {devices/lab_pin.sym} 880 1700 0 0 {name=l233 sig_type=std_logic lab=IREP}
+C {devices/lab_pin.sym} 920 1730 0 1 {name=l234 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1700 0 1 {name=l235 sig_type=std_logic lab=VSS}
+T {66 more for the first cycles} 960 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1700 0 0 {name=MWIF L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1670 0 1 {name=l236 sig_type=std_logic lab=GI}
+C {devices/lab_pin.sym} 1280 1700 0 0 {name=l237 sig_type=std_logic lab=BOOST_FULL}
+C {devices/lab_pin.sym} 1320 1730 0 1 {name=l238 sig_type=std_logic lab=GIF}
+C {devices/lab_pin.sym} 1320 1700 0 1 {name=l239 sig_type=std_logic lab=VSS}
+T {full boost switch} 1360 1650 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 90 80 90 {}
-L 4 -80 -10 -80 90 {}
-L 4 80 -10 80 90 {}
+L 4 -80 110 80 110 {}
+L 4 -80 -10 -80 110 {}
+L 4 80 -10 80 110 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=VSS dir=inout}
 L 7 -120 10 -80 10 {}
 T {VSS} -75 4 0 0 0.2 0.2 {}
@@ -35,5 +35,8 @@ T {TRIM1} 75 44 0 1 0.2 0.2 {}
 B 5 117.5 67.5 122.5 72.5 {name=BOOST dir=in}
 L 7 80 70 120 70 {}
 T {BOOST} 75 64 0 1 0.2 0.2 {}
+B 5 117.5 87.5 122.5 92.5 {name=BOOST_FULL dir=in}
+L 7 80 90 120 90 {}
+T {BOOST_FULL} 75 84 0 1 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.3 0.3 {}
-T {@name} -40 100 0 0 0.2 0.2 {}
+T {@name} -40 120 0 0 0.2 0.2 {}

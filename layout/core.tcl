@@ -56,6 +56,7 @@ set swn_tie_w 0.42
 set swp_tie_w 0.84
 set dumn_w 0.84
 set dump_w 1.68
+set balance_w 0.42
 
 # capacitor array (units, ring of dummies around two rows)
 set unit 10
@@ -346,6 +347,7 @@ foreach g {GT GI} {
 }
 foreach g {GT GI} {
     lappend sinks [make_island nfet $trim_w $trim_l [list $g ${g}B] {{BOOST top}}]
+    lappend sinks [make_island nfet $trim_w $trim_l [list $g ${g}F] {{BOOST_FULL top}}]
 }
 set k 0
 foreach row [pack $sinks] {
@@ -354,11 +356,12 @@ foreach row [pack $sinks] {
 
 # boost sinks: one array with T and I fingers alternating along every row, each column on one
 # m1 stripe through all rows, gate strips tied to a stripe on the left, substrate ties at both ends
-proc sink_block {chan y0 x0 w l rows units drains gnet} {
+proc sink_block {chan y0 x0 w l rows unit_drains gnet} {
+    set units [llength $unit_drains]
     set pitch [expr {$w + 0.85}]
     set yd0 [expr {$y0 + 0.9}]
     set col_nets [list VSS]
-    for {set u 0} {$u < $units} {incr u} { lappend col_nets [lindex $drains 0] VSS [lindex $drains 1] VSS }
+    foreach drains $unit_drains { lappend col_nets [lindex $drains 0] VSS [lindex $drains 1] VSS }
     set pcw [contact_width $l]
     set width [expr {[llength $col_nets] * 0.34 + 4 * $units * $l}]
     set xg [expr {$x0 - 0.5}]
@@ -393,9 +396,12 @@ proc sink_block {chan y0 x0 w l rows units drains gnet} {
     return [expr {$ytop + 0.5}]
 }
 
+# units on the full boost alone interleave with those on the whole boost
 if {abs($boost_rows * $boost_units * 2 * $boost_w - $sink_boost) > 0.01} { error "boost array must hold sink_boost unit widths a side" }
-set y [set_tracks boost $y {IREP GIB GTB VSS}]
-set y [sink_block boost [expr {$y + 0.5}] 2.0 $boost_w $sink_l $boost_rows $boost_units {GTB GIB} IREP]
+set boost_drains {{GTF GIF} {GTB GIB} {GTF GIF} {GTB GIB} {GTF GIF}}
+if {[llength $boost_drains] != $boost_units} { error "boost array needs drains for each of its units" }
+set y [set_tracks boost $y {IREP GIB GTB GIF GTF VSS}]
+set y [sink_block boost [expr {$y + 0.5}] 2.0 $boost_w $sink_l $boost_rows $boost_drains IREP]
 
 # input mirror, each side a stack of two devices, in four rows A B B A with dummies at the row ends
 proc stack_unit {w l top mid} {
@@ -414,19 +420,25 @@ set y [band pair $y [list \
     [abba pfetlvt $finger_pair $pair_l $pair_fingers ITAIL N1P FG top IABN VREF bottom ITAIL]] ITAIL FG]
 
 # preset switch, each side split in two fingers around its FG column, ties at the ends
-proc preset_row {type w_switch w_tie w_dummy on off} {
+# The dummies' gates sit on FG and their diffusions on the opposite control, so FG carries
+# no diffusion but the switch's own; a p+ island on VDD's well balances the switch's n+.
+proc preset_row {type w_switch w_tie w_dummy on off {w_balance 0}} {
     global sw_l
     set half [expr {$w_dummy / 2.0}]
-    return [list \
-        [make_island $type $half $sw_l {FG FG} [list [list $off top]]] \
+    set row [list \
+        [make_island $type $half $sw_l [list $off $off] {{FG top}}] \
         [make_island $type [expr {$w_switch / 2.0}] $sw_l {M FG M} [list [list $on top] [list $on top]]] \
-        [make_island $type $half $sw_l {FG FG} [list [list $off top]]] \
+        [make_island $type $half $sw_l [list $off $off] {{FG top}}] \
         [make_island $type [expr {$w_switch / 2.0}] $sw_l {OUTF M OUTF} [list [list $on top] [list $on top]]] \
         [make_island $type $w_tie $sw_l {M VREF} [list [list $off top]]]]
+    if {$w_balance > 0} {
+        lappend row [make_island $type $w_balance $sw_l {FG FG} {{VDD top}}]
+    }
+    return $row
 }
 set row [preset_row nfet $swn_w $swn_tie_w $dumn_w PRESET PRESETB]
 set y [band presetn $y $row "" {FG}]
-set row [preset_row pfetlvt $swp_w $swp_tie_w $dump_w PRESETB PRESET]
+set row [preset_row pfetlvt $swp_w $swp_tie_w $dump_w PRESETB PRESET $balance_w]
 set y [band presetp $y $row VDD {FG}]
 
 # replica rows: every column runs on one m1 stripe through all rows, gates tie to the drain
@@ -596,7 +608,7 @@ dict for {key xs} $tracks {
     lassign $key chan net ty
     dict lappend chans $net $chan
 }
-set ports {VDD VSS IN VREF OUT OUTF ITAIL IABP IABN IREFP IREFN IREP EN ENB PRESET PRESETB TRIM0 TRIM1 BOOST}
+set ports {VDD VSS IN VREF OUT OUTF ITAIL IABP IABN IREFP IREFN IREP EN ENB PRESET PRESETB TRIM0 TRIM1 BOOST BOOST_FULL}
 set spine_x [dict create FG $fg_x]
 set field [expr {max($array_right, $band_width + 4.0) + 1.0}]
 set order [concat [lsort [dict keys $chans]] CZ]

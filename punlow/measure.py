@@ -428,6 +428,18 @@ def wake_time(time, out, ready, preset, en_time, level, tolerance, settle_after,
         out_peak_before_release_v=peak)
 
 
+def peak_above(time, value, reference, begin, end):
+    """Highest value of value - reference from begin to end, in volts."""
+    time, value = _real_series(time, value, "peak", 2)
+    _, reference = _real_series(time, reference, "peak reference", 2)
+    if not begin < end or begin < time[0] or end > time[-1]:
+        raise MeasureError(f"peak: window {begin:g} to {end:g} s lies outside the record")
+    difference = value - reference
+    inside = (time > begin) & (time < end)
+    edges = [float(np.interp(moment, time, difference)) for moment in (begin, end)]
+    return max(edges + [float(np.max(difference[inside], initial=-np.inf))])
+
+
 def ripple_wake(time, out, ready, preset, en_time, level, ripple_hz, settle_after,
                 settle_span=1e-3, late=2e-3):
     """OUT's mean over one ripple period from READY, against its mean at the end of the record."""
@@ -503,14 +515,30 @@ def _run_tone(arguments):
     return {"tone_gain_db": gain}
 
 
+def _labelled(figures, label):
+    """Puts a label before each figure's unit: wake_us becomes wake_LABEL_us."""
+    if label is None:
+        return figures
+    if not re.fullmatch(r"\w+", label):
+        raise MeasureError(f"label {label!r} must be a single word")
+    return {f"{name.rsplit('_', 1)[0]}_{label}_{name.rsplit('_', 1)[1]}": value
+            for name, value in figures.items()}
+
+
 def _run_wake(arguments):
     record = read_wrdata(arguments.file)
     _scale_check(record, "time")
+    out = record.vector(arguments.out)
     result = wake_time(
-        record.scale, record.vector(arguments.out), record.vector(arguments.ready),
+        record.scale, out, record.vector(arguments.ready),
         record.vector(arguments.preset), arguments.en_time, arguments.level, arguments.tol,
         arguments.settle_after, arguments.settle_span)
-    return result._asdict()
+    figures = result._asdict()
+    if arguments.vref is not None:
+        ready_time = arguments.en_time + 1e-6 * result.ready_us
+        figures["wake_peak_mv"] = 1e3 * peak_above(
+            record.scale, out, record.vector(arguments.vref), arguments.en_time, ready_time)
+    return _labelled(figures, arguments.label)
 
 
 def _run_ripple(arguments):
@@ -594,6 +622,8 @@ def _parser():
     wake = commands.add_parser("wake", help="wake-up time and OUT against its settled value")
     _wake_arguments(wake)
     wake.add_argument("--tol", type=number, required=True, help="volts either side")
+    wake.add_argument("--vref", help="reference vector: adds OUT's peak above it from EN to READY")
+    wake.add_argument("--label", help="names the figures, wake_LABEL_us and so on")
     wake.set_defaults(run=_run_wake)
 
     ripple = commands.add_parser("ripple", help="OUT's mean per ripple period at READY")

@@ -582,6 +582,41 @@ def test_cli_wake(tmp_path):
     assert_cli_fails(run_cli("wake", garbled, *arguments, "--settle-after", "10e-3"))
 
 
+@pytest.mark.parametrize("high, low", [(0.95, 0.85), (0.85, 0.95)])
+def test_peak_above_reference(high, low):
+    time, out, ready, preset = wake_record()
+    reference = np.full_like(time, low)
+    bump = (time > 120e-6) & (time < 130e-6)
+    out = np.where(bump, high + 0.06, out)
+    late = (time > 400e-6) & (time < 410e-6)
+    out = np.where(late, 1.7, out)
+    peak = measure.peak_above(time, out, reference, 50e-6, 280e-6)
+    assert peak == pytest.approx(high + 0.06 - low, abs=1e-9)
+
+    # the window's edges count, a peak after it does not
+    assert measure.peak_above(time, out, reference, 50e-6, 110e-6) == pytest.approx(
+        float(np.interp(110e-6, time, out)) - low, abs=1e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.peak_above(time, out, reference, 50e-6, 1.0)
+
+
+def test_cli_wake_peak_and_label(tmp_path):
+    time, out, ready, preset = drifting_record(0.003)
+    vref = np.full_like(time, 0.88)
+    bump = (time > 120e-6) & (time < 130e-6)
+    out = np.where(bump, 1.0, out)
+    path = write_wrdata(tmp_path / "wake.dat", ["time", "v(out)", "v(ready)", "v(preset)", "v(vref)"],
+                        [time, out, ready, preset, vref])
+    arguments = ["--out", "out", "--ready", "ready", "--preset", "preset", "--en-time", "50e-6",
+                 "--level", "0.9", "--tol", "0.002", "--settle-after", "10e-3"]
+    found = figures(run_cli("wake", path, *arguments, "--vref", "vref", "--label", "code00"))
+    assert found["wake_peak_code00_mv"] == pytest.approx(120.0, abs=0.01)
+    assert found["wake_code00_us"] == pytest.approx(200 + 1e3 * np.log(1.5), abs=0.5)
+    assert "wake_us" not in found
+    assert_cli_fails(run_cli("wake", path, *arguments, "--vref", "nothing"), "no vector nothing")
+    assert_cli_fails(run_cli("wake", path, *arguments, "--label", "code 00"), "single word")
+
+
 # wake under ripple
 
 def ripple_record(error, ripple_hz=10e3, tau=2e-3, release=250e-6, ready=400e-6, stop=16e-3,

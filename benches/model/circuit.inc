@@ -15,13 +15,14 @@ vpresetb presetb_source 0 {vdd}
 rpresetb presetb_source presetb 1k
 vboost boost_source 0 0
 rboost boost_source boost 1k
+rboost_full boost_source boost_full 1k
 vtrim0 trim0_source 0 {vdd}
 rtrim0 trim0_source trim0 1k
 vtrim1 trim1_source 0 0
 rtrim1 trim1_source trim1 1k
 
 * in the top level's order, so a mismatch sample draws the same devices as in the benches
-xcore vdd 0 in vref out outf itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 boost core
+xcore vdd 0 in vref out outf itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 boost boost_full core
 xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
 
 * load
