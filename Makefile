@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/punlow.toml
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test measure-tests signoff top headroom pair quiescent-branch pair-walk crossings ron leakage layout layout-png model-ramp model-temperature model-walk
+.PHONY: all netlists cosim test measure-tests signoff top power-up-late-en headroom pair quiescent-branch pair-walk crossings ron leakage layout layout-png model-ramp model-temperature model-walk
 all: netlists build/xschem/core.spice layout cosim
 
 netlists: $(NETLISTS)
@@ -58,6 +58,11 @@ test: measure-tests signoff
 top: all
 	signoff sim $(CONFIG) top --corner tt
 
+# EN following VDDD from 9 ms of the 10 ms ramp, after the por release: the long preset must
+# still follow, about 18 minutes
+power-up-late-en: all
+	signoff sim $(CONFIG) power_up --corner tt --at en_from=9m --out build/power_up_late_en
+
 DESIGN := tests/cases/design.toml
 
 ron: all
@@ -92,7 +97,7 @@ crossings: all
 	done; done
 
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-INTERFACE_CELLS := --cell sky130_fd_sc_hd__buf_1=4 --cell sky130_fd_sc_hd__inv_1=2
+INTERFACE_CELLS := --cell sky130_fd_sc_hd__buf_1=6 --cell sky130_fd_sc_hd__inv_1=3
 
 build/sequencer/stat.txt: rtl/sequencer.sv
 	@mkdir -p build/sequencer

@@ -16,8 +16,11 @@ rin in_source in 1k
 rtrim0 vdd trim0 1k
 rtrim1 0 trim1 1k
 
-* EN tied to VDD, CLK from the bench from time zero
-ren vdd en 1k
+* EN follows VDD from en_from, 1 us for EN tied high; make power-up-late-en raises it after
+* the por release while VDD still ramps. CLK comes from the bench from time zero.
+.param en_from=1u
+ven en_source 0 pwl(0 0 {en_from} 0 {en_from+1u} {vdd*(en_from+1u)/ramp} {ramp} {vdd})
+ren en_source en 1k
 vclk clk_source 0 pulse(0 {vdd} 10u 1n 1n {0.5/32768-1n} {1/32768})
 rclk clk_source clk 1k
 

@@ -23,8 +23,9 @@ let preset_share = v(xdut.preset)/v(vdd)
 wrdata wake.dat v(out) ready_share preset_share v(vref)
 
 * code 00, whose lower edge is half that of code 01; reset restarts the co-simulated sequencer
-alter vtrim0 dc = 0
+* and undoes an alter, so the trim follows it
 reset
+alter vtrim0 dc = 0
 tran 0.5u 30.5m 0 1u
 let ready_share = v(ready)/v(vdd)
 let preset_share = v(xdut.preset)/v(vdd)

@@ -390,3 +390,98 @@ alone at tt, with 13 Newton iterations a time point, and the whole record
 ran past its 20 minute limit. With the tolerances of the por bench (abstol
 1e-15 A, chgtol 1e-18 C) and gear integration the ramp took 288 s, and the
 whole record finishes in about 18 minutes at every corner.
+
+Leakage on FG
+-------------
+At 70 C the junctions on FG leaked about 0.5 pA net out of FG, which moved
+OUT 4.1 mV from VREF at ff_hot and code 01 and 8.3 mV at code 00, and made
+the wake miss its window at the hot crossings. The n+ diffusions (the
+preset switch's nfet and its half-size dummy) leak to the substrate, the
+p+ diffusions (the lvt pfet and its dummy) from the VDD well. Trial runs
+of single junctions at 70 C and half the supply reverse bias gave about
+206 fA/um2 and 42 fA/um for n+, and 1.8 fA/um2 and 11.8 fA/um for lvt p+,
+with no dependence on the process corner, so the two kinds can be balanced
+against each other once for every corner.
+
+The dummies now have their gates on FG and their diffusions on the control
+that they used to have on the gate (PRESETB for the nfet, PRESET for the
+pfet). They take the same channel charge at release with the opposite
+sign, and FG carries no diffusion but the switch's own. What remained, n+
+of the switch against its lvt p+, left about 110 fA out of FG, and a
+minimum lvt pfet with both diffusions on FG and its gate and well on VDD
+balances it. Magic gives that device, at the end of its row, one diffusion
+of 1.03 um2 and 8.8 um, larger than its width suggests, which is why it is
+as narrow as the rules allow. The ``ac`` bench now gives the net leakage
+into FG as 1.9, 1.4, 28.0 and 36.5 fA at tt, ss_cold, ss_hot and ff_hot,
+and OUT - VREF at code 00 as -0.54, -0.58, -1.24 and -0.80 mV (development
+runs of the bench on the extraction).
+
+Input filter and the upper edge
+-------------------------------
+Ripple far above the band reaches FG through C1, where the loop has no gain
+left to hold it, and the pair rectifies it. The input filter is a
+res_high_po snake in series with IN and ten 20 by 20 um MIM units from C1's
+bottom plate to VSS (8 pF). With 380 um of resistor the in-band pole sat at
+31 kHz at ss_cold and the upper edge fell to 9.98 kHz there. With 300 um
+the pole is at 41 kHz at ss_cold and the upper edge is 10.5 kHz at ss_cold
+and 11.0 kHz at ss_hot; 250 um gave 10.9 kHz at ss_cold (trial ac runs on
+the extraction of the core with the filter built from kit devices in the
+deck). The filter lowers the load that C1 puts on OUT with the preset
+closed, and the preset loop's margin at ss, 1.62 V, 0 C with low passives
+rose from 40.2 to 45.9 deg.
+
+Switching ripple (open)
+-----------------------
+With the filter, 20 mV peak on IN leaves 0.33 to 0.44 of itself on FG at
+100 kHz, 0.18 to 0.26 at 200 kHz, 0.07 to 0.11 at 500 kHz and about 0.02
+at 2 MHz (ac runs at the four corners). Trial transients with a 1 kHz tone
+of 2 mV moved OUT's mean by about +2 mV at 500 kHz at tt, and at 200 kHz by
++4.9 mV at tt and +8.8 mV at ff_hot after 10 ms, still rising (from OUT's
+value without ripple). Rectification goes with the square of the ripple on
+FG, so 200 kHz, where the loop no longer helps and the filter has only
+begun to act, is the worst case. The pole cannot move lower without
+taking the upper edge below 10 kHz at ss_cold. A second RC section, which
+keeps the in-band phase and cuts 200 kHz further, or the balance loop,
+which returns the rectified current, is needed; the ``switching_ripple``
+row stays listed.
+
+Boost ending in steps
+---------------------
+A first-order calculation of the adaptation during the boost (a script,
+not part of the product) compared boosts that end at once with boosts that
+end in a step. It treats OUT's error as x with dx/dt = -w(t) (x - 10 r(t)),
+x starting at 10 r at release, r the ripple on IN, and takes the worst
+phase. With the boosted rate of about 2.7 kHz that the transistors show,
+five full cycles leave 2.6 mV per mV of 10 kHz ripple, three full cycles
+and two at a quarter leave 1.1, and two at 0.4 of the full current leave
+0.9; at 1 kHz every variant leaves about 9.6 mV per mV, because a boost of
+five cycles cannot average a 1 ms period. The boost sinks are therefore
+split into 66 unit widths on BOOST_FULL for the first three cycles and 44
+on BOOST for all five, so the pair's boost current steps to 0.4 before
+READY. In the ``wake_ripple`` bench at tt, 2 mV of 10 kHz now leaves
+-1.17 mV at READY (+1.43 mV before), and 2 mV of 1 kHz leaves +14.6 mV
+(+12.7 mV before), so the window holds at 1 kHz only for ripple below
+about 0.7 mV peak in that phase, scaled linearly from the 2 mV run.
+
+OUT's peak at output enable (open)
+----------------------------------
+The output stage now has an enable of its own, raised two clock edges after
+bias_en, and OUT stays at VSS while the bias starts. When the stage is
+enabled OUT still rises to 1.38 to 1.55 V for about 2 us before the preset
+loop takes it to VREF, so OUT's peak from EN to READY is 550 to 726 mV above
+VREF against the 100 mV of row ``wake_peak`` (``wake`` bench, development
+runs at the four corners). The cause has not been traced; the output
+stage's control nodes, which the bias currents reach while the stage is
+disabled, are the first suspects. The row stays listed.
+
+Sequencer: power-on flag after a por release
+--------------------------------------------
+Set by por and cleared on EN's rising edge, the flag was lost when EN rose
+after the por release while VDD still ramped, and the wake took the short
+preset with VDD at 1.61 V. The flag is now a flop clocked by CLK that por
+sets asynchronously, cleared only on the edge that ends a long preset, so
+every por release is followed by one complete long preset whatever EN does.
+The long preset ends at count 511 whatever the flag holds, so a flag that
+powers up unknown without por gives the long wake. ``boost`` used to be an
+AND of two flops and could glitch when the clear dropped them at slightly
+different times; ``boost`` and ``boost_full`` now each come from a flop.

@@ -6,7 +6,9 @@ specification and the plan. Each finding below is a failing case, worked by
 hand, with the fix that the design carries and the test or run that covers it.
 Findings R12 to R16 come from a later review of the first complete circuit
 on the schematic, which read its netlists, benches and sign-off logs and
-reproduced some cases with short simulations. Cases C1 to C3 come from a
+reproduced some cases with short simulations. R17 to R22 come from a review
+of the drawn and extracted macro, and R23 to R27 from a review of the
+plan's second revision, whose balance loop is not built yet. Cases C1 to C3 come from a
 second reading of the plan and were each checked by the shortest simulation
 that shows them. Open rows are listed in ``signoff/pending``.
 
@@ -149,6 +151,93 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - ``stability`` bench; ``tests/test_loop_margin.py`` runs the same
        include on a loop that never crosses 0 dB and on two loops of known
        margin.
+   * - R17
+     - The por cell misses fast supply dips: a 1 ms dip to 1.0 to 1.3 V
+       leaves POR low and READY high while OUT is clipped.
+     - high
+     - A brown-out path that does not wait on the picoampere reference
+       (see the datasheet's power-on clear section for what the cell does).
+     - ``por`` bench, row ``por_brownout``: falls of 10 us to 500 ms to
+       1.0 V and to 1.3 V, held 1 ms, at every corner. The whole-circuit
+       dip bench was not built, because a co-simulated flop cannot lose
+       its state.
+   * - R18
+     - At code 00 and ff_hot the leakage on FG moved OUT 8.29 mV off VREF
+       and the wake took 3.4 ms; dummy diffusions sat on FG.
+     - high
+     - The dummies' gates are on FG and their diffusions on the opposite
+       control; a minimum lvt p+ device on FG balances the switch's n+.
+     - ``ac`` bench: OUT - VREF at every code (rows
+       ``operating_offset`` and ``operating_offset_code00`` to
+       ``_code11``) and the net leakage into FG (row ``fg_leakage``,
+       within 50 fA); ``wake`` bench at codes 01 and 00 (rows
+       ``wake_time`` and ``wake_time_code00``), every corner.
+   * - R19
+     - EN rising after the por release while VDD still ramps cleared the
+       power-on flag, and the wake took the short preset at 1.61 V.
+     - high
+     - The flag is cleared only when a long preset has completed, whatever
+       EN does.
+     - ``sequencer`` testbench cases with EN rising, falling and pulsing
+       during the long count; ``make power-up-late-en`` runs the whole
+       circuit with EN following VDDD from 9 ms of a 10 ms ramp, outside
+       CI.
+   * - R20
+     - 1 mV of 1 kHz ripple peaking at release left OUT's mean 6.3 mV off
+       at READY.
+     - medium
+     - The boost ends in a step to 0.4 of its current. A boost of five
+       cycles cannot average a 1 kHz period, so the 1 kHz case stays
+       open and the datasheet gives the level at which the window holds.
+     - ``wake_ripple`` bench at 10 kHz (row ``wake_ripple``) and 1 kHz
+       (row ``wake_ripple_1k``, listed as a miss), 2 mV peak.
+   * - R21
+     - POR asserted again only at 1.09 to 1.34 V, so a dip to 1.3 V left
+       READY high.
+     - medium
+     - The brown-out path of R17 asserts below about 1.5 V.
+     - ``por`` bench, row ``por_brownout`` with its 1.3 V floor.
+   * - R22
+     - 20 mV of 500 kHz ripple on IN put 33 mV peak to peak on FG and ran
+       OUT's mean to the rail.
+     - high
+     - A res_high_po snake in series with IN and 8 pF of MIM from C1's
+       bottom plate to VSS (cell ``input_filter``), pole near 41 kHz at
+       ss_cold. At 200 kHz the residual still moves OUT more than 5 mV at
+       ff_hot, so the row is open (design notes).
+     - ``switching_ripple`` bench, 20 mV of 200 kHz with a 1 kHz tone, at
+       codes 01 and 00, every corner; row ``switching_ripple``.
+   * - R23
+     - A balance accumulator kept through EN low holds a signal-dependent
+       current at the next wake.
+     - high
+     - For the balance loop, not built yet.
+     - The balance loop's wake bench and sequencer testbench case, to come.
+   * - R24
+     - The 5 mV wake window is overbooked by leakage and the loop's null.
+     - medium
+     - Leakage under 0.05 pA is built (R18); the comparator's trim comes
+       with the balance loop.
+     - ``fg_leakage`` and the wake rows at both codes; the loop's part to
+       come.
+   * - R25
+     - R_IN's pole computed with C1 alone lands near 217 kHz above the
+       band.
+     - high
+     - The shunt capacitor from C1's bottom plate to VSS sets the pole
+       whatever FG does.
+     - ``switching_ripple`` bench (as R22).
+   * - R26
+     - A comparator deciding raw OUT at CLK's phases is blind to a ripple
+       locked to CLK.
+     - high
+     - For the balance loop, not built yet.
+     - Ripple bench at CLK/4 and CLK/32 under mismatch, to come.
+   * - R27
+     - The balance accumulator winds up while the pair is saturated.
+     - medium
+     - For the balance loop, not built yet.
+     - Model ramp record with the loop, to come.
    * - C1
      - The n-well on S stores charge that is dumped into FG each time OUT
        falls through VREF, so a 10 kHz ripple walks OUT's DC.

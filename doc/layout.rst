@@ -75,3 +75,19 @@ The por cell is drawn in ``layout/por.tcl`` with the same wiring procedures
 and has 30 transistors and six cap_mim_m3_1 capacitors in 3,579 um2. VDD,
 VSS and POR are labelled on metal3 and the cell has one substrate ground.
 ``signoff run signoff/core.toml`` judges it with the core and the bias.
+
+Input filter
+------------
+
+The input filter is drawn in ``layout/input_filter.tcl`` and is 121.0 um by
+44.4 um. The series resistor is a res_high_po snake of eight 37.8 um
+segments (300 um in all) whose heads both sit at its bottom, and the shunt
+capacitor is ten 20 by 20 um cap_mim_m3_1 units on one metal3 plate at VSS,
+their top plates joined on metal4 to the resistor's INF head. A substrate
+tie under the plate's left edge is the cell's one ground. IN, INF and VSS
+are labelled on metal3.
+
+The preset switch's dummies have their gates on FG and their diffusions on
+the opposite control, and a minimum lvt pfet with both diffusions on FG
+closes the pfet row, so that FG's n+ and p+ junctions balance (design
+notes).

@@ -2,9 +2,10 @@ Verification
 ============
 
 Every figure comes from a plain ngspice deck in ``benches/``, run by
-``signoff run signoff/punlow.toml`` at the three locked corners (tt; ss,
-1.62 V, 0 C with high passives; ff, 1.98 V, 70 C with low passives). The
-core, the bias and the por cell are drawn, so every bench simulates their
+``signoff run signoff/punlow.toml`` at the four locked corners (tt; ss,
+1.62 V, 0 C with high passives; ss, 1.62 V, 70 C with high passives; ff,
+1.98 V, 70 C with low passives). The core, the input filter, the bias and
+the por cell are drawn, so every bench simulates their
 capacitance-only extraction; the interface cells are the kit's standard
 cells at transistor level. Benches feed IN, VREF, EN, CLK and the trim pins
 through 1 kohm, load OUT with 5 pF and 1 Mohm to mid-supply, set trim code
@@ -28,11 +29,15 @@ Benches
      - Method
    * - ac
      - gain_1k_db, upper_edge_hz, lower_edge_hz, lower_edge_code00_hz,
-       lower_edge_code10_hz, lower_edge_code11_hz, out_minus_vref_mv,
-       out_minus_fg_mv
+       lower_edge_code10_hz, lower_edge_code11_hz, out_minus_vref_mv and
+       out_minus_vref_code00_mv to _code11_mv, out_minus_fg_mv,
+       fg_leakage_fa
      - operating point, then ac from 0.5 Hz to 10 MHz at code 01 (edges by
        ``python3 -m punlow.measure ac``) and again at codes 00, 10 and 11,
-       whose lower edges are measured 3 dB below the 1 kHz gain
+       whose lower edges are measured 3 dB below the 1 kHz gain, each
+       after its own operating point; the net leakage into FG is
+       2 pi C2 f_L (FG - OUT) at code 00, with C2 at its nominal 0.42 pF,
+       an estimate within C2's spread
    * - stability
      - phase_margin_deg, gain_crossover_hz, preset_phase_margin_deg,
        preset_crossover_hz
@@ -65,10 +70,20 @@ Benches
        5 ms
    * - wake
      - wake_us, release_error_mv, ready_error_mv, late_error_mv,
-       held_error_mv, out_peak_before_release_v
-     - sequencer in d_cosim from EN rising just after a clock edge, 15.5 ms
-       record, OUT against its settled value (the mean of the last 1 ms) by
-       ``punlow.measure wake``
+       held_error_mv, out_peak_before_release_v, wake_peak_mv, and the
+       same with ``_code00`` before the unit
+     - sequencer in d_cosim from EN rising just after a clock edge, at code
+       01 (15.5 ms record) and code 00 (30.5 ms), OUT against its settled
+       value (the mean of the last 1 ms) and OUT's highest value above VREF
+       from EN to READY, by ``punlow.measure wake``
+   * - switching_ripple
+     - switching_ripple_mv, switching_drift_mv and the same at code 00
+     - 20 mV peak of 200 kHz on IN in series with a 1 kHz tone of 2 mV,
+       20 ms at code 01 and 40 ms at code 00: OUT's mean over the last 2 or
+       4 ms against its operating point without ripple, and its change from
+       a window 5 or 10 ms earlier. 200 kHz left the largest shift of 100,
+       200 and 500 kHz in trial runs at tt and ff_hot, and the ripple that
+       reaches FG falls above it (design notes)
    * - wake_ripple
      - ripple_10k_error_mv, ripple_1k_error_mv
      - as wake, with 2 mV peak of ripple on IN peaking at release: OUT's
