@@ -371,7 +371,7 @@ C {devices/lab_pin.sym} 1220 -120 0 1 {name=l88 sig_type=std_logic lab=sa}
 T {cuts the injection path in power-down} 1140 -105 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 -150 0 0 {name=M9
 W=0.42
-L=2
+L=4
 nf=1
 mult=1
 ad=0.1218 as=0.1218
@@ -385,7 +385,7 @@ C {devices/lab_pin.sym} 1430 -150 0 0 {name=l89 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1470 -150 0 1 {name=l90 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1470 -180 0 1 {name=l91 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 1470 -120 0 1 {name=l92 sig_type=std_logic lab=vn}
-T {injector, long so off leakage stays small} 1390 -105 0 0 0.16 0.16 {}
+T {injector, long so vn is not overdriven at high supply} 1390 -105 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -150 0 0 {name=M10
 W=0.42
 L=4
@@ -437,6 +437,40 @@ C {devices/lab_pin.sym} 2220 -150 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 -180 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2220 -120 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {gate capacitor holds x low on a supply ramp} 2140 -105 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2450 -150 0 0 {name=M21
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2430 -150 0 0 {name=l149 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 2470 -150 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2470 -180 0 1 {name=l151 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 2470 -120 0 1 {name=l152 sig_type=std_logic lab=pm}
+T {pulls the pmos gates down directly, since the resistor's current alone charges them slowly} 2390 -105 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -150 0 0 {name=M22
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.690476 nrs=0.690476
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2680 -150 0 0 {name=l153 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2720 -150 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -180 0 1 {name=l155 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 2720 -120 0 1 {name=l156 sig_type=std_logic lab=VSS}
+T {opens the pull-down in power-down, where x is low} 2640 -105 0 0 0.16 0.16 {}
 T {outputs} 240 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M13
 W=32

@@ -8,7 +8,7 @@ set unit_l 16
 # switches and start-up
 set switch_w 0.42
 set switch_l 0.5
-set inject_l 2
+set inject_l 4
 set charge_l 4
 set hold_w 2
 set hold_l 2
@@ -194,12 +194,14 @@ set multiplier [list \
 set outn [list \
     [island nfet $hold_w $hold_l {VSS VSS} {{x top}}] \
     [island nfet $switch_w $switch_l {x VSS vn} {{ENB top} {ENB top}}] \
+    [island nfet $switch_w $switch_l {pm VSS} {{EN top}}] \
     [stack_pair IABN s16 VSS s16 IABN] \
     [stack_pair IREFP _s17 VSS _s18 vq]]
 set p_out [list \
     [island pfet $switch_w $charge_l {x VDD} {{vp top}}] \
     [island pfet $switch_w $inject_l {vn sa} {{x top}}] \
     [island pfet $switch_w $switch_l {sa VDD} {{ENB top}}] \
+    [island pfet $switch_w $switch_l {vp pm} {{x top}}] \
     [island pfet $switch_w $switch_l {vp VDD vq} {{EN top} {EN top}}] \
     [island pfet $unit_w $unit_l {IREFN VDD IABP VDD} [lrepeat 3 {vp top}]] \
     [island pfet $unit_w $unit_l {IREP VDD vq VDD vq VDD vq} [lrepeat 6 {vq top}]]]
