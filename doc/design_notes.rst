@@ -485,3 +485,24 @@ The long preset ends at count 511 whatever the flag holds, so a flag that
 powers up unknown without por gives the long wake. ``boost`` used to be an
 AND of two flops and could glitch when the clear dropped them at slightly
 different times; ``boost`` and ``boost_full`` now each come from a flop.
+
+Bias start-up at high passives
+------------------------------
+The extracted bias took 61.1 us to start at ff, 1.98 V, 70 C with high
+passives. The start was not slow to begin but overshot: only M2's current,
+limited by the resistor to about 225 nA, discharged the pmos gate line vp,
+while the injector held vn at 1.17 V (0.48 V final) for about 12 us. When
+x rose, vn's excess pulled vp below its final level, ITAIL peaked 50%
+above its final value, and the multiplier's slow mode (25 to 31 us, gate
+capacitance over current, longer with high res_high_po) took the rest. A
+pfet (M21, gate on x) now pulls vp down directly while x is low, stopping
+a threshold above x; an nfet on EN (M22) cuts its path in power-down, where
+a trial without it drew 11.6 uA at ff_hot; and the injector M9 is 4 um long
+instead of 2 um. The extracted bias starts in 20.3 to 32.2 us at the four
+locked corners and at most 42.1 us at the crossings (``startup`` bench,
+development runs), with its output currents within 0.5%. Resizing the old
+start-up (best worst case 48.6 us, erratic over corners), other injectors
+(overshoot to 170 us or no start) and a smaller hold capacitor (no start on
+a 10 us supply ramp at ss_cold) were tried first. On a 10 us supply ramp
+with EN already high the bias now starts more slowly at ss_cold (144 us,
+77 us before); in the product the por cell holds bias_en low during a ramp.
