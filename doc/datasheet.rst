@@ -131,11 +131,16 @@ Wake sequence
 -------------
 
 EN is synchronised to CLK by two flops. The sequencer then raises bias_en,
-holds the preset switch closed for five cycles, raises the replica current
-for five more cycles (boost) and raises READY on the edge that ends the
-boost. EN low or POR high clears every output at once. After a release by
-POR with EN high the preset lasts 512 cycles, so READY comes on edge 519
-after the release. In bench ``power_up`` at tt, POR is released 8.25 ms
+enables the output stage two cycles later, holds the preset switch closed
+for five cycles from bias_en, raises the replica current for five more
+cycles (boost, at its full level for the first three and at 0.4 of it for
+the last two) and raises READY on the edge that ends the boost. EN low or
+POR high clears every output at once. After every release by POR the
+preset lasts 512 cycles until one such long preset has completed, whatever
+EN does meanwhile, so READY comes on edge 519 after the release when EN is
+high. In ``make power-up-late-en`` at tt (EN following VDDD from 9 ms of a
+10 ms ramp, POR released at 8.25 ms, extracted) READY rises at 24.8 ms with
+OUT 0.46 mV from its settled value. In bench ``power_up`` at tt, POR is released 8.25 ms
 into a 10 ms VDD ramp and READY rises at 24.1 ms.
 
 .. list-table::
@@ -145,10 +150,14 @@ into a 10 ms VDD ramp and READY rises at 24.1 ms.
      - Clock edge after EN
      - Bench (EN just after an edge)
      - Worst case
-   * - bias_en high, OUT released
+   * - bias_en high
      - 2
      - 61 us
      - 92 us
+   * - output stage enabled, OUT released
+     - 4
+     - 122 us
+     - 153 us
    * - preset open, boost on
      - 7
      - 213 us
@@ -215,33 +224,32 @@ lags a 10 us ramp below that.
 Conditions of the wake window
 -----------------------------
 
-At 70 C with slow process at 1.62 V, or fast process at 1.98 V with high
-passives, the leakage on FG moves OUT's settled value 6.8 to 9.1 mV away
-from the value that the preset holds, and OUT is still 5.4 and 5.2 mV off
-when READY rises, so the 5 mV window is reached only at 628 and 607 us
-(``make crossings``, outside the locked corners, extracted). The locked
-ff_hot corner stays inside the window (-4.36 mV at READY).
+The junctions on FG balance, so the net leakage into FG stays within 37 fA
+at every corner and OUT's settled value lies within 1.5 mV of the value that
+the preset holds at codes 01 and 00 (``wake`` bench, development runs on the
+extraction); the wake takes 365.7 us at the four locked corners at both
+codes.
 
-OUT rises to VDD for 20 to 48 us after bias_en while the bias starts,
-because the bias's nfet sinks conduct before its pfet sources (design
-notes). READY is low and the preset is closed throughout. The wake bench
-prints the peak, 1.80 V at tt, 1.62 V at ss_cold and 1.98 V at ff_hot, that
-is VDD, and OUT stays above three quarters of VDD for 31.7 us at tt, 47.5 us
-at ss_cold and 20.1 us at ff_hot (read from the same run's wake record).
+While the bias starts the output stage is held in power-down and OUT stays
+at VSS. When the stage is enabled, OUT rises to 1.38 to 1.55 V for about
+2 us before the preset loop brings it to VREF, 550 to 726 mV above VREF
+(``wake`` bench, development runs at the four corners, extracted), which
+misses the 100 mV of row ``wake_peak``. READY is low and the preset is
+closed throughout.
 
 At release FG keeps C1 times IN's instantaneous ripple, and the boost cycles
 remove most of that before READY. With 2 mV peak of 10 kHz ripple on IN,
 peaking at release, OUT's mean over a ripple period at READY lies within 5
-mV of its settled mean at every corner (row ``wake_ripple``: +1.43, +2.32
-and -4.21 mV at tt, ss_cold and ff_hot). The same bench with 1 kHz ripple of
-2 mV peak gives +12.7, +13.2 and +8.1 mV, outside the window, so the window
-does not hold for 1 kHz ripple of that level. The window therefore holds for
-ripple on IN of 2 mV peak at 10 kHz in the phase that the row tests. A sweep
-of phase and frequency was run on the schematic of an earlier revision
-(before the replica cascodes): at any phase the window held up to about 0.9
-mV peak at 10 kHz, and from 1 to 10 kHz up to about 0.4 mV peak, both
-interpolated between 1 mV and 2 mV runs. That sweep has not been repeated on
-the present design.
+mV of its settled mean (row ``wake_ripple``, -1.17 mV at tt in a
+development run; every corner in the CI run). With 2 mV of 1 kHz ripple it
+is +14.6 mV off at tt (row ``wake_ripple_1k``, listed as a miss), because a
+boost of five cycles cannot average a 1 ms period. Scaled linearly from that
+run, the window holds at 1 kHz for ripple below about 0.7 mV peak in the
+phase that the bench tests. A sweep of phase and frequency was run on the
+schematic of an earlier revision (before the replica cascodes): at any
+phase the window held up to about 0.9 mV peak at 10 kHz, and from 1 to 10
+kHz up to about 0.4 mV peak. That sweep has not been repeated on the
+present design.
 
 Trim
 ----
