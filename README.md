@@ -12,12 +12,15 @@ The amplifier is a capacitively coupled current conveyor (C4). C1 (20 units of
 cap_mim_m3_1) couples IN to the adaptation node FG, C2 (2 units) closes the
 loop from OUT, and a pair of subthreshold pfets across C2 sets the lower band
 edge. A SystemVerilog wake sequencer, clocked at 32.768 kHz, starts the bias,
-holds a preset switch across C2 for five cycles, raises the pair's current for
-five more so that OUT forgets the ripple held at release, and then raises
-READY. A power-on clear holds the sequencer cleared while VDD ramps, and
-after its release the preset lasts 512 cycles. The core, the bias and the
-power-on clear are drawn in Magic; the core is 230.5 by 220.5 um, the bias
-223.9 by 48.3 um and the por cell 3,579 um2.
+enables the output stage two cycles later, holds a preset switch across C2
+for five cycles, raises the pair's current for five more (stepping it down
+for the last two) so that OUT forgets the ripple held at release, and then
+raises READY. A power-on clear holds the sequencer cleared while VDD ramps,
+and after every release the preset lasts 512 cycles. A poly resistor and an
+8 pF shunt capacitor ahead of C1 keep switching ripple on IN off FG. The
+core, the input filter, the bias and the power-on clear are drawn in
+Magic; `signoff run signoff/core.toml` gives their areas as 52,130, 5,373,
+10,934 and 3,579 um2.
 
 ```
                  C1 (20 units)         C2 (2 units)
@@ -114,9 +117,9 @@ under mismatch) are in the datasheet with the runs that made them.
 
 | Folder | Content |
 |---|---|
-| cells/ | xschem leaf cells: bias, input_pair, output_stage, adaptation_pair, preset_switch, cap_array, por |
+| cells/ | xschem leaf cells: bias, input_pair, output_stage, adaptation_pair, preset_switch, cap_array, input_filter, por |
 | spice/ | hand-written levels above them (core, punlow) and the sequencer's co-simulation subcircuit |
-| layout/ | Magic Tcl scripts that draw the core, the bias and the por cell |
+| layout/ | Magic Tcl scripts that draw the core, the input filter, the bias and the por cell |
 | rtl/ | the wake sequencer and its wrapper for d_cosim |
 | tb/ | the sequencer's self-checking testbench and its reset test (Icarus) |
 | flow/ | the script and inputs that take the sequencer through the OpenROAD flow |
@@ -145,7 +148,7 @@ library first):
 
     make test
 
-`make layout` draws the core, the bias and the por cell (build/layout/), and
+`make layout` draws the core, the input filter, the bias and the por cell (build/layout/), and
 `make layout-png` redraws doc/core_layout.png. `make sequencer-bench` runs
 the sequencer's testbench and reset test, and `make flow` its OpenROAD flow.
 The model's long records are `make model-ramp` (supply ramp and droop steps
@@ -157,7 +160,8 @@ mismatch samples (about 12 minutes a sample), `make headroom` prints
 V_DS - V_DSsat of every stacked branch at ss_cold, `make pair` the
 adaptation pair's saturation currents and `make quiescent-branch` the
 output stage's current (these three on the core's schematic), `make ron` the
-preset switch's on-resistance, `make crossings` runs the block benches at
+preset switch's on-resistance, `make power-up-late-en` the whole circuit
+with EN following VDDD from 9 ms of a 10 ms supply ramp, `make crossings` runs the block benches at
 six crossings of the ranges, and `make leakage` sums the sequencer's
 leakage from the kit's Liberty.
 
