@@ -1,4 +1,4 @@
-Punlow power-on clear: release and reassert thresholds, static supply current, glitches on supply ramps
+Punlow power-on clear: release and reassert thresholds, static supply current, glitches on supply ramps, brown-outs
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/xschem/por.spice
@@ -48,6 +48,27 @@ set cycle_start = 51m
 alter @vdd[pwl] = [ 0 0 10m $&supply_final 40m $&supply_final 41m 0 51m 0 61m $&supply_final 100m $&supply_final ]
 tran 10u 100m
 set cycle_plot = $curplot
+
+* brown-outs: settled and released, down to each floor, held 1 ms, back up in 1 ms
+set brownout_start = 100m
+set brownout_hold = 1m
+set brownout_return = 1m
+set brownout_plots = ( )
+set brownout_falls = ( )
+set brownout_floors = ( )
+foreach floor 1.0 1.3
+  foreach fall 10u 1m 50m 500m
+    let fall_end = $brownout_start + $fall
+    let hold_end = fall_end + $brownout_hold
+    let back = hold_end + $brownout_return
+    let run_end = back + 25m
+    alter @vdd[pwl] = [ 0 0 1m $&supply_final $brownout_start $&supply_final $&fall_end $floor $&hold_end $floor $&back $&supply_final $&run_end $&supply_final ]
+    tran 10u $&run_end
+    set brownout_plots = ( $brownout_plots $curplot )
+    set brownout_falls = ( $brownout_falls $fall )
+    set brownout_floors = ( $brownout_floors $floor )
+  end
+end
 .endc
 
 .include por_measure.inc

@@ -3,8 +3,11 @@
 * The deck names slow_plot (supply up to supply_final, held to hold_end, then down to zero),
 * current_plot (held at 1.62 V to 60 ms, then at 1.98 V to 120 ms), asserted_plot (held at
 * 1.0 V to 60 ms), ramp_plots (supply up to supply_final and held to the end) and cycle_plot
-* (powered, switched off, then up again from cycle_start and held to the end), and gives
-* supply_final as a vector, from .csparam. Each holds v(vdd), v(por) and i(vdd).
+* (powered, switched off, then up again from cycle_start and held to the end), brownout_plots
+* (settled at supply_final, from brownout_start down to the plot's floor in the plot's fall
+* time, held brownout_hold, back in brownout_return and held to the end), with brownout_falls and
+* brownout_floors listed in the same order, and gives supply_final as a vector, from .csparam.
+* Each holds v(vdd), v(por) and i(vdd).
 .control
 * POR is judged from 0.9 V of supply up; below it a 10 us ramp outruns the output inverter
 set valid_v = 0.9
@@ -37,6 +40,7 @@ meas tran release_v find v(vdd) at=$&t_release
 meas tran reassert_v find v(vdd) at=$&t_reassert
 let hysteresis_mv = 1000*(release_v - reassert_v)
 print release_v reassert_v hysteresis_mv
+set assert_level = "$&reassert_v"
 
 * a clean power-up starts above 90% of VDD, crosses 90% and 10% once each and ends under 10%
 let above_high = v(por) gt 0.9*v(vdd)
@@ -113,4 +117,93 @@ foreach ramp_plot $ramp_plots
 end
 let glitch_count = $glitch_total
 print glitch_count
+
+* brown-outs: POR above half of VDD from 100 us after the floor to the end of the hold, and
+* below it again from 20 ms after the supply is back
+if $?brownout_plots = 0
+  echo "Error: the deck names no brown-out plots"
+  quit 1
+end
+let plot_count = 0
+foreach brownout_plot $brownout_plots
+  let plot_count = plot_count + 1
+end
+if plot_count = 0
+  echo "Error: the deck names no brown-out plots"
+  quit 1
+end
+set falls = ( $brownout_falls )
+set floors = ( $brownout_floors )
+set miss_total = 0
+set delay_count = 0
+set worst_delay = 0
+foreach brownout_plot $brownout_plots
+  if $#falls = 0
+    echo "Error: fewer brown-out falls than plots"
+    quit 1
+  end
+  if $#floors = 0
+    echo "Error: fewer brown-out floors than plots"
+    quit 1
+  end
+  set fall = $falls[1]
+  set floor = $floors[1]
+  shift falls
+  shift floors
+  setplot $brownout_plot
+  let fall_start = $brownout_start
+  let fall_end = fall_start + $fall
+  let asserted_from = fall_end + 100u
+  let hold_end = fall_end + $brownout_hold
+  let cleared_from = hold_end + $brownout_return + 20m
+  let run_end = time[length(time)-1]
+  if run_end < cleared_from
+    echo "Error: $brownout_plot ends before POR must be released again"
+    quit 1
+  end
+  let half = v(por) - v(vdd)/2
+  let before = 1
+  let lowest = -1
+  let highest = 1
+  meas tran before find half at=$&fall_start
+  meas tran lowest min half from=$&asserted_from to=$&hold_end
+  meas tran highest max half from=$&cleared_from to=$&run_end
+  let miss = (before ge 0) + (lowest le 0) + (highest ge 0) gt 0
+  let misses = $miss_total + miss
+  set miss_total = "$&misses"
+
+  * delay from the supply crossing the assert level of the slow fall to POR asserted
+  if $fall < 500m
+    let t_cross = -1
+    let t_assert = -1
+    meas tran t_cross when v(vdd)=$assert_level fall=1 from=$&fall_start
+    meas tran t_assert when half=0 rise=1 from=$&fall_start to=$&hold_end
+    if t_cross > 0
+      if t_assert > 0
+        let delay = t_assert - t_cross
+        if $delay_count = 0
+          set worst_delay = "$&delay"
+        end
+        if delay > $worst_delay
+          set worst_delay = "$&delay"
+        end
+        let count = $delay_count + 1
+        set delay_count = "$&count"
+      end
+    end
+  end
+  echo "$brownout_plot: fall $fall to $floor V, miss $&miss (POR margins at the fall $&before, in the hold $&lowest, after the return $&highest)"
+end
+if $#falls > 0
+  echo "Error: more brown-out falls than plots"
+  quit 1
+end
+let brownout_misses = $miss_total
+print brownout_misses
+if $delay_count = 0
+  echo "no fast fall crossed the assert level and asserted POR, so brownout_delay_us has no value"
+else
+  let brownout_delay_us = 1e6*$worst_delay
+  print brownout_delay_us
+end
 .endc
