@@ -21,8 +21,14 @@ def figures_of(result):
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
 
-def known_deck(tmp_path, low_na=1.5, high_na=0.8, cycle_por=None):
+def known_deck(tmp_path, low_na=1.5, high_na=0.8, cycle_por=None, late_first=False, brownouts=True):
     text = (CASES / "por_measure_known.sp").read_text()
+    if late_first:
+        text = text.replace("set brownout_plots = ( $early_plot $late_plot )\nset brownout_falls = ( 10u 1m )",
+                            "set brownout_plots = ( $late_plot $early_plot )\nset brownout_falls = ( 1m 10u )")
+    if not brownouts:
+        start = text.index("* brown-outs from 10 ms")
+        text = text[:start] + text[text.index(".endc", start):]
     text = text.replace(".csparam low_na=1.5 high_na=0.8", f".csparam low_na={low_na} high_na={high_na}")
     text = text.replace(".include ../../benches/por_measure.inc", f".include {MEASURE}")
     if cycle_por is not None:
@@ -77,3 +83,19 @@ def test_missing_release_fails():
     figures = figures_of(result)
     assert "release_v" not in figures
     assert "glitch_count" not in figures
+
+
+@pytest.mark.parametrize("late_first", [False, True])
+def test_brownout_misses_and_worst_delay(tmp_path, late_first):
+    result = run_deck(known_deck(tmp_path, late_first=late_first))
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = figures_of(result)
+    assert figures["brownout_misses"] == 3
+    assert figures["brownout_delay_us"] == pytest.approx(387.5, abs=2)
+
+
+def test_missing_brownouts_fail(tmp_path):
+    result = run_deck(known_deck(tmp_path, brownouts=False))
+    assert result.returncode != 0
+    assert "Error: the deck names no brown-out plots" in result.stdout
+    assert "brownout_misses" not in figures_of(result)

@@ -48,6 +48,38 @@ alter @vdd[pwl] = [ 0 0 10m 1.8 40m 1.8 41m 0 51m 0 61m 1.8 100m 1.8 ]
 alter @vpor[pwl] = [ 0 0 7.778m 1.4 7.788m 0 51m 0 58.778m 1.4 58.788m 0 100m 0 ]
 tran 10u 100m
 set cycle_plot = $curplot
+
+* brown-outs from 10 ms: asserted 11.875 us after the 1.15 V crossing, asserted 387.5 us after it
+* but 100 us late, never asserted, and asserted but never released
+set brownout_start = 10m
+set brownout_hold = 1m
+set brownout_return = 1m
+set brownout_plots = ( )
+set brownout_falls = ( )
+set brownout_floors = ( )
+alter @vdd[pwl] = [ 0 0 1m 1.8 10m 1.8 10.01m 1.0 11.01m 1.0 12.01m 1.8 40m 1.8 ]
+alter @vpor[pwl] = [ 0 0 10.02m 0 10.021m 1.0 12m 1.0 13m 0 40m 0 ]
+tran 10u 40m
+set early_plot = $curplot
+alter @vdd[pwl] = [ 0 0 1m 1.8 10m 1.8 11m 1.0 12m 1.0 13m 1.8 40m 1.8 ]
+alter @vpor[pwl] = [ 0 0 10.8125m 0 11.2m 0 11.201m 1.0 12.5m 1.0 14m 0 40m 0 ]
+tran 10u 40m
+set late_plot = $curplot
+set brownout_plots = ( $early_plot $late_plot )
+set brownout_falls = ( 10u 1m )
+set brownout_floors = ( 1.0 1.0 )
+alter @vdd[pwl] = [ 0 0 1m 1.8 10m 1.8 10.01m 1.3 11.01m 1.3 12.01m 1.8 40m 1.8 ]
+alter @vpor[pwl] = [ 0 0 40m 0 ]
+tran 10u 40m
+set brownout_plots = ( $brownout_plots $curplot )
+set brownout_falls = ( $brownout_falls 10u )
+set brownout_floors = ( $brownout_floors 1.3 )
+alter @vdd[pwl] = [ 0 0 1m 1.8 10m 1.8 10.01m 1.0 11.01m 1.0 12.01m 1.8 40m 1.8 ]
+alter @vpor[pwl] = [ 0 0 10.02m 0 10.021m 1.0 40m 1.8 ]
+tran 10u 40m
+set brownout_plots = ( $brownout_plots $curplot )
+set brownout_falls = ( $brownout_falls 10u )
+set brownout_floors = ( $brownout_floors 1.0 )
 .endc
 
 .include ../../benches/por_measure.inc
