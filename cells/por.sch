@@ -119,23 +119,23 @@ C {devices/lab_pin.sym} 820 -600 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l27 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 820 -570 0 1 {name=l28 sig_type=std_logic lab=clamp}
 T {drops the extra units once released} 740 -555 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1050 -600 0 0 {name=M7
-W=1
-L=1
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -600 0 0 {name=M7
+W=0.42
+L=2
 nf=1
 mult=1
-ad=0.29 as=0.29
-pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.1218 as=0.1218
+pd=1.42 ps=1.42
+nrd=0.690476 nrs=0.690476
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1030 -600 0 0 {name=l29 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1070 -600 0 1 {name=l30 sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 1070 -630 0 1 {name=l31 sig_type=std_logic lab=clamp}
 C {devices/lab_pin.sym} 1070 -570 0 1 {name=l32 sig_type=std_logic lab=mid}
-T {hvt and wide, lifts the trip to about 1.4 V with a flatter temperature drift} 990 -555 0 0 0.16 0.16 {}
+T {pmos diode in its own well, no body effect} 990 -555 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -600 0 0 {name=M8
 W=0.42
 L=2
@@ -546,165 +546,3 @@ C {devices/lab_pin.sym} 2320 300 0 1 {name=l130 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2320 270 0 1 {name=l131 sig_type=std_logic lab=release}
 C {devices/lab_pin.sym} 2320 330 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {the same for release} 2240 345 0 0 0.16 0.16 {}
-T {brown-out path} 240 360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 480 0 0 {name=M31
-W=0.42
-L=2
-nf=1
-mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 280 480 0 0 {name=l200 sig_type=std_logic lab=track_top}
-C {devices/lab_pin.sym} 320 480 0 1 {name=l201 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 450 0 1 {name=l202 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 510 0 1 {name=l203 sig_type=std_logic lab=track_top}
-T {hvt diode, track sits two diodes below VDD} 240 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 480 0 0 {name=M32
-W=0.42
-L=2
-nf=1
-mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 530 480 0 0 {name=l204 sig_type=std_logic lab=track_top}
-C {devices/lab_pin.sym} 570 480 0 1 {name=l205 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 570 450 0 1 {name=l206 sig_type=std_logic lab=track_top}
-C {devices/lab_pin.sym} 570 510 0 1 {name=l207 sig_type=std_logic lab=track}
-T {nmos diode, same body bias as m34} 490 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=M33
-W=0.84
-L=2
-nf=1
-mult=1
-ad=0.2436 as=0.2436
-pd=2.26 ps=2.26
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 480 0 0 {name=l208 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 820 480 0 1 {name=l209 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 450 0 1 {name=l210 sig_type=std_logic lab=track}
-C {devices/lab_pin.sym} 820 510 0 1 {name=l211 sig_type=std_logic lab=VSS}
-T {two clamp units hold track and cap m34} 740 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1050 480 0 0 {name=M34
-W=1.5
-L=0.15
-nf=1
-mult=1
-ad=0.435 as=0.435
-pd=3.58 ps=3.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1030 480 0 0 {name=l212 sig_type=std_logic lab=clamp}
-C {devices/lab_pin.sym} 1070 480 0 1 {name=l213 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1070 450 0 1 {name=l214 sig_type=std_logic lab=droop}
-C {devices/lab_pin.sym} 1070 510 0 1 {name=l215 sig_type=std_logic lab=track_switch}
-T {lvt and short, on once VDD falls below about 1.45 V} 990 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 480 0 0 {name=M35
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 480 0 0 {name=l216 sig_type=std_logic lab=release}
-C {devices/lab_pin.sym} 1320 480 0 1 {name=l217 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 450 0 1 {name=l218 sig_type=std_logic lab=track_switch}
-C {devices/lab_pin.sym} 1320 510 0 1 {name=l219 sig_type=std_logic lab=track}
-T {off while asserted, so a low track cannot latch} 1240 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1550 480 0 0 {name=M36
-W=0.42
-L=2
-nf=1
-mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1530 480 0 0 {name=l220 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1570 480 0 1 {name=l221 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1570 450 0 1 {name=l222 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1570 510 0 1 {name=l223 sig_type=std_logic lab=droop}
-T {under half a unit holds droop up} 1490 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 480 0 0 {name=M37
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1780 480 0 0 {name=l224 sig_type=std_logic lab=droop}
-C {devices/lab_pin.sym} 1820 480 0 1 {name=l225 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 450 0 1 {name=l226 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 510 0 1 {name=l227 sig_type=std_logic lab=brownout}
-T {inverter} 1740 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 480 0 0 {name=M38
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2030 480 0 0 {name=l228 sig_type=std_logic lab=droop}
-C {devices/lab_pin.sym} 2070 480 0 1 {name=l229 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2070 450 0 1 {name=l230 sig_type=std_logic lab=brownout}
-C {devices/lab_pin.sym} 2070 510 0 1 {name=l231 sig_type=std_logic lab=VSS}
-T {inverter} 1990 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 480 0 0 {name=M39
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2280 480 0 0 {name=l232 sig_type=std_logic lab=brownout}
-C {devices/lab_pin.sym} 2320 480 0 1 {name=l233 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 450 0 1 {name=l234 sig_type=std_logic lab=compare}
-C {devices/lab_pin.sym} 2320 510 0 1 {name=l235 sig_type=std_logic lab=VSS}
-T {pulls compare down at full gate drive} 2240 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 480 0 0 {name=C7 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2550 450 0 1 {name=l236 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2550 510 0 1 {name=l237 sig_type=std_logic lab=track}
-T {track follows a fast fall, its charge drains droop} 2490 525 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 480 0 0 {name=C8 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2800 450 0 1 {name=l238 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2800 510 0 1 {name=l239 sig_type=std_logic lab=track_top}
-T {keeps m32 off as VDD falls} 2740 525 0 0 0.16 0.16 {}

@@ -20,11 +20,6 @@ set pull_w 1
 set driver_w 0.84
 set driver_l 4
 set detect_l 1
-set clamp_diode_w 1
-set clamp_diode_l 1
-set track_sink_w 0.84
-set follow_w 1.5
-set follow_l 0.15
 
 # capacitors: sides of the top plates
 set pbias_cap 2
@@ -33,8 +28,6 @@ set clamp_cap 2.5
 set undervolt_cap 2
 set feedback_cap 2.5
 set hold_cap 4
-set track_cap 4
-set track_top_cap 2
 set plate_margin 1.2
 
 drc off
@@ -44,20 +37,17 @@ cellname rename (UNNAMED) por
 source layout/wiring.tcl
 source layout/devices.tcl
 
-proc contact_type {type} { return [dict get {nfet ndc nfetlvt ndc pfet pdc pfetlvt pdc pfethvt pdc} $type] }
-proc diff_type {type} { return [dict get {nfet ndiff nfetlvt ndiff pfet pdiff pfetlvt pdiff pfethvt pdiff} $type] }
-
-# a poly contact is never narrower than the kit's minimum, even on a minimum-length gate
-proc gate_contact_width {l} { return [expr {max(0.17, [contact_width $l])}] }
+proc contact_type {type} { return [dict get {nfet ndc nfetlvt ndc pfet pdc pfetlvt pdc} $type] }
+proc diff_type {type} { return [dict get {nfet ndiff nfetlvt ndiff pfet pdiff pfetlvt pdiff} $type] }
 
 # gate with its poly contact above the diffusion; returns the contact's y range
 proc gate {type xg yd w l} {
     set xm [expr {$xg + $l / 2.0}]
-    set pcw [gate_contact_width $l]
-    set pw [expr {max(min($l, $pcw + 0.1), $pcw + 0.1)}]
+    set pcw [contact_width $l]
+    set pw [expr {min($l, $pcw + 0.1)}]
     rect poly $xg [expr {$yd - 0.13}] [expr {$xg + $l}] [expr {$yd + $w + 0.2}]
     rect poly [expr {$xm - $pw / 2.0}] [expr {$yd + $w + 0.17}] [expr {$xm + $pw / 2.0}] [expr {$yd + $w + 0.5}]
-    if {$type in {nfetlvt pfetlvt pfethvt}} { rect $type $xg $yd [expr {$xg + $l}] [expr {$yd + $w}] }
+    if {$type in {nfetlvt pfetlvt}} { rect $type $xg $yd [expr {$xg + $l}] [expr {$yd + $w}] }
     set y0 [expr {$yd + $w + 0.25}]
     rect pc [expr {$xm - $pcw / 2.0}] $y0 [expr {$xm + $pcw / 2.0}] [expr {$y0 + 0.17}]
     return [list $y0 [expr {$y0 + 0.17}]]
@@ -118,7 +108,7 @@ proc band {chan x0 y0 islands {well ""}} {
                 set x [expr {$x + $l}]
             }
         }
-        set pcw [gate_contact_width $l]
+        set pcw [contact_width $l]
         dict for {gnet points} $strips {
             set xs {}
             foreach {xm ys} $points { lappend xs $xm }
@@ -126,12 +116,6 @@ proc band {chan x0 y0 islands {well ""}} {
             set xa [expr {[tcl::mathfunc::min {*}$xs] - $pcw / 2.0 - 0.08}]
             set xb [expr {[tcl::mathfunc::max {*}$xs] + $pcw / 2.0 + 0.08}]
             set xd [lindex $xs 0]
-            # a minimum-length gate leaves no room for its stub between the columns' stubs, so the
-            # strip runs on past the island's last column and the stub drops there
-            if {$l < 0.5} {
-                set xd [expr {$x + 0.38}]
-                set xb [expr {$xd + 0.165}]
-            }
             rect li $xa [expr {$sy0 - 0.01}] $xb [expr {$sy1 + 0.01}]
             rect mcon [expr {$xd - 0.085}] $sy0 [expr {$xd + 0.085}] $sy1
             stub $chan $gnet $xd [expr {$sy1 + 0.06}]
@@ -212,12 +196,7 @@ set nmos [list \
     [island nfet $switch_w $detect_l {undervolt VSS} {stack_out}] \
     [island nfet $switch_w $stack_l {stack_mid stack_out} {stack_mid}] \
     [island nfet $switch_w $switch_l {hold VSS release} {compare hold}] \
-    [island nfet $switch_w $switch_l {POR VSS} {release}] \
-    [island nfet $switch_w $mirror_l {track_top track} {track_top}] \
-    [island nfet $track_sink_w $mirror_l {track VSS} {mid}] \
-    [island nfetlvt $follow_w $follow_l {droop track_switch} {clamp}] \
-    [island nfet $switch_w $switch_l {track_switch track} {release}] \
-    [island nfet $switch_w $switch_l {brownout VSS compare} {droop brownout}]]
+    [island nfet $switch_w $switch_l {POR VSS} {release}]]
 set pmos [list \
     [island pfet $mirror_w $mirror_l {pbias VDD clamp} {pbias pbias}] \
     [island pfet $boost_w $mirror_l {boost VDD} {pbias}] \
@@ -229,9 +208,7 @@ set pmos [list \
     [island pfet $pull_w $switch_l {hold VDD} {compare}] \
     [island pfet $switch_w $switch_l {VDD release} {hold}] \
     [island pfetlvt $driver_w $driver_l {VDD POR} {release}] \
-    [island pfetlvt $switch_w $driver_l {compare VSS release} {VDD VDD}] \
-    [island pfet $switch_w $mirror_l {droop VDD} {pbias}] \
-    [island pfet $switch_w $switch_l {VDD brownout} {droop}]]
+    [island pfetlvt $switch_w $driver_l {compare VSS release} {VDD VDD}]]
 
 set y 1.4
 set right 0
@@ -241,18 +218,16 @@ lassign [band stack_sink 0 $y $stack_sink] y band_right
 set right [expr {max($right, $band_right)}]
 lassign [band nmos 0 $y $nmos] y band_right
 set right [expr {max($right, $band_right)}]
-lassign [band clampwell 0 $y [list [island pfethvt $clamp_diode_w $clamp_diode_l {clamp mid} {mid}]] clamp] y band_right
+lassign [band clampwell 0 $y [list [island pfet $diode_w $diode_l {clamp mid} {mid}]] clamp] y band_right
 set right [expr {max($right, $band_right)}]
 lassign [band stackwell 0 $y [list [island pfet $diode_w $stack_l {stack stack_mid} {stack_mid}]] stack] y band_right
 set right [expr {max($right, $band_right)}]
 lassign [band pmos 0 $y $pmos VDD] y band_right
 set right [expr {max($right, $band_right)}]
-lassign [band trackwell 0 $y [list [island pfethvt $switch_w $mirror_l {VDD track_top} {track_top}]] VDD] y band_right
-set right [expr {max($right, $band_right)}]
 
 # capacitors in a row above their own channel; spines keep clear of their m3 tabs
 set plate_tabs {}
-set cap_nets {VDD VSS pbias sink clamp undervolt release compare hold track track_top}
+set cap_nets {VDD VSS pbias sink clamp undervolt release compare hold}
 set cap_y [expr {[set_tracks caps $y $cap_nets] + 0.6}]
 set x 2.0
 set x [mim caps $x $cap_y $pbias_cap VDD pbias]
@@ -261,8 +236,6 @@ set x [mim caps [expr {$x + 0.6}] $cap_y $clamp_cap clamp VSS]
 set x [mim caps [expr {$x + 0.6}] $cap_y $undervolt_cap VDD undervolt]
 set x [mim caps [expr {$x + 0.6}] $cap_y $feedback_cap release compare]
 set x [mim caps [expr {$x + 0.6}] $cap_y $hold_cap VDD hold]
-set x [mim caps [expr {$x + 0.6}] $cap_y $track_cap VDD track]
-set x [mim caps [expr {$x + 0.6}] $cap_y $track_top_cap VDD track_top]
 set right [expr {max($right, $x)}]
 
 # spines: ports in a field on the right, inner nets that leave their channel at the middle of
