@@ -212,11 +212,13 @@ extracted cell.
      - 0
      - none
 
-The cell's current is part of the power-down and quiescent rows. Brown-out
-is detected only on slow falls at cold: at ss_cold POR is asserted again
-at 1.09 V on a 500 ms fall and 0.64 V on a 200 ms fall, and not at all on a
-50 ms fall, because the falling supply starves the cell's picoampere
-reference before its comparator node discharges. A power cycle must hold
+The cell's current is part of the power-down and quiescent rows. The cell
+does not detect brown-outs reliably. POR is asserted again on a slow fall
+only at 1.09 V (ss_cold) to 1.34 V (ff_hot), and within 100 us after a fall
+of 10 us to 500 ms to 1.0 V or 1.3 V held for 1 ms in only 2 of 8 cases at
+tt and 5 of 8 at ff_hot (``por`` bench, extracted). A supply dip below
+1.62 V can therefore leave READY high while OUT is off, and the system must
+take EN low after such a dip to rerun the wake. A power cycle must hold
 VDD at 0 V for at least 10 ms for POR to be asserted again at ss_cold
 (checked by the bench). POR is judged from 0.9 V of supply up, because it
 lags a 10 us ramp below that.

@@ -506,3 +506,27 @@ start-up (best worst case 48.6 us, erratic over corners), other injectors
 a 10 us supply ramp at ss_cold) were tried first. On a 10 us supply ramp
 with EN already high the bias now starts more slowly at ss_cold (144 us,
 77 us before); in the product the por cell holds bias_en low during a ramp.
+
+Power-on clear: brown-out (open)
+--------------------------------
+The ``por`` bench now drops VDD from the corner's supply to 1.0 V and to
+1.3 V in 10 us, 1 ms, 50 ms and 500 ms, holds it 1 ms and counts the falls
+after which POR is not asserted within 100 us (``brownout_misses``). The
+drawn cell misses 6 of the 8 at tt and 3 at ff_hot on the extraction. The
+low assert level is set by the comparator, whose two diodes run at the
+leakage reference's current, so it rises about 1.5 mV/K and spreads from
+1.16 V at ss_cold to 1.34 V at ff_hot, wider than the window between 1.3 V
+and the release. A static pull-down at picoamperes cannot move the
+comparator node within 100 us at cold either. Three changes were tried:
+a fast nfet straight onto the comparator node with its source on a node
+that tracks VDD (it latched once the comparator node was low); an hvt clamp
+diode that raised both levels by about 100 mV and flattened their drift
+(release 1.48 to 1.53 V, assert 1.28 to 1.41 V on the schematic); and a
+separate droop node, discharged by an lvt nfet when VDD falls below the
+tracking node and read by an inverter, which left one miss at tt and one at
+ss_cold on the schematic. Drawn, the droop node carried 12 fF of wiring
+against 2 to 3 fF estimated, so the fast path no longer fired (4 misses at
+tt, 6 at ss_cold) and the release rose to 1.596 V at ss_cold. The cell was
+returned to its previous design, and row ``por_brownout`` stays listed. The
+next layout must keep the droop node short and away from the brown-out
+output, with a pull-up that resets it while POR is asserted.
