@@ -18,14 +18,14 @@ rin ripple_source in 1k
 .control
 set num_threads=1
 save v(out)
-let step = 1/(30*ripple_hz_cs)
+let step = 1/(20*ripple_hz_cs)
 
 op
 let quiet = v(out)
 set quiet_volts = "$&quiet"
-tran $&step 20m 0 $&step
-meas tran out_mean avg v(out) from=18m to=20m
-meas tran out_early avg v(out) from=13m to=15m
+tran $&step 15m 0 $&step
+meas tran out_mean avg v(out) from=13m to=15m
+meas tran out_early avg v(out) from=9m to=11m
 let switching_ripple_mv = 1000*(out_mean - $quiet_volts)
 let switching_drift_mv = 1000*(out_mean - out_early)
 print switching_ripple_mv switching_drift_mv
@@ -34,9 +34,9 @@ alter vtrim0 dc = 0
 op
 let quiet = v(out)
 set quiet_volts = "$&quiet"
-tran $&step 40m 0 $&step
-meas tran out_mean avg v(out) from=36m to=40m
-meas tran out_early avg v(out) from=26m to=30m
+tran $&step 25m 0 $&step
+meas tran out_mean avg v(out) from=22m to=25m
+meas tran out_early avg v(out) from=16m to=19m
 let switching_ripple_code00_mv = 1000*(out_mean - $quiet_volts)
 let switching_drift_code00_mv = 1000*(out_mean - out_early)
 print switching_ripple_code00_mv switching_drift_code00_mv

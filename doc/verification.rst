@@ -79,9 +79,9 @@ Benches
    * - switching_ripple
      - switching_ripple_mv, switching_drift_mv and the same at code 00
      - 20 mV peak of 200 kHz on IN in series with a 1 kHz tone of 2 mV,
-       20 ms at code 01 and 40 ms at code 00: OUT's mean over the last 2 or
-       4 ms against its operating point without ripple, and its change from
-       a window 5 or 10 ms earlier. 200 kHz left the largest shift of 100,
+       15 ms at code 01 and 25 ms at code 00: OUT's mean over the last 2 or
+       3 ms against its operating point without ripple, and its change from
+       a window 4 or 6 ms earlier. 200 kHz left the largest shift of 100,
        200 and 500 kHz in trial runs at tt and ff_hot, and the ripple that
        reaches FG falls above it (design notes)
    * - wake_ripple
