@@ -242,8 +242,10 @@ closed throughout.
 At release FG keeps C1 times IN's instantaneous ripple, and the boost cycles
 remove most of that before READY. With 2 mV peak of 10 kHz ripple on IN,
 peaking at release, OUT's mean over a ripple period at READY lies within 5
-mV of its settled mean (row ``wake_ripple``, -1.17 mV at tt in a
-development run; every corner in the CI run). With 2 mV of 1 kHz ripple it
+mV of its settled mean at tt (-1.17 mV) and ss_hot (+4.97 mV) but not at
+ff_hot (+9.70 mV), so at fast process and 70 C the 10 kHz window holds only
+for ripple below about 1 mV peak, scaled linearly (row ``wake_ripple``,
+development runs on the extraction). With 2 mV of 1 kHz ripple it
 is +14.6 mV off at tt (row ``wake_ripple_1k``, listed as a miss), because a
 boost of five cycles cannot average a 1 ms period. Scaled linearly from that
 run, the window holds at 1 kHz for ripple below about 0.7 mV peak in the

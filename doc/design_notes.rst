@@ -463,6 +463,16 @@ READY. In the ``wake_ripple`` bench at tt, 2 mV of 10 kHz now leaves
 (+12.7 mV before), so the window holds at 1 kHz only for ripple below
 about 0.7 mV peak in that phase, scaled linearly from the 2 mV run.
 
+At ff_hot the 10 kHz case now misses: +9.70 mV at READY, against -4.21 mV
+before the input filter, the balanced leakage and the output enable. The
+same bench at ff_hot with the full boost held for 4 of the 5 cycles gave
++10.49 mV, and with all 5 (no step) +5.64 mV, so most of the change comes
+from the new circuit around the release, not from the step, and none of
+the three settings meets the row (development runs on the extraction,
+``BOOST_FULL_CYCLES`` set in a copy of the RTL). The sequencer keeps three
+full cycles, which is the best setting at tt, and row ``wake_ripple`` is
+listed.
+
 OUT's peak at output enable (open)
 ----------------------------------
 The output stage now has an enable of its own, raised two clock edges after
