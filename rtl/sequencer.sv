@@ -1,33 +1,37 @@
 module sequencer #(
   parameter int PRESET_CYCLES     = 5,
-  parameter int POR_PRESET_CYCLES = 512,
+  parameter int POWER_UP_CYCLES   = 128,
   parameter int BOOST_CYCLES      = 5,
   parameter int BOOST_FULL_CYCLES = 3
 ) (
   input  logic clk,
   input  logic en,
   input  logic por,
+  input  logic supply_good,
   output logic bias_en,
   output logic out_en,
   output logic preset,
+  output logic preset_out,
+  output logic hold,
   output logic boost,
   output logic boost_full,
   output logic ready
 );
 
-  localparam int LONGEST_PRESET = (PRESET_CYCLES > POR_PRESET_CYCLES) ? PRESET_CYCLES : POR_PRESET_CYCLES;
-  localparam int LONGEST        = (LONGEST_PRESET > BOOST_CYCLES) ? LONGEST_PRESET : BOOST_CYCLES;
+  localparam int LONGEST        = (PRESET_CYCLES > BOOST_CYCLES) ? PRESET_CYCLES : BOOST_CYCLES;
   localparam int COUNT_WIDTH    = (LONGEST > 1) ? $clog2(LONGEST) : 1;
-  localparam logic [COUNT_WIDTH-1:0] LAST_PRESET     = COUNT_WIDTH'(PRESET_CYCLES - 1);
-  localparam logic [COUNT_WIDTH-1:0] LAST_POR_PRESET = COUNT_WIDTH'(POR_PRESET_CYCLES - 1);
-  localparam logic [COUNT_WIDTH-1:0] LAST_BOOST      = COUNT_WIDTH'(BOOST_CYCLES - 1);
-  localparam logic [COUNT_WIDTH-1:0] LAST_BOOST_FULL = COUNT_WIDTH'(BOOST_FULL_CYCLES - 1);
+  localparam int POWER_UP_WIDTH = (POWER_UP_CYCLES > 1) ? $clog2(POWER_UP_CYCLES) : 1;
+  localparam logic [COUNT_WIDTH-1:0]    LAST_PRESET     = COUNT_WIDTH'(PRESET_CYCLES - 1);
+  localparam logic [COUNT_WIDTH-1:0]    LAST_BOOST      = COUNT_WIDTH'(BOOST_CYCLES - 1);
+  localparam logic [COUNT_WIDTH-1:0]    LAST_BOOST_FULL = COUNT_WIDTH'(BOOST_FULL_CYCLES - 1);
+  localparam logic [POWER_UP_WIDTH-1:0] LAST_POWER_UP   = POWER_UP_WIDTH'(POWER_UP_CYCLES - 1);
 
-  if (PRESET_CYCLES < 1) begin : g_bad_preset_count
-    $error("PRESET_CYCLES must be at least 1");
+  // the release must follow out_en (edge 4) and the two supply samples before it
+  if (PRESET_CYCLES < 3) begin : g_bad_preset_count
+    $error("PRESET_CYCLES must be at least 3");
   end
-  if (POR_PRESET_CYCLES < PRESET_CYCLES) begin : g_bad_por_preset_count
-    $error("POR_PRESET_CYCLES must be at least PRESET_CYCLES");
+  if (POWER_UP_CYCLES < 1) begin : g_bad_power_up_count
+    $error("POWER_UP_CYCLES must be at least 1");
   end
   if (BOOST_CYCLES < 1) begin : g_bad_boost_count
     $error("BOOST_CYCLES must be at least 1");
@@ -36,26 +40,35 @@ module sequencer #(
     $error("BOOST_FULL_CYCLES must be from 1 to BOOST_CYCLES");
   end
 
-  logic                   clear_n;
-  logic                   cold;
-  logic                   en_meta;
-  logic                   en_sync;
-  logic                   out_wait;
-  logic                   out_on;
-  logic [COUNT_WIDTH-1:0] count;
-  logic                   long_done;
-  logic                   released;
-  logic                   boost_on;
-  logic                   boost_full_on;
-  logic                   boosted;
+  logic                      clear_n;
+  logic                      wake_clear_n;
+  logic                      en_meta;
+  logic                      en_sync;
+  logic                      good_now;
+  logic                      good_before;
+  logic                      trusted;
+  logic                      brown;
+  logic                      run;
+  logic                      counting;
+  logic [POWER_UP_WIDTH-1:0] power_up_count;
+  logic                      release_now;
+  logic                      out_wait;
+  logic                      out_on;
+  logic                      driven;
+  logic [COUNT_WIDTH-1:0]    count;
+  logic                      released;
+  logic                      boost_on;
+  logic                      boost_full_on;
+  logic                      boosted;
 
   // asynchronous clear
   assign clear_n = en & ~por;
 
   // The clear is released with no synchroniser of its own. This is safe because on the
-  // first clock edge after the release every flop but en_meta loads the value it already
-  // holds (the flops behind en_sync take its cleared output, the counter and the power-on
-  // flag wait for en_sync), so only en_meta can go metastable, and en_sync resolves it.
+  // first clock edge after the release every flop but en_meta and good_now loads the value
+  // it already holds (the flops behind en_sync take its cleared output, trusted takes the
+  // cleared good_now), so only the two sampling flops can go metastable, and each has a
+  // whole period to settle before its output is used.
 
   // enable synchroniser
   always_ff @(posedge clk or negedge clear_n) begin
@@ -68,48 +81,88 @@ module sequencer #(
     end
   end
 
-  // output stage held off for two edges after bias_en while the bias starts
+  // supply samples, trusted once one has been high since the clear
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      out_wait <= 1'b0;
-      out_on   <= 1'b0;
+      good_now    <= 1'b0;
+      good_before <= 1'b0;
+      trusted     <= 1'b0;
     end else begin
-      out_wait <= en_sync;
-      out_on   <= out_wait;
+      good_now    <= supply_good;
+      good_before <= good_now;
+      trusted     <= trusted | good_now;
     end
   end
 
-  // The long preset ends at LAST_POR_PRESET whatever the flag holds, so a flag that
-  // powers up unknown without por still gives a defined wake, the long one.
-  assign long_done = en_sync & ~released & (count == LAST_POR_PRESET);
+  // A brown-out clears the wake on the edge that samples supply_good low, at most one
+  // period (31 us) after the fall, through the wake flops' asynchronous clear. The fall is
+  // taken from the sample rather than from the pin so that a slow or noisy monitor output
+  // reaches no clear input, and the clear then ends on a clock edge. brown cannot glitch
+  // on an edge: trusted only rises on an edge where good_now holds or falls.
+  assign brown        = trusted & ~good_now;
+  assign wake_clear_n = clear_n & ~brown;
+  assign run          = en_sync & ~brown;
 
-  // Power-on flag, set by por and cleared only by the release that ends a long preset, so
-  // every por release is followed by one complete long preset whatever EN does meanwhile.
-  // It is clocked, because read_slang maps no flop with two asynchronous loads.
+  // Power-up count from a por release or from the edge after a brown-out ends, whatever
+  // EN does. por's release is not synchronised, since on its first edge only the count's
+  // low bit can change and either value is a valid count. counting powers up low in a
+  // two-state simulator, so a co-simulation with por tied low starts with the count done.
   always_ff @(posedge clk or posedge por) begin
     if (por) begin
-      cold <= 1'b1;
-    end else if (long_done) begin
-      cold <= 1'b0;
+      counting       <= 1'b1;
+      power_up_count <= '0;
+    end else if (brown) begin
+      counting       <= 1'b1;
+      power_up_count <= '0;
+    end else if (counting) begin
+      if (power_up_count == LAST_POWER_UP) begin
+        counting <= 1'b0;
+      end
+      power_up_count <= power_up_count + 1'b1;
+    end
+  end
+
+  // release once the wake's preset count, the power-up count and two high supply samples are in
+  assign release_now = run & ~released & (count == LAST_PRESET) & ~counting & good_now & good_before;
+
+  // Every wake flop below loads its cleared value on the edge that ends a brown-out, since
+  // run is low before it, so it does not matter on which side of that edge the clear ends.
+  // A flop that was to rise on the edge where a brown-out starts can pulse for the clear's
+  // few gate delays before it drops.
+
+  // output stage two edges after bias_en, and preset's middle node driven from there to the release
+  always_ff @(posedge clk or negedge wake_clear_n) begin
+    if (!wake_clear_n) begin
+      out_wait <= 1'b0;
+      out_on   <= 1'b0;
+      driven   <= 1'b0;
+    end else begin
+      out_wait <= run;
+      out_on   <= run & out_wait;
+      if (release_now) begin
+        driven <= 1'b0;
+      end else begin
+        driven <= run & out_wait & ~released;
+      end
     end
   end
 
   // Preset count, then boost count on the same counter. Each boost level has a flop of its
   // own, so the analog switches see no gate glitch when the clear drops several flops.
-  always_ff @(posedge clk or negedge clear_n) begin
-    if (!clear_n) begin
+  always_ff @(posedge clk or negedge wake_clear_n) begin
+    if (!wake_clear_n) begin
       count         <= '0;
       released      <= 1'b0;
       boost_on      <= 1'b0;
       boost_full_on <= 1'b0;
       boosted       <= 1'b0;
-    end else if (en_sync && !released) begin
-      if ((count == LAST_PRESET && !cold) || long_done) begin
+    end else if (run && !released) begin
+      if (release_now) begin
         released      <= 1'b1;
         boost_on      <= 1'b1;
         boost_full_on <= 1'b1;
         count         <= '0;
-      end else begin
+      end else if (count != LAST_PRESET) begin
         count <= count + 1'b1;
       end
     end else if (released && !boosted) begin
@@ -125,10 +178,14 @@ module sequencer #(
     end
   end
 
-  // the clear takes every flop on it to zero, so preset is taken inverted from the release flop
+  // The clear takes every flop on it to zero, so preset and hold are taken inverted. en_sync
+  // and released change on different edges of a wake, but when EN or por clears a released
+  // wake they drop together and preset_out can pulse high for a gate delay.
   assign bias_en    = en_sync;
   assign out_en     = out_on;
   assign preset     = ~released;
+  assign preset_out = en_sync & ~released;
+  assign hold       = ~driven;
   assign boost      = boost_on;
   assign boost_full = boost_full_on;
 

@@ -5,7 +5,9 @@ module sequencer_power_up #(
   parameter bit  POR_USED       = 1'b1,
   parameter real POR_FALL_NS    = 2.0e6,
   parameter real EN_RISE_NS     = 0.0,
-  parameter real CLOCK_START_NS = 0.0
+  parameter real CLOCK_START_NS = 0.0,
+  parameter bit  GOOD_AT_POWER_UP = 1'b1,
+  parameter real GOOD_RISE_NS   = 0.0
 ) (
   input  logic end_of_test,
   output int   samples,
@@ -21,29 +23,36 @@ module sequencer_power_up #(
   logic clk;
   logic en;
   logic por;
+  logic supply_good;
   logic bias_en;
   logic out_en;
   logic preset;
+  logic preset_out;
+  logic hold;
   logic boost;
   logic boost_full;
   logic ready;
 
   sequencer dut (
-    .clk        (clk),
-    .en         (en),
-    .por        (por),
-    .bias_en    (bias_en),
-    .out_en     (out_en),
-    .preset     (preset),
-    .boost      (boost),
-    .boost_full (boost_full),
-    .ready      (ready)
+    .clk         (clk),
+    .en          (en),
+    .por         (por),
+    .supply_good (supply_good),
+    .bias_en     (bias_en),
+    .out_en      (out_en),
+    .preset      (preset),
+    .preset_out  (preset_out),
+    .hold        (hold),
+    .boost       (boost),
+    .boost_full  (boost_full),
+    .ready       (ready)
   );
 
   // Inputs are unknown until POWER_UP (1 ns), when por rises from x as the power-on cell
   // drives it and EN and CLK take their first values. The clear starts there, so unknown
-  // outputs are counted from 1 ps after it.
+  // outputs are counted from 1 ps after it. supply_good is given from time zero.
   initial begin
+    supply_good = GOOD_AT_POWER_UP;
     clk = 1'bx;
     por = 1'bx;
     en  = EN_AT_POWER_UP ? 1'b1 : 1'bx;
@@ -69,6 +78,13 @@ module sequencer_power_up #(
   end
 
   initial begin
+    if (!GOOD_AT_POWER_UP && GOOD_RISE_NS > 0.0) begin
+      #(POWER_UP + GOOD_RISE_NS);
+      supply_good = 1'b1;
+    end
+  end
+
+  initial begin
     if (!EN_AT_POWER_UP && EN_RISE_NS > 0.0) begin
       #(POWER_UP + EN_RISE_NS);
       en = 1'b1;
@@ -84,7 +100,7 @@ module sequencer_power_up #(
 
   task automatic sample();
     samples++;
-    unknowns += $countbits({bias_en, out_en, preset, boost, boost_full, ready}, 1'bx, 1'bz);
+    unknowns += $countbits({bias_en, out_en, preset, preset_out, hold, boost, boost_full, ready}, 1'bx, 1'bz);
     if (ready === 1'b1) ready_seen = 1'b1;
   endtask
 
@@ -92,7 +108,7 @@ module sequencer_power_up #(
     #(POWER_UP + SAMPLE);
     fork
       forever #GRID if (!end_of_test) sample();
-      forever @(clk or en or por or bias_en or out_en or preset or boost or boost_full or ready) #SAMPLE if (!end_of_test) sample();
+      forever @(clk or en or por or supply_good or bias_en or out_en or preset or preset_out or hold or boost or boost_full or ready) #SAMPLE if (!end_of_test) sample();
     join_none
     sample();
   end
@@ -103,7 +119,7 @@ module sequencer_reset_tb;
 
   localparam realtime PERIOD   = 1.0e9 / 32768.0;
   localparam realtime TEST_END = 22.0e6;
-  localparam int CASES         = 6;
+  localparam int CASES         = 9;
 
   logic end_of_test = 1'b0;
   int   samples [CASES];
@@ -133,6 +149,18 @@ module sequencer_reset_tb;
   // EN low at power-up with por held low, as the co-simulation benches tie it
   sequencer_power_up #(.EN_AT_POWER_UP(1'b0), .POR_USED(1'b0), .EN_RISE_NS(1.0e6)) en_low_without_por (
     end_of_test, samples[5], unknowns[5], ready_seen[5]);
+
+  // supply_good low from time zero, rising 3 ms after it with EN high
+  sequencer_power_up #(.EN_AT_POWER_UP(1'b1), .POR_FALL_NS(2.0e6), .GOOD_AT_POWER_UP(1'b0), .GOOD_RISE_NS(3.0e6)) good_low_en_high (
+    end_of_test, samples[6], unknowns[6], ready_seen[6]);
+
+  // supply_good low throughout, EN raised after the release
+  sequencer_power_up #(.EN_AT_POWER_UP(1'b0), .POR_FALL_NS(2.0e6), .EN_RISE_NS(4.0e6), .GOOD_AT_POWER_UP(1'b0)) good_low_throughout (
+    end_of_test, samples[7], unknowns[7], ready_seen[7]);
+
+  // supply_good low from time zero with por held low, rising after EN
+  sequencer_power_up #(.EN_AT_POWER_UP(1'b0), .POR_USED(1'b0), .EN_RISE_NS(1.0e6), .GOOD_AT_POWER_UP(1'b0), .GOOD_RISE_NS(1.5e6)) good_low_without_por (
+    end_of_test, samples[8], unknowns[8], ready_seen[8]);
 
   initial begin
     int total_samples;

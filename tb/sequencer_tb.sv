@@ -3,70 +3,168 @@
 module sequencer_tb;
 
   localparam int PRESET_CYCLES     = 5;
-  localparam int POR_PRESET_CYCLES = 512;
+  localparam int POWER_UP_CYCLES   = 128;
   localparam int BOOST_CYCLES      = 5;
   localparam int BOOST_FULL_CYCLES = 3;
   localparam int OUT_EN_EDGE       = 4;
+  localparam int RELEASE_EDGE      = 2 + PRESET_CYCLES;
   localparam realtime PERIOD       = 1.0e9 / 32768.0;
   localparam realtime SETTLE       = 1.0;
-  localparam int MINIMUM_CHECKS    = 50000;
+  localparam realtime MONITOR_START = 40.0e3;
+  localparam realtime READY_FALL_LIMIT = 100.0e3;
+  localparam realtime LATE_WAKE_LIMIT  = 400.0e3;
+  localparam int MINIMUM_CHECKS    = 100000;
   localparam int REPORTED          = 20;
 
   logic clk = 1'b0;
   logic en;
   logic por;
+  logic supply_good;
   logic bias_en;
   logic out_en;
   logic preset;
+  logic preset_out;
+  logic hold;
   logic boost;
   logic boost_full;
   logic ready;
 
   sequencer dut (
-    .clk        (clk),
-    .en         (en),
-    .por        (por),
-    .bias_en    (bias_en),
-    .out_en     (out_en),
-    .preset     (preset),
-    .boost      (boost),
-    .boost_full (boost_full),
-    .ready      (ready)
+    .clk         (clk),
+    .en          (en),
+    .por         (por),
+    .supply_good (supply_good),
+    .bias_en     (bias_en),
+    .out_en      (out_en),
+    .preset      (preset),
+    .preset_out  (preset_out),
+    .hold        (hold),
+    .boost       (boost),
+    .boost_full  (boost_full),
+    .ready       (ready)
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // Reference model: rising clock edges since the clear was last released, a long preset
-  // owed since por last rose, and whether the present wake takes it. The wake's count is
-  // fixed while the clear is held, since por can raise the flag only through the clear.
+  // Supply monitor: supply_good rises MONITOR_START after bias_en, as the monitor's bias
+  // starts, and falls with bias_en or while a case holds the supply low. A case can
+  // instead drive supply_good itself.
+  bit monitor_on = 1'b1;
+  bit supply_low = 1'b0;
+  bit manual_good = 1'b0;
+  bit bias_started = 1'b0;
+  int bias_starts = 0;
+
+  task automatic start_monitor(input int start);
+    #MONITOR_START;
+    if (bias_en === 1'b1 && bias_starts == start) bias_started = 1'b1;
+  endtask
+
+  always @(posedge bias_en) begin
+    bias_starts++;
+    fork
+      start_monitor(bias_starts);
+    join_none
+  end
+
+  always @(negedge bias_en) bias_started = 1'b0;
+
+  assign supply_good = monitor_on ? (bias_started & ~supply_low) : manual_good;
+
+  // Reference model. edges counts rising clock edges since the clear was released;
+  // supply_good is sampled on each of them, and a low sample after a high one is a
+  // brown-out, which clears the wake but not bias_en. The power-up count runs from the
+  // por release whatever EN does and restarts on every edge that sees a brown-out.
   int edges = 0;
-  bit long_owed = 1'b1;
-  bit long_wake = 1'b1;
+  bit sample_now = 1'b0;
+  bit sample_before = 1'b0;
+  bit sampled_high = 1'b0;
+  int count_edges = 0;
+  int wake_edges = 0;
+  bit released = 1'b0;
+  int since_release = 0;
+  realtime count_end_time = 0.0;
+
+  function automatic bit cleared();
+    return !(en === 1'b1 && por === 1'b0);
+  endfunction
+
+  function automatic bit model_brown();
+    return sampled_high && !sample_now;
+  endfunction
+
+  function automatic bit count_done();
+    return count_edges >= POWER_UP_CYCLES;
+  endfunction
 
   always @(posedge clk) begin
-    if (en === 1'b1 && por === 1'b0) begin
-      edges <= edges + 1;
-      if (long_wake && edges + 1 == 2 + POR_PRESET_CYCLES) long_owed <= 1'b0;
+    bit brown_before;
+    bit run_before;
+    bit done_before;
+    bit samples_high;
+    brown_before = model_brown();
+    done_before  = count_done();
+    run_before   = edges >= 2 && !brown_before;
+    samples_high = sample_now && sample_before;
+    if (por === 1'b0) begin
+      if (brown_before) begin
+        count_edges = 0;
+      end else if (!done_before) begin
+        count_edges++;
+        if (count_done()) count_end_time = $realtime;
+      end
+    end
+    if (!cleared()) begin
+      edges++;
+      sampled_high  = sampled_high | sample_now;
+      sample_before = sample_now;
+      sample_now    = supply_good === 1'b1;
+      if (run_before) begin
+        if (released) begin
+          since_release++;
+        end else if (wake_edges >= PRESET_CYCLES - 1 && done_before && samples_high) begin
+          released      = 1'b1;
+          since_release = 0;
+        end else begin
+          wake_edges++;
+        end
+      end
+      if (model_brown()) begin
+        wake_edges    = 0;
+        released      = 1'b0;
+        since_release = 0;
+      end
     end
   end
 
-  always @(en or por or long_owed) begin
-    if (por === 1'b1) long_owed = 1'b1;
-    if (en !== 1'b1 || por !== 1'b0) begin
-      edges     = 0;
-      long_wake = long_owed;
+  always @(en or por) begin
+    if (por !== 1'b0) count_edges = 0;
+    if (cleared()) begin
+      edges         = 0;
+      sample_now    = 1'b0;
+      sample_before = 1'b0;
+      sampled_high  = 1'b0;
+      wake_edges    = 0;
+      released      = 1'b0;
+      since_release = 0;
     end
   end
 
-  function automatic logic [5:0] expected();
-    int release_edge;
-    release_edge = 2 + (long_wake ? POR_PRESET_CYCLES : PRESET_CYCLES);
-    return {edges >= 2,
-            edges >= OUT_EN_EDGE,
-            edges < release_edge,
-            edges >= release_edge && edges < release_edge + BOOST_CYCLES,
-            edges >= release_edge && edges < release_edge + BOOST_FULL_CYCLES,
-            edges >= release_edge + BOOST_CYCLES};
+  // in power-down (preset, preset_out, hold) is (1, 0, 1), from bias_en to out_en (1, 1, 1),
+  // from out_en to the release (1, 1, 0) and after the release (0, 0, 1)
+  function automatic logic [7:0] expected();
+    bit bias;
+    bit on;
+    bias = edges >= 2;
+    on   = bias && !model_brown() && wake_edges >= OUT_EN_EDGE - 2;
+    return {bias,
+            on,
+            !released,
+            bias && !released,
+            !(on && !released),
+            released && since_release < BOOST_CYCLES,
+            released && since_release < BOOST_FULL_CYCLES,
+            released && since_release >= BOOST_CYCLES};
   endfunction
 
   // comparison
@@ -80,24 +178,29 @@ module sequencer_tb;
     if (failures <= REPORTED) $display("FAIL at %0.3f us, %s: %s", $realtime / 1000.0, case_name, message);
   endtask
 
+  function automatic logic [7:0] outputs();
+    return {bias_en, out_en, preset, preset_out, hold, boost, boost_full, ready};
+  endfunction
+
   task automatic compare(input string moment);
-    logic [5:0] want;
-    logic [5:0] got;
-    string names [6] = '{"bias_en", "out_en", "preset", "boost", "boost_full", "ready"};
+    logic [7:0] want;
+    logic [7:0] got;
+    string names [8] = '{"bias_en", "out_en", "preset", "preset_out", "hold", "boost", "boost_full", "ready"};
     want = expected();
-    got  = {bias_en, out_en, preset, boost, boost_full, ready};
-    for (int bit_index = 0; bit_index < 6; bit_index++) begin
+    got  = outputs();
+    for (int bit_index = 0; bit_index < 8; bit_index++) begin
       checks++;
-      if (got[5 - bit_index] !== want[5 - bit_index])
-        fail($sformatf("%s is %b after %s, model %b (edge %0d since release)",
-                       names[bit_index], got[5 - bit_index], moment, want[5 - bit_index], edges));
+      if (got[7 - bit_index] !== want[7 - bit_index])
+        fail($sformatf("%s is %b after %s, model %b (edge %0d since release, count %0d)",
+                       names[bit_index], got[7 - bit_index], moment, want[7 - bit_index], edges, count_edges));
     end
   endtask
 
   always @(posedge clk) if (checking) #SETTLE compare("clock rise");
   always @(negedge clk) if (checking) #SETTLE compare("clock fall");
-  always @(en or por) if (checking) #SETTLE compare("input change");
-  always @(bias_en or out_en or preset or boost or boost_full or ready) if (checking) #SETTLE compare("output change");
+  always @(en or por or supply_good) if (checking) #SETTLE compare("input change");
+  always @(bias_en or out_en or preset or preset_out or hold or boost or boost_full or ready)
+    if (checking) #SETTLE compare("output change");
 
   // stimulus helpers
   task automatic after_edges(input int count, input real phase);
@@ -114,32 +217,49 @@ module sequencer_tb;
     if (seen != wanted) fail($sformatf("%s on edge %0d, expected edge %0d", what, seen, wanted));
   endtask
 
-  // clock edges, counted from the release, on which each output moves
-  task automatic expect_wake(input bit long_wake);
-    int preset_cycles;
+  // release edge of a wake starting now, counted from its first clock edge
+  function automatic int release_edge_now();
+    int count_end;
+    count_end = count_done() ? 0 : POWER_UP_CYCLES - count_edges + 1;
+    return count_end > RELEASE_EDGE ? count_end : RELEASE_EDGE;
+  endfunction
+
+  // clock edges, counted from the start of the wake, on which each output moves
+  task automatic expect_wake(input int release_edge);
     int bias_en_edge;
     int out_en_edge;
     int preset_edge;
+    int preset_out_on_edge;
+    int preset_out_off_edge;
+    int hold_off_edge;
+    int hold_on_edge;
     int boost_on_edge;
     int boost_off_edge;
     int full_on_edge;
     int full_off_edge;
     int ready_edge;
-    preset_cycles  = long_wake ? POR_PRESET_CYCLES : PRESET_CYCLES;
-    bias_en_edge   = -1;
-    out_en_edge    = -1;
-    preset_edge    = -1;
-    boost_on_edge  = -1;
-    boost_off_edge = -1;
-    full_on_edge   = -1;
-    full_off_edge  = -1;
-    ready_edge     = -1;
-    for (int step = 1; step <= preset_cycles + BOOST_CYCLES + 4; step++) begin
+    bias_en_edge        = -1;
+    out_en_edge         = -1;
+    preset_edge         = -1;
+    preset_out_on_edge  = -1;
+    preset_out_off_edge = -1;
+    hold_off_edge       = -1;
+    hold_on_edge        = -1;
+    boost_on_edge       = -1;
+    boost_off_edge      = -1;
+    full_on_edge        = -1;
+    full_off_edge       = -1;
+    ready_edge          = -1;
+    for (int step = 1; step <= release_edge + BOOST_CYCLES + 4; step++) begin
       @(posedge clk);
       #SETTLE;
       if (bias_en === 1'b1 && bias_en_edge < 0) bias_en_edge = step;
       if (out_en === 1'b1 && out_en_edge < 0) out_en_edge = step;
       if (preset === 1'b0 && preset_edge < 0) preset_edge = step;
+      if (preset_out === 1'b1 && preset_out_on_edge < 0) preset_out_on_edge = step;
+      if (preset_out === 1'b0 && preset_out_on_edge > 0 && preset_out_off_edge < 0) preset_out_off_edge = step;
+      if (hold === 1'b0 && hold_off_edge < 0) hold_off_edge = step;
+      if (hold === 1'b1 && hold_off_edge > 0 && hold_on_edge < 0) hold_on_edge = step;
       if (boost === 1'b1 && boost_on_edge < 0) boost_on_edge = step;
       if (boost === 1'b0 && boost_on_edge > 0 && boost_off_edge < 0) boost_off_edge = step;
       if (boost_full === 1'b1 && full_on_edge < 0) full_on_edge = step;
@@ -147,19 +267,23 @@ module sequencer_tb;
       if (ready === 1'b1 && ready_edge < 0) ready_edge = step;
     end
     expect_step("bias_en rose", bias_en_edge, 2);
+    expect_step("preset_out rose", preset_out_on_edge, 2);
     expect_step("out_en rose", out_en_edge, OUT_EN_EDGE);
-    expect_step("preset fell", preset_edge, 2 + preset_cycles);
-    expect_step("boost rose", boost_on_edge, 2 + preset_cycles);
-    expect_step("boost fell", boost_off_edge, 2 + preset_cycles + BOOST_CYCLES);
-    expect_step("boost_full rose", full_on_edge, 2 + preset_cycles);
-    expect_step("boost_full fell", full_off_edge, 2 + preset_cycles + BOOST_FULL_CYCLES);
-    expect_step("ready rose", ready_edge, 2 + preset_cycles + BOOST_CYCLES);
+    expect_step("hold fell", hold_off_edge, OUT_EN_EDGE);
+    expect_step("preset fell", preset_edge, release_edge);
+    expect_step("preset_out fell", preset_out_off_edge, release_edge);
+    expect_step("hold rose", hold_on_edge, release_edge);
+    expect_step("boost rose", boost_on_edge, release_edge);
+    expect_step("boost fell", boost_off_edge, release_edge + BOOST_CYCLES);
+    expect_step("boost_full rose", full_on_edge, release_edge);
+    expect_step("boost_full fell", full_off_edge, release_edge + BOOST_FULL_CYCLES);
+    expect_step("ready rose", ready_edge, release_edge + BOOST_CYCLES);
   endtask
 
   task automatic expect_power_down();
     checks++;
-    if ({bias_en, out_en, preset, boost, boost_full, ready} !== 6'b001000)
-      fail($sformatf("outputs %b, expected power-down", {bias_en, out_en, preset, boost, boost_full, ready}));
+    if (outputs() !== 8'b00101000)
+      fail($sformatf("outputs %b, expected power-down", outputs()));
   endtask
 
   int case_failures;
@@ -172,21 +296,28 @@ module sequencer_tb;
   endtask
 
   task automatic end_case();
-    $display("%-48s %7d checks, %0d failed", case_name, checks - case_checks, failures - case_failures);
+    $display("%-56s %7d checks, %0d failed", case_name, checks - case_checks, failures - case_failures);
   endtask
 
   // a wake from power-down, left high for a few edges and then powered down
-  task automatic wake(input real phase, input bit long_wake);
+  task automatic wake(input real phase);
+    int release_edge;
     at_phase(phase);
     en = 1'b1;
-    expect_wake(long_wake);
+    release_edge = release_edge_now();
+    expect_wake(release_edge);
     after_edges(2, 0.4);
     en = 1'b0;
     after_edges(3, 0.5);
   endtask
 
-  task automatic short_wake(input real phase);
-    wake(phase, 1'b0);
+  task automatic normal_wake(input real phase);
+    at_phase(phase);
+    en = 1'b1;
+    expect_wake(RELEASE_EDGE);
+    after_edges(2, 0.4);
+    en = 1'b0;
+    after_edges(3, 0.5);
   endtask
 
   task automatic por_pulse(input real phase, input real width);
@@ -196,14 +327,37 @@ module sequencer_tb;
     por = 1'b0;
   endtask
 
+  // waits out the power-up count in power-down
+  task automatic finish_count();
+    while (!count_done()) @(posedge clk);
+    after_edges(1, 0.5);
+  endtask
+
+  // edges from now until ready rises, at most limit
+  task automatic edges_to_ready(input int limit, output int seen);
+    seen = -1;
+    for (int step = 1; step <= limit; step++) begin
+      @(posedge clk);
+      #SETTLE;
+      if (ready === 1'b1) begin
+        seen = step;
+        break;
+      end
+    end
+  endtask
+
   real phases [5] = '{0.001, 0.25, 0.5, 0.75, 0.999};
-  int  long_steps [13] = '{0, 1, 2, 3, 50, 257, 512, 513, 514, 515, 518, 519, 520};
-  int  rise_steps [9] = '{0, 1, 2, 3, 7, 100, 513, 514, 600};
-  int  gap_steps [7] = '{1, 3, 6, 7, 12, 200, 513};
+  int  count_steps [11] = '{0, 1, 2, 3, 50, 121, 122, 125, 126, 127, 128};
+  int  ramp_steps [8] = '{0, 1, 2, 3, 7, 20, 100, 121};
+  int  gap_steps [7] = '{1, 3, 6, 7, 12, 60, 126};
   int  por_steps [8] = '{0, 1, 3, 6, 8, 11, 12, 14};
+  int  late_steps [8] = '{1, 2, 3, 4, 5, 6, 7, 9};
+  int  supply_steps [7] = '{1, 2, 3, 4, 5, 6, 9};
+  int  fall_steps [6] = '{2, 3, 4, 7, 9, 14};
+  int  brown_widths [4] = '{0, 1, 3, 40};
 
   initial begin
-    #(60000.0 * PERIOD);
+    #(140000.0 * PERIOD);
     $fatal(1, "sequencer_tb ran past its time limit");
   end
 
@@ -214,22 +368,22 @@ module sequencer_tb;
     checking = 1'b1;
 
     // wakes
-    begin_case("por released with EN low, long then short wake");
+    begin_case("por released with EN low, wake inside the count");
     at_phase(0.3);
     por = 1'b0;
     after_edges(3, 0.0);
-    wake(0.5, 1'b1);
-    short_wake(0.5);
+    wake(0.5);
+    finish_count();
+    normal_wake(0.5);
     end_case();
 
     foreach (phases[index]) begin
       begin_case($sformatf("EN wake at phase %0.3f", phases[index]));
-      short_wake(phases[index]);
+      normal_wake(phases[index]);
       end_case();
     end
 
-    // EN low at every step of the short count
-    begin_case("EN dropped at steps 0 to 14 of the short count");
+    begin_case("EN dropped at steps 0 to 14 of a wake");
     for (int step = 0; step <= 14; step++) begin
       at_phase(0.6);
       en = 1'b1;
@@ -239,46 +393,96 @@ module sequencer_tb;
     end
     end_case();
 
-    // EN low during the long count, por raised in power-down or during a running wake; the
-    // next wake takes the long count again unless the long preset had ended (edge 514)
-    begin_case("EN dropped during the long count");
-    foreach (long_steps[index]) begin
-      if (index % 2 == 0) begin
-        at_phase(0.2);
-        por = 1'b1;
-        at_phase(0.5);
-        en = 1'b1;
-      end else begin
-        at_phase(0.2);
-        en = 1'b1;
-        after_edges(4, 0.3);
-        por = 1'b1;
-      end
-      at_phase(0.7);
-      por = 1'b0;
-      after_edges(long_steps[index], 0.3);
+    // 5 ms after the por release the count has ended, so the wake is a normal one
+    begin_case("EN raised 5 ms after the por release");
+    foreach (phases[index]) begin
+      por_pulse(0.3, 2.0);
+      #(5.0e6 - 0.3 * PERIOD + phases[index] * PERIOD);
+      en = 1'b1;
+      expect_wake(RELEASE_EDGE);
+      after_edges(2, 0.5);
       en = 1'b0;
       after_edges(2, 0.5);
-      if (long_steps[index] < 2 + POR_PRESET_CYCLES) wake(0.4, 1'b1);
-      short_wake(0.4);
     end
     end_case();
 
-    // EN following the supply and rising after the por release, early or late
-    begin_case("EN rising after a por release with EN low");
-    foreach (rise_steps[index]) begin
-      por_pulse(0.2, 1.5);
-      after_edges(rise_steps[index], phases[index % 5]);
+    // 1 ms after the release the wake waits for the count, and ends within 400 us of it
+    begin_case("EN raised 1 ms after the por release");
+    foreach (phases[index]) begin
+      int ready_edge;
+      realtime ready_time;
+      por_pulse(0.3, 2.0);
+      #(1.0e6 - 0.3 * PERIOD + phases[index] * PERIOD);
       en = 1'b1;
-      expect_wake(1'b1);
+      edges_to_ready(POWER_UP_CYCLES + 20, ready_edge);
+      ready_time = $realtime - SETTLE;
+      checks++;
+      if (ready_edge < 0) fail("ready did not rise");
+      else if (ready_time - count_end_time > LATE_WAKE_LIMIT || ready_time < count_end_time)
+        fail($sformatf("ready rose %0.1f us after the count's end", (ready_time - count_end_time) / 1000.0));
       after_edges(1, 0.5);
       en = 1'b0;
       after_edges(2, 0.5);
-      short_wake(0.3);
     end
     end_case();
 
-    begin_case("EN low and high again during the long count");
+    // EN rising late in the count: the release still waits for the wake's own edge 7
+    begin_case("EN rising in the last cycles of the count");
+    foreach (late_steps[index]) begin
+      int release_edge;
+      por_pulse(0.4, 1.5);
+      after_edges(POWER_UP_CYCLES - late_steps[index], phases[index % 5]);
+      en = 1'b1;
+      release_edge = late_steps[index] + 1 > RELEASE_EDGE ? late_steps[index] + 1 : RELEASE_EDGE;
+      expect_wake(release_edge);
+      after_edges(1, 0.5);
+      en = 1'b0;
+      after_edges(2, 0.5);
+    end
+    end_case();
+
+    // EN following the supply and rising just after the por release (R19)
+    begin_case("EN rising during the ramp after the por release");
+    foreach (ramp_steps[index]) begin
+      por_pulse(0.2, 1.5);
+      after_edges(ramp_steps[index], phases[index % 5]);
+      en = 1'b1;
+      expect_wake(POWER_UP_CYCLES - ramp_steps[index] + 1);
+      after_edges(1, 0.5);
+      en = 1'b0;
+      after_edges(2, 0.5);
+      normal_wake(0.3);
+    end
+    end_case();
+
+    // por again during the count restarts it, with EN low or high
+    begin_case("por raised again during the count");
+    for (int trial = 0; trial < 4; trial++) begin
+      por_pulse(0.3, 2.0);
+      if (trial % 2 == 1) begin
+        at_phase(0.6);
+        en = 1'b1;
+      end
+      after_edges(60 + 20 * trial, 0.8);
+      por = 1'b1;
+      #((trial < 2 ? 0.3 : 2.3) * PERIOD);
+      por = 1'b0;
+      if (trial % 2 == 1) begin
+        expect_wake(POWER_UP_CYCLES + 1);
+      end else begin
+        after_edges(100, 0.2);
+        en = 1'b1;
+        expect_wake(POWER_UP_CYCLES - 100 + 1);
+      end
+      after_edges(1, 0.5);
+      en = 1'b0;
+      after_edges(2, 0.5);
+      normal_wake(0.6);
+    end
+    end_case();
+
+    // EN low then high again during the count
+    begin_case("EN low and high again during the count");
     foreach (gap_steps[index]) begin
       at_phase(0.4);
       en = 1'b1;
@@ -287,27 +491,185 @@ module sequencer_tb;
       en = 1'b0;
       #((index % 2 == 0 ? 0.45 : 3.5) * PERIOD);
       en = 1'b1;
-      expect_wake(1'b1);
+      expect_wake(release_edge_now());
       after_edges(1, 0.5);
       en = 1'b0;
       after_edges(2, 0.5);
-      short_wake(0.6);
+      finish_count();
+      normal_wake(0.6);
     end
     end_case();
 
-    begin_case("por raised again during the long count");
+    // EN low at chosen steps of the count, then the wake the count still governs
+    begin_case("EN dropped during the count");
+    foreach (count_steps[index]) begin
+      at_phase(0.2);
+      en = 1'b1;
+      por_pulse(0.5, 1.2);
+      after_edges(count_steps[index], 0.3);
+      en = 1'b0;
+      after_edges(2, 0.5);
+      wake(0.4);
+      finish_count();
+      normal_wake(0.4);
+    end
+    end_case();
+
+    // supply_good low through the first edges of a wake: two high samples before the release
+    begin_case("supply_good low through the first edges of a wake");
+    monitor_on  = 1'b0;
+    manual_good = 1'b0;
+    foreach (supply_steps[index]) begin
+      int release_edge;
+      at_phase(0.5);
+      en = 1'b1;
+      release_edge = supply_steps[index] + 3 > RELEASE_EDGE ? supply_steps[index] + 3 : RELEASE_EDGE;
+      fork
+        expect_wake(release_edge);
+        begin
+          after_edges(supply_steps[index], phases[index % 5]);
+          manual_good = 1'b1;
+        end
+      join
+      after_edges(2, 0.5);
+      en = 1'b0;
+      manual_good = 1'b0;
+      after_edges(3, 0.5);
+    end
+    end_case();
+
+    // a single high sample, or highs that are not on the two edges before the release
+    begin_case("supply_good pulses while the bias starts");
+    foreach (phases[index]) begin
+      int ready_edge;
+      at_phase(0.5);
+      en = 1'b1;
+      after_edges(2, phases[index]);
+      manual_good = 1'b1;
+      #((index % 2 == 0 ? 0.6 : 1.4) * PERIOD);
+      manual_good = 1'b0;
+      after_edges(8, 0.3);
+      checks++;
+      if (preset !== 1'b1 || bias_en !== 1'b1) fail("the preset was released without two high samples");
+      manual_good = 1'b1;
+      edges_to_ready(POWER_UP_CYCLES + 20, ready_edge);
+      checks++;
+      if (ready_edge < 0) fail("ready did not rise after supply_good returned");
+      en = 1'b0;
+      manual_good = 1'b0;
+      after_edges(3, 0.5);
+    end
+    monitor_on = 1'b1;
+    end_case();
+
+    // supply_good falls after READY: READY low within 100 us, bias_en steady, a new count
+    // from its return, then READY again
+    begin_case("supply_good fall after READY");
+    foreach (brown_widths[index]) begin
+      realtime fall_time;
+      int ready_edge;
+      at_phase(0.5);
+      en = 1'b1;
+      expect_wake(RELEASE_EDGE);
+      after_edges(3, phases[index + 1]);
+      supply_low = 1'b1;
+      fall_time  = $realtime;
+      wait (ready !== 1'b1);
+      checks++;
+      if ($realtime - fall_time > READY_FALL_LIMIT)
+        fail($sformatf("ready fell %0.1f us after supply_good", ($realtime - fall_time) / 1000.0));
+      after_edges(brown_widths[index], 0.3);
+      checks++;
+      if (bias_en !== 1'b1 || preset !== 1'b1 || preset_out !== 1'b1 || hold !== 1'b1 || out_en !== 1'b0)
+        fail($sformatf("outputs %b during the brown-out", outputs()));
+      supply_low = 1'b0;
+      edges_to_ready(POWER_UP_CYCLES + 20, ready_edge);
+      expect_step("ready rose again", ready_edge, POWER_UP_CYCLES + 1 + 1 + BOOST_CYCLES);
+      after_edges(2, 0.5);
+      en = 1'b0;
+      after_edges(3, 0.5);
+    end
+    end_case();
+
+    // supply_good falling between two edges and back before the next is not sampled
+    begin_case("supply_good pulse between two edges");
     at_phase(0.5);
     en = 1'b1;
-    por_pulse(0.3, 2.0);
-    after_edges(300, 0.8);
-    por = 1'b1;
-    #(0.3 * PERIOD);
-    por = 1'b0;
-    expect_wake(1'b1);
-    after_edges(1, 0.5);
+    expect_wake(RELEASE_EDGE);
+    at_phase(0.2);
+    supply_low = 1'b1;
+    #(0.5 * PERIOD);
+    supply_low = 1'b0;
+    after_edges(3, 0.5);
+    checks++;
+    if (ready !== 1'b1) fail("ready fell on a pulse that no edge sampled");
     en = 1'b0;
-    after_edges(2, 0.5);
-    short_wake(0.6);
+    after_edges(3, 0.5);
+    end_case();
+
+    // a brown-out during the wake, before or after out_en and the release
+    begin_case("supply_good fall during a wake");
+    foreach (fall_steps[index]) begin
+      int ready_edge;
+      at_phase(0.5);
+      en = 1'b1;
+      after_edges(fall_steps[index], phases[index % 5]);
+      supply_low = 1'b1;
+      after_edges(2, 0.5);
+      supply_low = 1'b0;
+      edges_to_ready(POWER_UP_CYCLES + 20, ready_edge);
+      checks++;
+      if (ready_edge < 0) fail("ready did not rise after the brown-out");
+      after_edges(1, 0.5);
+      en = 1'b0;
+      after_edges(3, 0.5);
+    end
+    end_case();
+
+    // a brown-out during the count restarts it from supply_good's return
+    begin_case("supply_good fall during the count");
+    for (int trial = 0; trial < 3; trial++) begin
+      int ready_edge;
+      at_phase(0.5);
+      en = 1'b1;
+      por_pulse(0.3, 1.0);
+      after_edges(30 + 40 * trial, 0.6);
+      supply_low = 1'b1;
+      after_edges(5 * trial, 0.7);
+      supply_low = 1'b0;
+      edges_to_ready(POWER_UP_CYCLES + 20, ready_edge);
+      expect_step("ready rose after the count", ready_edge, POWER_UP_CYCLES + 1 + 1 + BOOST_CYCLES);
+      after_edges(1, 0.5);
+      en = 1'b0;
+      after_edges(2, 0.5);
+    end
+    end_case();
+
+    // EN low during a brown-out, por during a brown-out
+    begin_case("EN and por during a brown-out");
+    for (int trial = 0; trial < 4; trial++) begin
+      at_phase(0.5);
+      en = 1'b1;
+      expect_wake(RELEASE_EDGE);
+      at_phase(0.3);
+      supply_low = 1'b1;
+      after_edges(3, 0.4);
+      if (trial < 2) begin
+        en = 1'b0;
+        after_edges(trial == 0 ? 2 : 140, 0.5);
+        supply_low = 1'b0;
+        wake(0.5);
+      end else begin
+        por = 1'b1;
+        #((trial == 2 ? 0.2 : 3.2) * PERIOD);
+        por = 1'b0;
+        supply_low = 1'b0;
+        expect_wake(POWER_UP_CYCLES + 1);
+        after_edges(1, 0.5);
+        en = 1'b0;
+        after_edges(2, 0.5);
+      end
+    end
     end_case();
 
     // EN pulses shorter than a period
@@ -335,8 +697,9 @@ module sequencer_tb;
         after_edges(3, 0.5);
         expect_power_down();
       end
-      wake(0.5, 1'b1);
-      short_wake(0.5);
+      wake(0.5);
+      finish_count();
+      normal_wake(0.5);
     end
     end_case();
 
@@ -349,7 +712,7 @@ module sequencer_tb;
         en = 1'b0;
         #(0.45 * PERIOD);
         en = 1'b1;
-        expect_wake(1'b0);
+        expect_wake(RELEASE_EDGE);
         after_edges(1, 0.5);
         en = 1'b0;
         after_edges(2, 0.5);
@@ -357,14 +720,14 @@ module sequencer_tb;
     end
     end_case();
 
-    // por in power-down owes the next wake the long count
+    // por in power-down restarts the count, and the next wake waits for it
     begin_case("por pulses in power-down");
     foreach (phases[index]) begin
       por_pulse(phases[index], index % 2 == 0 ? 0.4 : 3.4);
       after_edges(2, 0.0);
       expect_power_down();
-      wake(0.5, 1'b1);
-      short_wake(0.5);
+      wake(0.5);
+      normal_wake(0.5);
     end
     end_case();
 
@@ -378,11 +741,11 @@ module sequencer_tb;
     at_phase(0.6);
     por = 1'b0;
     after_edges(2, 0.0);
-    wake(0.8, 1'b1);
-    short_wake(0.8);
+    wake(0.8);
+    normal_wake(0.8);
     end_case();
 
-    // por during a wake gives the long count, boost and ready included
+    // por during a wake gives the count, boost and ready included
     begin_case("por pulses during a wake");
     foreach (por_steps[index]) begin
       at_phase(0.5);
@@ -391,14 +754,14 @@ module sequencer_tb;
       por = 1'b1;
       #((index % 2 == 0 ? 0.2 : 2.2) * PERIOD);
       por = 1'b0;
-      expect_wake(1'b1);
+      expect_wake(POWER_UP_CYCLES + 1);
       after_edges(1, 0.5);
       en = 1'b0;
       after_edges(2, 0.5);
     end
     end_case();
 
-    // EN tied high while VDD ramps, then EN wake with the short count
+    // EN tied high while VDD ramps, then EN wake after the count
     begin_case("por release with EN high, then EN wake");
     at_phase(0.3);
     en = 1'b1;
@@ -406,11 +769,11 @@ module sequencer_tb;
     por = 1'b1;
     after_edges(100, 0.9);
     por = 1'b0;
-    expect_wake(1'b1);
+    expect_wake(POWER_UP_CYCLES + 1);
     after_edges(3, 0.6);
     en = 1'b0;
     after_edges(3, 0.5);
-    short_wake(0.2);
+    normal_wake(0.2);
     end_case();
 
     checking = 1'b0;
