@@ -567,6 +567,7 @@ module sequencer_tb;
     begin_case("supply_good fall after READY");
     foreach (brown_widths[index]) begin
       realtime fall_time;
+      realtime ready_fall;
       int ready_edge;
       at_phase(0.5);
       en = 1'b1;
@@ -574,10 +575,17 @@ module sequencer_tb;
       after_edges(3, phases[index + 1]);
       supply_low = 1'b1;
       fall_time  = $realtime;
-      wait (ready !== 1'b1);
+      ready_fall = -1.0;
+      fork
+        begin
+          wait (ready !== 1'b1);
+          ready_fall = $realtime;
+        end
+      join_none
+      #READY_FALL_LIMIT;
       checks++;
-      if ($realtime - fall_time > READY_FALL_LIMIT)
-        fail($sformatf("ready fell %0.1f us after supply_good", ($realtime - fall_time) / 1000.0));
+      if (ready_fall < 0.0) fail("ready still high 100 us after supply_good fell");
+      else $display("%-56s ready fell %0.1f us after supply_good", "", (ready_fall - fall_time) / 1000.0);
       after_edges(brown_widths[index], 0.3);
       checks++;
       if (bias_en !== 1'b1 || preset !== 1'b1 || preset_out !== 1'b1 || hold !== 1'b1 || out_en !== 1'b0)

@@ -19,6 +19,9 @@ set_input_delay -clock clk 0 $clear_inputs
 # removal is not checked because a release may land on either side of an edge, and every flop but the synchroniser's first stage holds its reset value on that edge
 set_false_path -hold -from $clear_inputs
 
+# supply_good is asynchronous and reaches only the flop that samples it
+set_false_path -from [get_ports supply_good]
+
 # derate
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
