@@ -540,3 +540,28 @@ tt, 6 at ss_cold) and the release rose to 1.596 V at ss_cold. The cell was
 returned to its previous design, and row ``por_brownout`` stays listed. The
 next layout must keep the droop node short and away from the brown-out
 output, with a pull-up that resets it while POR is asserted.
+
+Sequencer: power-up count and supply_good
+-----------------------------------------
+The 512-cycle preset after a por release and its power-on flag are replaced
+by a 128-cycle power-up count that runs on CLK from every por release and
+from the edge after every brown-out ends, whatever EN does. A wake that
+starts during the count keeps its own edges and holds the preset until both
+the count and its edge 7 have passed. In the ``sequencer`` testbench a wake
+1 ms after the por release reaches READY 183.1 us after the count's end, and
+a wake 5 ms after it is a normal one (READY on edge 12).
+
+supply_good is sampled on every rising edge. The preset is released only
+after two high samples, and a low sample after a high one since the last
+clear is a brown-out. The brown-out drives the wake flops' asynchronous
+clear from the sampling flops, so READY falls on the edge that samples the
+fall (at most 31 us later, 0 to 22.9 us in the testbench) and the clear
+ends on a clock edge, on which every wake flop loads its cleared value.
+bias_en stays on EN and por alone. The release of this internal clear is
+timed as a removal check in the flow and met without an exception.
+
+In Icarus the power-up count starts unknown when por never asserts, and the
+preset is then held, so the reset test's case with por held low no longer
+reaches READY (its outputs stay known). Verilator starts every flop at
+zero, which is the count's finished state, so a co-simulation with POR tied
+low wakes in the normal time.

@@ -98,7 +98,10 @@ module sequencer #(
   // period (31 us) after the fall, through the wake flops' asynchronous clear. The fall is
   // taken from the sample rather than from the pin so that a slow or noisy monitor output
   // reaches no clear input, and the clear then ends on a clock edge. brown cannot glitch
-  // on an edge: trusted only rises on an edge where good_now holds or falls.
+  // on an edge, since trusted only rises on an edge where good_now holds or falls. A
+  // sample taken as supply_good crosses the threshold can leave good_now metastable for a
+  // moment, and the clear then comes late by its settling time; this single-flop risk at
+  // each brown-out buys the response on the first edge.
   assign brown        = trusted & ~good_now;
   assign wake_clear_n = clear_n & ~brown;
   assign run          = en_sync & ~brown;

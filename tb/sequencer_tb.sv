@@ -420,6 +420,7 @@ module sequencer_tb;
       if (ready_edge < 0) fail("ready did not rise");
       else if (ready_time - count_end_time > LATE_WAKE_LIMIT || ready_time < count_end_time)
         fail($sformatf("ready rose %0.1f us after the count's end", (ready_time - count_end_time) / 1000.0));
+      else $display("%-56s ready %0.1f us after the count's end", "", (ready_time - count_end_time) / 1000.0);
       after_edges(1, 0.5);
       en = 1'b0;
       after_edges(2, 0.5);
