@@ -96,6 +96,23 @@ crossings: all
 	  head -1 build/crossings/$$bench.$$corner.log; grep -h "^row .*not met\|^row .*fail" build/crossings/$$bench.$$corner.log || true; \
 	done; done
 
+# 20 mV of switching ripple from just above the band to 2 MHz at codes 01 and 00, outside CI;
+# the records at the high frequencies take hours on one thread; the runs go from the lowest
+# frequency up, SWEEP_JOBS at a time
+SWEEP_FREQUENCIES := 30e3 50e3 100e3 200e3 500e3 1e6 2e6
+SWEEP_CORNERS := tt ff_hot
+SWEEP_JOBS ?= 4
+
+.PHONY: switching-sweep
+switching-sweep: all
+	@mkdir -p build/switching_sweep
+	@for frequency in $(SWEEP_FREQUENCIES); do for corner in $(SWEEP_CORNERS); do echo "$$corner $$frequency"; done; done | \
+	  xargs -P $(SWEEP_JOBS) -L 1 sh -c 'signoff sim $(CONFIG) switching_ripple --corner $$0 --at ripple_hz=$$1 \
+	    --out build/switching_sweep/$$0.$$1 > build/switching_sweep/$$0.$$1.log 2>&1 || echo "$$0 $$1 failed"'
+	@for corner in $(SWEEP_CORNERS); do for frequency in $(SWEEP_FREQUENCIES); do \
+	  echo "$$corner $$frequency Hz"; grep -h "^switching_ripple \|^row " build/switching_sweep/$$corner.$$frequency.log || echo "no figures"; \
+	done; done
+
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 INTERFACE_CELLS := --cell sky130_fd_sc_hd__buf_1=6 --cell sky130_fd_sc_hd__inv_1=3
 
