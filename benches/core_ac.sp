@@ -9,7 +9,7 @@ rref vref_source vref 1k
 vin in_source 0 {vdd/2} ac 1
 rin in_source in 1k
 
-* controls as after wake: enabled, preset open, trim code 01, boost off
+* controls as after wake: enabled, preset open and its tie on, trim code 01, boost off
 ven en_source 0 {vdd}
 ren en_source en 1k
 venb enb_source 0 0
@@ -27,7 +27,7 @@ rboost boost_source boost 1k
 rboost_full boost_source boost_full 1k
 
 * OUT and OUTF joined here as in the level above
-xcore vdd 0 in vref out out itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 boost boost_full core
+xcore vdd 0 in vref out out itail iabp iabn irefp irefn irep en enb enb preset presetb preset presetb presetb preset trim0 trim1 boost boost_full core
 xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
 
 .control

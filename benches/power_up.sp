@@ -25,8 +25,8 @@ vclk clk_source 0 pulse(0 {vdd} 10u 1n 1n {0.5/32768-1n} {1/32768})
 rclk clk_source clk 1k
 
 .include ../spice/sequencer_cosim.spice
-xsequencer en clk seq_por seq_bias_en seq_out_en seq_preset seq_ready seq_boost seq_boost_full vddd 0 sequencer_cosim vddd={vdd}
-xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_out_en seq_preset seq_ready seq_boost seq_boost_full seq_por punlow
+xsequencer en clk seq_por vddd seq_bias_en seq_out_en seq_preset seq_preset_out seq_hold seq_ready seq_boost seq_boost_full vddd 0 sequencer_cosim vddd={vdd}
+xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_out_en seq_preset seq_preset_out seq_hold seq_ready seq_boost seq_boost_full seq_por punlow
 cready ready 0 5f
 
 * the por cell's nodes carry picoamperes while VDD ramps: with the default tolerances

@@ -10,7 +10,7 @@ punlow ron: on-resistance of the closed preset switch across the output range
 vsweep sweep 0 0
 bfg fg 0 v={vdd/2}+{span}*v(sweep)
 vstep out fg 10m
-xswitch vdd 0 fg out vref preset presetb preset_switch
+xswitch vdd 0 fg out vref preset presetb preset presetb presetb preset preset_switch
 vpreset preset_source 0 {vdd}
 rpreset preset_source seq_preset 1k
 xpr seq_preset 0 0 vddd vddd preset sky130_fd_sc_hd__buf_1

@@ -16,11 +16,17 @@ rin in_source in 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(ready) v(xdut.preset) v(vdd) v(vref)
+save v(out) v(ready) v(xdut.preset) v(vdd) v(vref) v(seq_out_en) v(xdut.iabp) v(xdut.xcore.fg)
 tran 0.5u 15.5m 0 1u
 let ready_share = v(ready)/v(vdd)
 let preset_share = v(xdut.preset)/v(vdd)
 wrdata wake.dat v(out) ready_share preset_share v(vref)
+
+* the output enable: IABP against VDD before it, FG against VREF just after it
+let out_en_share = v(seq_out_en)/v(vdd)
+let vdd_gap = v(vdd) - v(xdut.iabp)
+let fg_error = v(xdut.xcore.fg) - v(vref)
+wrdata wake_enable.dat out_en_share vdd_gap fg_error
 
 * code 00, whose lower edge is half that of code 01; reset restarts the co-simulated sequencer
 * and undoes an alter, so the trim follows it

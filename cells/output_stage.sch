@@ -13,6 +13,7 @@ C {devices/iopin.sym} -200 100 0 0 {name=p5 lab=IREFP}
 C {devices/iopin.sym} -200 120 0 0 {name=p6 lab=IREFN}
 C {devices/ipin.sym} -200 140 0 0 {name=p7 lab=EN}
 C {devices/ipin.sym} -200 160 0 0 {name=p8 lab=ENB}
+C {devices/ipin.sym} -200 180 0 0 {name=p9 lab=PULLDOWN}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MHDR L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l1 sig_type=std_logic lab=VDDO}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=ENB}
@@ -90,7 +91,19 @@ C {devices/lab_pin.sym} 120 700 0 1 {name=l49 sig_type=std_logic lab=VSS}
 T {power-down, output nfet off} 160 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MPDO L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 670 0 1 {name=l50 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 480 700 0 0 {name=l51 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 480 700 0 0 {name=l51 sig_type=std_logic lab=PULLDOWN}
 C {devices/lab_pin.sym} 520 730 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 700 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {holds OUT low in power-down} 560 650 0 0 0.2 0.2 {}
+T {holds out low until the bias is enabled} 560 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MOFN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 670 0 1 {name=l54 sig_type=std_logic lab=IREFN}
+C {devices/lab_pin.sym} 880 700 0 0 {name=l55 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 920 730 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 700 0 1 {name=l57 sig_type=std_logic lab=VSS}
+T {mfn off while disabled, so mpda is not fought; sinks the bias's 25 nA} 960 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 700 0 0 {name=MOFP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 730 0 1 {name=l58 sig_type=std_logic lab=IREFP}
+C {devices/lab_pin.sym} 1280 700 0 0 {name=l59 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1320 670 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 700 0 1 {name=l61 sig_type=std_logic lab=VDD}
+T {mfp off while disabled; standard vt keeps its leakage off the reference} 1360 650 0 0 0.2 0.2 {}

@@ -38,5 +38,8 @@ T {EN} 75 44 0 1 0.2 0.2 {}
 B 5 117.5 67.5 122.5 72.5 {name=ENB dir=in}
 L 7 80 70 120 70 {}
 T {ENB} 75 64 0 1 0.2 0.2 {}
+B 5 117.5 87.5 122.5 92.5 {name=PULLDOWN dir=in}
+L 7 80 90 120 90 {}
+T {PULLDOWN} 75 84 0 1 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.3 0.3 {}
 T {@name} -40 120 0 0 0.2 0.2 {}

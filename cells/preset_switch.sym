@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 90 80 90 {}
-L 4 -80 -10 -80 90 {}
-L 4 80 -10 80 90 {}
+L 4 -80 130 80 130 {}
+L 4 -80 -10 -80 130 {}
+L 4 80 -10 80 130 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=VDD dir=inout}
 L 7 -120 10 -80 10 {}
 T {VDD} -75 4 0 0 0.2 0.2 {}
@@ -32,5 +32,17 @@ T {PRESET} 75 24 0 1 0.2 0.2 {}
 B 5 117.5 47.5 122.5 52.5 {name=PRESETB dir=in}
 L 7 80 50 120 50 {}
 T {PRESETB} 75 44 0 1 0.2 0.2 {}
+B 5 117.5 67.5 122.5 72.5 {name=PRESET_OUT dir=in}
+L 7 80 70 120 70 {}
+T {PRESET_OUT} 75 64 0 1 0.2 0.2 {}
+B 5 117.5 87.5 122.5 92.5 {name=PRESET_OUTB dir=in}
+L 7 80 90 120 90 {}
+T {PRESET_OUTB} 75 84 0 1 0.2 0.2 {}
+B 5 117.5 107.5 122.5 112.5 {name=HOLD dir=in}
+L 7 80 110 120 110 {}
+T {HOLD} 75 104 0 1 0.2 0.2 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=HOLDB dir=in}
+L 7 -120 110 -80 110 {}
+T {HOLDB} -75 104 0 0 0.2 0.2 {}
 T {@symname} -40 -30 0 0 0.3 0.3 {}
-T {@name} -40 100 0 0 0.2 0.2 {}
+T {@name} -40 140 0 0 0.2 0.2 {}

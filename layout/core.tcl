@@ -54,8 +54,8 @@ set swn_w 1.68
 set swp_w 3.36
 set swn_tie_w 0.42
 set swp_tie_w 0.84
-set dumn_w 0.84
-set dump_w 1.68
+set dumn_w 1.52
+set dump_w 0.84
 set balance_w 0.42
 
 # capacitor array (units, ring of dummies around two rows)
@@ -305,8 +305,9 @@ set y [on_grid [expr {$rz_top + 1.0}]]
 set finger_n [expr {$mn_w / double($mn_fingers)}]
 set outn [list \
     [fingers nfet $finger_n $out_l $mn_fingers VSS OUT IABN] \
-    [make_island nfet $down_out_w $down_l {OUT VSS} {{ENB top}}] \
+    [make_island nfet $down_out_w $down_l {OUT VSS} {{PULLDOWN top}}] \
     [make_island nfet $down_w $down_l {IABN VSS} {{ENB top}}] \
+    [make_island nfet $down_w $down_l {IREFN VSS} {{ENB top}}] \
     [make_island nfet $ref_n_w $out_l {IABP IABN} {{IREFN top}}] \
     [make_island nfet $ref_n_w $out_l {VSS N1O} {{N1O top}}] \
     [make_island nfet $ref_n_w $out_l {N1O IREFN} {{IREFN top}}]]
@@ -320,7 +321,8 @@ set outp [list \
     [make_island pfetlvt $ref_p_w $out_l {IABP IABN} {{IREFP top}}] \
     [make_island pfetlvt $ref_p_w $out_l {VDD P1} {{P1 top}}] \
     [make_island pfetlvt $ref_p_w $out_l {P1 IREFP} {{IREFP top}}] \
-    [make_island pfet $down_w $down_l {VDD IABP} {{EN top}}]]
+    [make_island pfet $down_w $down_l {VDD IABP} {{EN top}}] \
+    [make_island pfet $down_w $down_l {VDD IREFP} {{EN top}}]]
 set y [band outp $y $outp VDD]
 
 
@@ -422,23 +424,23 @@ set y [band pair $y [list \
 # preset switch, each side split in two fingers around its FG column, ties at the ends
 # The dummies' gates sit on FG and their diffusions on the opposite control, so FG carries
 # no diffusion but the switch's own; a p+ island on VDD's well balances the switch's n+.
-proc preset_row {type w_switch w_tie w_dummy on off {w_balance 0}} {
+proc preset_row {type w_switch w_tie w_dummy on off on_out tie {w_balance 0}} {
     global sw_l
     set half [expr {$w_dummy / 2.0}]
     set row [list \
         [make_island $type $half $sw_l [list $off $off] {{FG top}}] \
         [make_island $type [expr {$w_switch / 2.0}] $sw_l {M FG M} [list [list $on top] [list $on top]]] \
         [make_island $type $half $sw_l [list $off $off] {{FG top}}] \
-        [make_island $type [expr {$w_switch / 2.0}] $sw_l {OUTF M OUTF} [list [list $on top] [list $on top]]] \
-        [make_island $type $w_tie $sw_l {M VREF} [list [list $off top]]]]
+        [make_island $type [expr {$w_switch / 2.0}] $sw_l {OUTF M OUTF} [list [list $on_out top] [list $on_out top]]] \
+        [make_island $type $w_tie $sw_l {M VREF} [list [list $tie top]]]]
     if {$w_balance > 0} {
         lappend row [make_island $type $w_balance $sw_l {FG FG} {{VDD top}}]
     }
     return $row
 }
-set row [preset_row nfet $swn_w $swn_tie_w $dumn_w PRESET PRESETB]
+set row [preset_row nfet $swn_w $swn_tie_w $dumn_w PRESET PRESETB PRESET_OUT HOLD]
 set y [band presetn $y $row "" {FG}]
-set row [preset_row pfetlvt $swp_w $swp_tie_w $dump_w PRESETB PRESET $balance_w]
+set row [preset_row pfetlvt $swp_w $swp_tie_w $dump_w PRESETB PRESET PRESET_OUTB HOLDB $balance_w]
 set y [band presetp $y $row VDD {FG}]
 
 # replica rows: every column runs on one m1 stripe through all rows, gates tie to the drain
@@ -608,7 +610,7 @@ dict for {key xs} $tracks {
     lassign $key chan net ty
     dict lappend chans $net $chan
 }
-set ports {VDD VSS IN VREF OUT OUTF ITAIL IABP IABN IREFP IREFN IREP EN ENB PRESET PRESETB TRIM0 TRIM1 BOOST BOOST_FULL}
+set ports {VDD VSS IN VREF OUT OUTF ITAIL IABP IABN IREFP IREFN IREP EN ENB PULLDOWN PRESET PRESETB PRESET_OUT PRESET_OUTB HOLD HOLDB TRIM0 TRIM1 BOOST BOOST_FULL}
 set spine_x [dict create FG $fg_x]
 set field [expr {max($array_right, $band_width + 4.0) + 1.0}]
 set order [concat [lsort [dict keys $chans]] CZ]

@@ -467,6 +467,31 @@ def ripple_wake(time, out, ready, preset, en_time, level, ripple_hz, settle_afte
         settled_v=settled)
 
 
+def enable_figures(time, out_en, vdd_gap, fg_error, en_time, level, window):
+    """IABP's largest distance below VDD from EN until out_en rises, and FG's largest
+    error against VREF in the window after out_en rises, both in mV."""
+    time, vdd_gap = _real_series(time, vdd_gap, "enable", 2)
+    _, fg_error = _real_series(time, fg_error, "enable FG error", 2)
+    if not window > 0:
+        raise MeasureError(f"enable: window {window:g} s must be positive")
+    enable = crossing(time, out_en, level, en_time, rising=True)
+    if enable is None:
+        raise MeasureError(f"enable: out_en never rises above {level:g} V after {en_time:g} s")
+    if time[-1] < enable + window:
+        raise MeasureError("enable: the record ends inside the window after out_en")
+
+    def inside(begin, end, value):
+        points = value[(time > begin) & (time < end)]
+        edges = [float(np.interp(moment, time, value)) for moment in (begin, end)]
+        return np.concatenate((edges, points))
+
+    return {
+        "iabp_gap_mv": 1e3 * float(np.max(inside(en_time, enable, vdd_gap))),
+        "fg_enable_error_mv": 1e3 * max(inside(enable, enable + window, fg_error), key=abs),
+        "enable_us": 1e6 * (enable - en_time),
+    }
+
+
 def _scale_check(record, expected):
     if record.scale_name.lower() != expected:
         raise MeasureError(
@@ -513,6 +538,14 @@ def _run_tone(arguments):
     response = record.vector(arguments.output)
     gain = tone_gain(record.scale, source, response, arguments.f0, arguments.cycles)
     return {"tone_gain_db": gain}
+
+
+def _run_enable(arguments):
+    record = read_wrdata(arguments.file)
+    _scale_check(record, "time")
+    return enable_figures(
+        record.scale, record.vector(arguments.out_en), record.vector(arguments.vdd_gap),
+        record.vector(arguments.fg_error), arguments.en_time, arguments.level, arguments.window)
 
 
 def _labelled(figures, label):
@@ -631,6 +664,16 @@ def _parser():
     ripple.add_argument("--ripple-hz", type=number, required=True)
     ripple.add_argument("--label", required=True, help="names the figures, ripple_LABEL_...")
     ripple.set_defaults(run=_run_ripple)
+
+    enable = commands.add_parser("enable", help="IABP before the output enable, FG just after it")
+    enable.add_argument("file")
+    enable.add_argument("--out-en", required=True)
+    enable.add_argument("--vdd-gap", required=True, help="VDD minus IABP")
+    enable.add_argument("--fg-error", required=True, help="FG minus VREF")
+    enable.add_argument("--en-time", type=number, required=True, help="seconds, EN rising")
+    enable.add_argument("--level", type=number, required=True, help="logic threshold in volts")
+    enable.add_argument("--window", type=number, default=1e-6, help="seconds after out_en")
+    enable.set_defaults(run=_run_enable)
 
     return parser
 

@@ -677,3 +677,46 @@ def test_cli_ripple(tmp_path):
     garbled = tmp_path / "garbled.dat"
     garbled.write_text(path.read_text().replace("e-0", "x-0", 1))
     assert_cli_fails(run_cli("ripple", garbled, *arguments, "--label", "10k"))
+
+
+# output enable
+
+def enable_record(fg_step, gap_peak, enable=120e-6, stop=300e-6):
+    time = np.linspace(0, stop, 3001)
+    out_en = np.where(time < enable, 0.0, 1.8)
+    gap = np.where((time > 60e-6) & (time < enable), gap_peak, 0.001)
+    fg_error = np.where((time > enable) & (time < enable + 0.5e-6), fg_step, 0.0002)
+    return time, out_en, gap, fg_error
+
+
+@pytest.mark.parametrize("fg_step", [0.03, -0.03])
+def test_enable_figures(fg_step):
+    time, out_en, gap, fg_error = enable_record(fg_step, 0.43)
+    found = measure.enable_figures(time, out_en, gap, fg_error, 41e-6, 0.9, 1e-6)
+    assert found["iabp_gap_mv"] == pytest.approx(430, abs=1e-6)
+    assert found["fg_enable_error_mv"] == pytest.approx(1e3 * fg_step, abs=1e-6)
+    assert found["enable_us"] == pytest.approx(79, abs=0.2)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, -0.05), (-0.05, 0.02)])
+def test_enable_takes_the_larger_error_in_either_order(first, second):
+    time, out_en, gap, fg_error = enable_record(0.0, 0.001)
+    fg_error = np.where((time > 120e-6) & (time < 120.3e-6), first, fg_error)
+    fg_error = np.where((time > 120.5e-6) & (time < 120.8e-6), second, fg_error)
+    found = measure.enable_figures(time, out_en, gap, fg_error, 41e-6, 0.9, 1e-6)
+    assert found["fg_enable_error_mv"] == pytest.approx(-50, abs=1e-6)
+
+
+def test_enable_failures(tmp_path):
+    time, out_en, gap, fg_error = enable_record(0.01, 0.2)
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.enable_figures(time, np.zeros_like(time), gap, fg_error, 41e-6, 0.9, 1e-6)
+    with pytest.raises(MeasureError, match="ends inside"):
+        measure.enable_figures(time, out_en, gap, fg_error, 41e-6, 0.9, 200e-6)
+    path = write_wrdata(tmp_path / "enable.dat", ["time", "out_en", "gap", "fg"],
+                        [time, out_en, gap, fg_error])
+    arguments = ["--out-en", "out_en", "--vdd-gap", "gap", "--en-time", "41e-6", "--level", "0.9"]
+    found = figures(run_cli("enable", path, *arguments, "--fg-error", "fg"))
+    assert found["iabp_gap_mv"] == pytest.approx(200, abs=1e-6)
+    assert_cli_fails(run_cli("enable", path, *arguments, "--fg-error", "nothing"), "no vector nothing")
+    assert_cli_fails(run_cli("enable", path, *arguments), "--fg-error")
