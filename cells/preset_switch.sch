@@ -51,18 +51,18 @@ C {devices/lab_pin.sym} 480 300 0 0 {name=l22 sig_type=std_logic lab=HOLDB}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l23 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {holds m at vref while open} 560 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MDN L=0.5 W=1.52 nf=1 mult=1 ad=0.4408 as=0.4408 pd=3.62 ps=3.62 nrd=0.1908 nrs=0.1908 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MDN L=0.5 W=1.4 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l25 sig_type=std_logic lab=PRESETB}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l26 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l27 sig_type=std_logic lab=PRESETB}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {dummy of msn1, gate on fg so that no n+ leaks there; sized with mdp against the release charge of the switch and of the preset wiring} 960 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 300 0 0 {name=MDP L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {dummy of msn1, gate on fg so that no n+ leaks there; 1.4 um with mdp nulls the release charge over corners} 960 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 300 0 0 {name=MDP L=0.5 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l29 sig_type=std_logic lab=PRESET}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l30 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l31 sig_type=std_logic lab=PRESET}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {dummy of msp1, gate on fg; the lvt channel swings most with corner, so it is the smaller one} 1360 250 0 0 0.2 0.2 {}
+T {half-size dummy of msp1, gate on fg} 1360 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 300 0 0 {name=MBP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 330 0 1 {name=l33 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l34 sig_type=std_logic lab=VDD}

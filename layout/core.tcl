@@ -54,8 +54,8 @@ set swn_w 1.68
 set swp_w 3.36
 set swn_tie_w 0.42
 set swp_tie_w 0.84
-set dumn_w 1.52
-set dump_w 0.84
+set dumn_w 1.4
+set dump_w 1.68
 set balance_w 0.42
 
 # capacitor array (units, ring of dummies around two rows)
@@ -421,7 +421,9 @@ set finger_pair [expr {$pair_w / double($pair_fingers)}]
 set y [band pair $y [list \
     [abba pfetlvt $finger_pair $pair_l $pair_fingers ITAIL N1P FG top IABN VREF bottom ITAIL]] ITAIL FG]
 
-# preset switch, each side split in two fingers around its FG column, ties at the ends
+# preset switch, each side split in two fingers around its FG column, ties at the ends.
+# FG and OUTF take the channel's first tracks with quiet nets beside them, away from the
+# preset controls, whose edges would otherwise kick OUT at the release.
 # The dummies' gates sit on FG and their diffusions on the opposite control, so FG carries
 # no diffusion but the switch's own; a p+ island on VDD's well balances the switch's n+.
 proc preset_row {type w_switch w_tie w_dummy on off on_out tie {w_balance 0}} {
@@ -439,9 +441,9 @@ proc preset_row {type w_switch w_tie w_dummy on off on_out tie {w_balance 0}} {
     return $row
 }
 set row [preset_row nfet $swn_w $swn_tie_w $dumn_w PRESET PRESETB PRESET_OUT HOLD]
-set y [band presetn $y $row "" {FG}]
+set y [band presetn $y $row "" {FG M OUTF VREF}]
 set row [preset_row pfetlvt $swp_w $swp_tie_w $dump_w PRESETB PRESET PRESET_OUTB HOLDB $balance_w]
-set y [band presetp $y $row VDD {FG}]
+set y [band presetp $y $row VDD {FG M OUTF VREF}]
 
 # replica rows: every column runs on one m1 stripe through all rows, gates tie to the drain
 # stripes, and a well tie row closes the block at each end
@@ -613,7 +615,11 @@ dict for {key xs} $tracks {
 set ports {VDD VSS IN VREF OUT OUTF ITAIL IABP IABN IREFP IREFN IREP EN ENB PULLDOWN PRESET PRESETB PRESET_OUT PRESET_OUTB HOLD HOLDB TRIM0 TRIM1 BOOST BOOST_FULL}
 set spine_x [dict create FG $fg_x]
 set field [expr {max($array_right, $band_width + 4.0) + 1.0}]
-set order [concat [lsort [dict keys $chans]] CZ]
+# the controls' spines come last, behind VSS, so that no control runs beside OUT or OUTF
+set controls {EN ENB PULLDOWN PRESET PRESETB PRESET_OUT PRESET_OUTB HOLD HOLDB BOOST BOOST_FULL TRIM0 TRIM1}
+set quiet {}
+foreach net [lsort [dict keys $chans]] { if {$net ni $controls && $net ne "VSS"} { lappend quiet $net } }
+set order [concat $quiet CZ VSS $controls]
 set i 0
 foreach net $order {
     if {$net eq "FG" || $net eq "IN"} { continue }
