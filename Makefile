@@ -87,7 +87,7 @@ CROSSING_BENCHES := ac stability startup powerdown thd wake
 
 # each block's shortest bench at the crossings of the supply, temperature and process ranges
 crossings: all
-	@mkdir -p build/crossings ron leakage
+	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  signoff sim tests/cases/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
 	    > build/crossings/$$bench.$$corner.log 2>&1 & \
@@ -95,6 +95,17 @@ crossings: all
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  head -1 build/crossings/$$bench.$$corner.log; grep -h "^row .*not met\|^row .*fail" build/crossings/$$bench.$$corner.log || true; \
 	done; done
+
+# a sag of VDD from 1.8 V to 1.0 V over 50 ms and back with EN high, whole circuit, outside CI:
+# READY low from the monitor's trip until 128 cycles after the return, bias_en steady
+SAG_CORNERS := tt ss_cold
+.PHONY: sag
+sag: all
+	@mkdir -p build/sag
+	@for corner in $(SAG_CORNERS); do \
+	  signoff sim tests/cases/sag.toml sag --corner $$corner --out build/sag/$$corner > build/sag/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(SAG_CORNERS); do echo "$$corner"; grep -h "^sag \|^Error" build/sag/$$corner.log || echo "no figures"; done
 
 # 20 mV of switching ripple from just above the band to 2 MHz at codes 01 and 00, outside CI;
 # the records at the high frequencies take hours on one thread; the runs go from the lowest
@@ -114,7 +125,7 @@ switching-sweep: all
 	done; done
 
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-INTERFACE_CELLS := --cell sky130_fd_sc_hd__buf_1=6 --cell sky130_fd_sc_hd__inv_1=3
+INTERFACE_CELLS := --cell sky130_fd_sc_hd__buf_1=8 --cell sky130_fd_sc_hd__inv_1=5 --cell sky130_fd_sc_hd__and2_1=1
 
 build/sequencer/stat.txt: rtl/sequencer.sv
 	@mkdir -p build/sequencer
@@ -181,3 +192,8 @@ CELLS += por
 netlists: build/xschem/por.spice
 layout: build/layout/por.mag
 CROSSING_BENCHES += por
+
+# supply monitor
+CELLS += supply_monitor
+netlists: build/xschem/supply_monitor.spice
+layout: build/layout/supply_monitor.mag

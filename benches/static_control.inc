@@ -17,6 +17,6 @@ rboost boost_source seq_boost 1k
 vboost_full boost_full_source 0 0
 rboost_full boost_full_source seq_boost_full 1k
 cready ready 0 5f
-xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_out_en seq_preset seq_preset_out seq_hold seq_ready seq_boost seq_boost_full seq_por punlow
+xdut vdd 0 vddd in vref out ready trim0 trim1 seq_bias_en seq_out_en seq_preset seq_preset_out seq_hold seq_ready seq_boost seq_boost_full seq_por seq_supply_good punlow
 * the sequencer's input that POR drives
 cpor seq_por 0 2f

@@ -135,13 +135,21 @@ enables the output stage two cycles later, holds the preset switch closed
 for five cycles from bias_en, raises the replica current for five more
 cycles (boost, at its full level for the first three and at 0.4 of it for
 the last two) and raises READY on the edge that ends the boost. EN low or
-POR high clears every output at once. After every release by POR the
-preset lasts 512 cycles until one such long preset has completed, whatever
-EN does meanwhile, so READY comes on edge 519 after the release when EN is
-high. In ``make power-up-late-en`` at tt (EN following VDDD from 9 ms of a
-10 ms ramp, POR released at 8.25 ms, extracted) READY rises at 24.8 ms with
-OUT 0.46 mV from its settled value. In bench ``power_up`` at tt, POR is released 8.25 ms
-into a 10 ms VDD ramp and READY rises at 24.1 ms.
+POR high clears every output at once; supply_good low (brown-out, below)
+clears every output but bias_en.
+
+Count rule: the sequencer counts 128 cycles of CLK (3.9 ms) from every por
+release and from the end of every brown-out, whatever EN does. A wake that
+starts after the count takes the times of the table below, however long
+after the power-up it comes. A wake that starts during the count holds the
+preset until the count has finished and the wake's own edges up to the
+release (edge 7) have run, and ends within 400 us of the count's end. The
+preset is released only when supply_good has been sampled high on the two
+edges before the release. Row ``power_up_wake`` (bench ``power_up`` at
+tt, extracted): powered up with EN low and EN raised 5 ms after the por
+release, READY rises @@PUWAKE@@ after EN. In bench ``power_up`` (EN tied
+high, POR released 8.25 ms into a 10 ms VDD ramp at tt) READY rises at
+@@PUREADY@@.
 
 .. list-table::
    :header-rows: 1

@@ -565,3 +565,49 @@ preset is then held, so the reset test's case with por held low no longer
 reaches READY (its outputs stay known). Verilator starts every flop at
 zero, which is the count's finished state, so a co-simulation with POR tied
 low wakes in the normal time.
+
+Switching ripple from 30 kHz to 2 MHz
+-------------------------------------
+``make switching-sweep`` ran the ``switching_ripple`` bench with 20 mV peak
+from 30 kHz to 2 MHz at tt and ff_hot, codes 01 and 00, on the extraction
+at commit 218ace2 (the input filter, FG's balanced junctions and the preset
+switch as before the wake's changes; the sweep has not been repeated on
+the final preset switch). OUT's mean minus its value without ripple, in mV,
+each record run until it settled to 0.1 mV:
+
+@@SWEEP@@
+
+The worst frequency is 30 kHz, just above the band, where the loop still
+has gain: OUT carries the ripple amplified and the pair rectifies OUT's
+swing as in the ripple walk (the sign is negative, as in ``ripple_walk`` at
+ff_hot), not FG's ripple. From 100 kHz up the filter's attenuation, squared
+by the rectification, takes over and 200 kHz is the worst point of the
+row's range (100 kHz to 2 MHz), where code 00 misses at tt. Regulators in
+light-load pulse mode that ripple between 30 and 50 kHz are outside the
+row and move OUT by up to 15.5 mV; the balance loop is the planned mend for
+both.
+
+Brown-out on the whole circuit
+------------------------------
+The por cell cannot catch falls (above), so the ``supply_monitor`` cell,
+fed from the bias, drives supply_good, and the row ``por_brownout`` is now
+judged on the whole circuit (bench ``brownout``). A record of the whole
+extracted circuit advances about 3 ms of simulated time a minute at tt,
+because every CLK edge (65,536 a second) forces small steps through the
+extracted core; the eight falls of 10 us to 10 ms with their counts and
+wakes (89 ms) take about 28 minutes. A 500 ms fall would take hours at
+every corner, so the falls of 50 ms and 500 ms are judged on the bias, the
+monitor and its buffer alone (bench ``supply_monitor``, row
+``supply_monitor_misses``), whose output is the whole of what READY waits
+for, and ``make sag`` runs a 50 ms sag on the whole circuit outside CI.
+The whole-circuit falls of 50 ms and 500 ms stay in ``signoff/pending``.
+
+The sequencer samples supply_good on CLK's rising edges, which would spend
+up to 30.5 us of the 100 us on sampling. READY at the pin is therefore the
+sequencer's READY gated by the buffered supply_good in a kit AND gate, so
+READY falls within the gate's delay of supply_good, and the sampled
+brown-out then clears the wake on the next edge. A dip shorter than one
+CLK period that no edge samples takes READY low for its length and does
+not rerun the wake (datasheet).
+
+@@MONITOR@@

@@ -8,7 +8,9 @@ Findings R12 to R16 come from a later review of the first complete circuit
 on the schematic, which read its netlists, benches and sign-off logs and
 reproduced some cases with short simulations. R17 to R22 come from a review
 of the drawn and extracted macro, and R23 to R27 from a review of the
-plan's second revision, whose balance loop is not built yet. Cases C1 to C3 come from a
+plan's second revision, whose balance loop is not built yet. R28 to R31
+come from a review of the real-rail work on the extraction, and R32 to R36
+from a review of the revised supply events. Cases C1 to C3 come from a
 second reading of the plan and were each checked by the shortest simulation
 that shows them. Open rows are listed in ``signoff/pending``.
 
@@ -155,12 +157,14 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - The por cell misses fast supply dips: a 1 ms dip to 1.0 to 1.3 V
        leaves POR low and READY high while OUT is clipped.
      - high
-     - A brown-out path that does not wait on the picoampere reference
-       (see the datasheet's power-on clear section for what the cell does).
-     - ``por`` bench, row ``por_brownout``: falls of 10 us to 500 ms to
-       1.0 V and to 1.3 V, held 1 ms, at every corner. The whole-circuit
-       dip bench was not built, because a co-simulated flop cannot lose
-       its state.
+     - A supply monitor fed from the main bias (cell ``supply_monitor``)
+       drives supply_good, whose low sample clears the wake; the por cell
+       keeps the power-on function.
+     - ``brownout`` bench on the whole circuit, row ``por_brownout``: falls
+       of 10 us, 100 us, 1 ms and 10 ms to 1.0 V and to 1.3 V, held 1 ms,
+       with EN and READY high, at every corner; ``supply_monitor`` bench
+       (bias, monitor and interface buffer) for those and for falls of
+       50 ms and 500 ms, row ``supply_monitor_misses``; ``make sag``.
    * - R18
      - At code 00 and ff_hot the leakage on FG moved OUT 8.29 mV off VREF
        and the wake took 3.4 ms; dummy diffusions sat on FG.
@@ -176,10 +180,11 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - EN rising after the por release while VDD still ramps cleared the
        power-on flag, and the wake took the short preset at 1.61 V.
      - high
-     - The flag is cleared only when a long preset has completed, whatever
-       EN does.
+     - A power-up count of 128 cycles runs from every por release whatever
+       EN does, and a wake during it holds the preset until it ends
+       (R34).
      - ``sequencer`` testbench cases with EN rising, falling and pulsing
-       during the long count; ``make power-up-late-en`` runs the whole
+       during the count; ``make power-up-late-en`` runs the whole
        circuit with EN following VDDD from 9 ms of a 10 ms ramp, outside
        CI.
    * - R20
@@ -195,18 +200,20 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - POR asserted again only at 1.09 to 1.34 V, so a dip to 1.3 V left
        READY high.
      - medium
-     - The brown-out path of R17 asserts below about 1.5 V.
-     - ``por`` bench, row ``por_brownout`` with its 1.3 V floor.
+     - The supply monitor of R17 trips near 1.44 V at tt, above 1.3 V at
+       every corner.
+     - ``brownout`` bench, row ``por_brownout`` with its 1.3 V floor.
    * - R22
      - 20 mV of 500 kHz ripple on IN put 33 mV peak to peak on FG and ran
        OUT's mean to the rail.
      - high
      - A res_high_po snake in series with IN and 8 pF of MIM from C1's
        bottom plate to VSS (cell ``input_filter``), pole near 41 kHz at
-       ss_cold. At 200 kHz the residual still moves OUT more than 5 mV at
-       ff_hot, so the row is open (design notes).
+       ss_cold. Code 01 meets the row at every corner; code 00 is R30.
      - ``switching_ripple`` bench, 20 mV of 200 kHz with a 1 kHz tone, at
-       codes 01 and 00, every corner; row ``switching_ripple``.
+       codes 01 and 00, every corner, each record run until OUT's mean
+       settles; row ``switching_ripple``; ``make switching-sweep`` from
+       30 kHz to 2 MHz.
    * - R23
      - A balance accumulator kept through EN low holds a signal-dependent
        current at the next wake.
@@ -238,6 +245,83 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - medium
      - For the balance loop, not built yet.
      - Model ramp record with the loop, to come.
+   * - R28
+     - OUT spiked 543 to 725 mV above VREF when the output stage was
+       enabled: the class-AB references fought the power-down clamp and
+       the first stage started from a fully unbalanced pair.
+     - high
+     - The class-AB reference branches are off while out_en is low, and
+       the preset holds FG at VREF; @@R28FIX@@
+     - ``wake`` bench, row ``wake_peak`` at every corner; the bench also
+       prints IABP's distance from VDD while out_en is low
+       (``iabp_gap_mv``).
+   * - R29
+     - The first wake after a power-up with EN low took 15.9 ms, because
+       the long preset counted only while EN was high.
+     - high
+     - The power-up count runs on CLK from the por release whatever EN
+       does (R34).
+     - ``sequencer`` testbench, EN raised 5 ms and 1 ms after the por
+       release; ``power_up`` bench, row ``power_up_wake`` at tt.
+   * - R30
+     - Switching ripple at code 00 was printed, not judged, and missed.
+     - medium
+     - Judged as a row at every corner and listed until the balance loop
+       returns the rectified current; each record runs until OUT's mean
+       drifts by less than 0.1 mV over its last 2 ms window, or the bench
+       prints the drift and the row fails.
+     - ``switching_ripple`` bench, row ``switching_ripple_code00``;
+       ``make switching-sweep`` at tt and ff_hot, codes 00 and 01.
+   * - R31
+     - The quiet wake's error between release and READY was 13.2 mV at
+       ff_hot.
+     - high
+     - @@R31FIX@@
+     - ``wake`` bench: the release step (``release_step_mv``), the
+       errors at release, at READY and 2 ms later, at codes 01 and 00,
+       every corner; row ``wake_ripple``.
+   * - R32
+     - The output enable shared FG's charge with OUT held at VSS, so the
+       pair started unbalanced again.
+     - medium
+     - From bias_en until out_en both halves of the preset hold FG and OUT
+       at VREF and the pull-down is off (controls PRESET_OUT and HOLD).
+     - ``wake`` bench, row ``wake_peak``; the bench prints FG - VREF in
+       the microsecond after out_en (``fg_enable_error_mv``).
+   * - R33
+     - A brown-out comparator that reads the bias's start-up as a low
+       supply would restart every wake.
+     - high
+     - supply_good is trusted only after a high sample; the preset is
+       released only after two high samples.
+     - ``sequencer`` testbench with supply_good low through a wake's first
+       two edges; ``wake`` rows at every corner with the monitor in.
+   * - R34
+     - Under a 512-cycle count a wake 5 ms after the por release still
+       took 10.8 ms.
+     - high
+     - 128 cycles (3.9 ms); a wake during the count ends within 400 us of
+       its end (datasheet, wake sequence).
+     - ``sequencer`` testbench with EN at 5 ms and at 1 ms after the
+       release; ``power_up`` bench, row ``power_up_wake`` (EN 5 ms after
+       the release at tt).
+   * - R35
+     - A brown-out that cleared bias_en stopped its own comparator's bias,
+       and POR pulsed until READY rose near 1.0 V.
+     - high
+     - bias_en stays with EN and por; supply_good must be pulled high by a
+       bias current, so a stopped bias reads low, and its low sample
+       clears the wake only.
+     - ``make sag`` (1.8 V to 1.0 V over 50 ms and back, whole circuit, tt
+       and ss_cold): READY low from the trip until the count after the
+       return, bias_en steady; row ``por_brownout``.
+   * - R36
+     - A count ending in a wake's first edges released the preset before
+       out_en.
+     - medium
+     - The release needs the count's end and the wake's own edge 7.
+     - ``sequencer`` testbench with EN rising two cycles before the
+       count's end.
    * - C1
      - The n-well on S stores charge that is dumped into FG each time OUT
        falls through VREF, so a 10 kHz ripple walks OUT's DC.
@@ -263,9 +347,10 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - With EN tied high and a 100 ms VDD ramp, READY rises while OUT heads
        for a rail because VREF keeps moving.
      - high
-     - After a por release the preset is held for 512 cycles (15.6 ms),
-       which covers any VDD ramp of up to 10 ms, the longest that the
-       datasheet allows; a wake by EN keeps five cycles.
+     - After a por release the sequencer counts 128 cycles (3.9 ms), which
+       covers the tail of a 10 ms VDD ramp above the release, the longest
+       that the datasheet allows; a wake during the count holds the preset
+       until it ends.
      - ``power_up`` bench (row ``power_up_ready``): EN tied high, VDD from
        0 V in 10 ms, OUT at READY against its settled value at every
        corner; ``sequencer`` testbench for both counts.

@@ -4,15 +4,16 @@ Verification
 Every figure comes from a plain ngspice deck in ``benches/``, run by
 ``signoff run signoff/punlow.toml`` at the four locked corners (tt; ss,
 1.62 V, 0 C with high passives; ss, 1.62 V, 70 C with high passives; ff,
-1.98 V, 70 C with low passives). The core, the input filter, the bias and
-the por cell are drawn, so every bench simulates their
+1.98 V, 70 C with low passives). The core, the input filter, the bias, the
+por cell and the supply monitor are drawn, so every bench simulates their
 capacitance-only extraction; the interface cells are the kit's standard
 cells at transistor level. Benches feed IN, VREF, EN, CLK and the trim pins
 through 1 kohm, load OUT with 5 pF and 1 Mohm to mid-supply, set trim code
 01 and drive the enable, preset and boost nets through the kit's standard
 cells on their own supply VDDD. gmin is 1e-15 S.
 
-``signoff run signoff/core.toml`` checks the drawn core, bias and por cell
+``signoff run signoff/core.toml`` checks the drawn core, bias, por cell,
+input filter and supply monitor
 with the kit's KLayout deck and Magic's full rules, runs LVS against their
 schematic netlists, and simulates the core alone in bench ``core_ac``: the extracted
 bias feeds it, OUT and OUTF are joined and loaded as in the product, and
@@ -70,33 +71,69 @@ Benches
        5 ms
    * - wake
      - wake_us, release_error_mv, ready_error_mv, late_error_mv,
-       held_error_mv, out_peak_before_release_v, wake_peak_mv, and the
-       same with ``_code00`` before the unit
+       held_error_mv, release_step_mv, out_peak_before_release_v,
+       wake_peak_mv, and the same with ``_code00`` before the unit;
+       iabp_gap_mv, fg_enable_error_mv, enable_us
      - sequencer in d_cosim from EN rising just after a clock edge, at code
        01 (15.5 ms record) and code 00 (30.5 ms), OUT against its settled
        value (the mean of the last 1 ms) and OUT's highest value above VREF
-       from EN to READY, by ``punlow.measure wake``
+       from EN to READY, by ``punlow.measure wake``; VDD minus IABP while
+       out_en is low and FG - VREF in the microsecond after it, by
+       ``punlow.measure enable``
    * - switching_ripple
-     - switching_ripple_mv, switching_drift_mv and the same at code 00
-     - 20 mV peak of 200 kHz on IN in series with a 1 kHz tone of 2 mV,
-       15 ms at code 01 and 25 ms at code 00: OUT's mean over the last 2 or
-       3 ms against its operating point without ripple, and its change from
-       a window 4 or 6 ms earlier. 200 kHz left the largest shift of 100,
-       200 and 500 kHz in trial runs at tt and ff_hot, and the ripple that
-       reaches FG falls above it (design notes)
+     - switching_ripple_mv, switching_drift_mv, switching_record_ms and the
+       same at code 00
+     - 20 mV peak of 200 kHz on IN in series with a 1 kHz tone of 2 mV: the
+       record runs in 2 ms windows (from 9 ms at code 01 and 15 ms at code
+       00, up to 31 and 51 ms) until OUT's mean over a window differs from
+       the previous one by less than 0.1 mV, and OUT's last window mean
+       against its operating point without ripple is the figure; a record
+       that does not settle prints ``switching_ripple_unsettled_mv`` and its
+       row fails. ``make switching-sweep`` runs it from 30 kHz to 2 MHz at
+       tt and ff_hot (design notes)
    * - wake_ripple
      - ripple_10k_error_mv, ripple_1k_error_mv
      - as wake, with 2 mV peak of ripple on IN peaking at release: OUT's
        mean over the ripple period at READY against its settled mean, by
        ``punlow.measure ripple``, at 10 kHz (row) and 1 kHz (printed)
    * - power_up
-     - ready_error_mv, wake_us, por_release_ms and the wake figures
+     - ready_error_mv, wake_us, por_release_ms, en_after_release_ms and the
+       wake figures, also with ``_en`` before the unit
      - EN tied to VDD through 1 kohm, VDD and VDDD ramped from 0 V to the
        corner's supply in 10 ms, VREF and IN at half of VDD, sequencer in
        d_cosim with POR from the por cell: OUT at READY against its
-       settled value (the mean of the last 1 ms of a 40 ms record) by
-       ``punlow.measure wake`` from the start of the ramp; tolerances of the
-       por bench and gear integration
+       settled value (the mean of the last 1 ms of a 30 ms record) by
+       ``punlow.measure wake`` from the start of the ramp, and the same
+       from EN's rise (``--en``); tolerances of the por bench and gear
+       integration. Row ``power_up_wake`` runs it at tt with EN low until
+       13.25 ms, 5.0 ms after the por release
+   * - brownout
+     - brownout_misses, brownout_early_ready, brownout_worst_delay_us,
+       brownout_trip_v, brownout_return_v
+     - whole circuit on one rail (VDDD follows VDD), EN tied high, CLK
+       running: a 1 ms power-up, the count and a wake, then falls of 10
+       us, 100 us, 1 ms and 10 ms to 1.0 V and to 1.3 V, each held 1 ms,
+       back in 1 ms and followed by 5.5 ms for the count and a wake. The
+       static trips come from dc sweeps of the supply of a copy of the bias
+       and the monitor in the same deck. A fall is missed when
+       READY was low before it, or is not low within 100 us of VDD
+       crossing the falling trip; READY high again less than 128 cycles
+       after VDD rises through the rising trip also counts
+   * - supply_monitor
+     - monitor_current_na, monitor_leakage_na, start_good_us,
+       falling_trip_v, rising_trip_v, hysteresis_mv, monitor_misses,
+       return_misses
+     - bias, monitor and the interface buffer alone: current and leakage,
+       start after the bias enable, trips on a 400 ms ramp to 1.2 V and
+       back, and the twelve falls of 10 us to 500 ms to 1.0 V and to 1.3 V,
+       each judged from VDD crossing the falling trip to the buffer's
+       output falling through half its supply
+   * - sag (``make sag``, outside CI)
+     - trip_falling_v, trip_rising_v, sag_delay_us, sag_count_us,
+       sag_ready_early, sag_bias_en_steady, sag_por_asserted,
+       sag_out_at_ready_mv
+     - whole circuit as in brownout, VDD from 1.8 V to 1.0 V over 50 ms and
+       back over 50 ms, at tt and ss_cold
    * - por
      - release_v, reassert_v, hysteresis_mv, current_na, glitch_count
      - the por cell alone driving a kit buffer: VDD up over 50 ms and down
@@ -207,15 +244,18 @@ Sequencer
 ---------
 
 ``tb/sequencer_tb.sv`` holds a reference model of the sequencer, written
-from its behaviour and not from the RTL, and compares all four outputs 1 ns
-after every clock edge, every change of EN or por and every change of an
-output, and checks the clock edge on which each output moves in every wake.
-It covers a wake by EN, EN dropped at every step of the short count and at
-several steps of the long one, EN pulses shorter than a clock period at
-several phases, por during a wake and during power-down, a por release with
-EN high against a wake by EN after a por release with EN low, and the boost
-cycles. It fails when it makes fewer than 50,000 checks or overruns its time
-limit.
+from its behaviour and not from the RTL, and compares every output 1 ns
+after every clock edge, every change of EN, por or supply_good and every
+change of an output, and checks the clock edge on which each output moves
+in every wake. It covers a wake by EN at several phases, EN dropped at
+every step of a wake, EN pulses shorter than a clock period, por during a
+wake, during power-down and during the power-up count, EN raised 5 ms and
+1 ms after the por release, EN rising in the last cycles of the count and
+during the supply ramp, EN low and high again and EN dropped during the
+count, supply_good low through a wake's first edges, pulsing while the bias
+starts, falling after READY, during a wake and during the count, a
+supply_good pulse between two edges, and EN and por during a brown-out. It
+fails when it makes fewer than 50,000 checks or overruns its time limit.
 
 ``tb/sequencer_reset_tb.sv`` powers up six copies side by side: EN high
 from time zero with por released after 2 ms, the same with the clock
@@ -230,9 +270,9 @@ every edge of any port and on a 100 ns grid. Any x or z is counted.
 with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and
 reads the worst setup and hold slack of each corner from the routed design,
 and the detailed router's last violation count. The removal check of the
-asynchronous clear is waived, because every flop but the synchroniser's
-first stage holds its reset value at a release, and the power-on flag,
-clocked by EN, is untimed.
+asynchronous clear by por and EN is waived, because every flop but the
+synchroniser's first stage holds its reset value at a release; the
+brown-out clear ends on a clock edge and is timed.
 
 Planted faults
 --------------
@@ -260,8 +300,8 @@ a copy of the project, and each must fail its row.
        copy)
      - ``upper_edge`` (8.38 kHz at tt on the patched copy)
    * - ``por_count_width``
-     - the counter sized from the short counts only, so the long preset
-       ends after 8 cycles
+     - the power-up counter takes the wake counter's three bits, so the
+       count after a por release ends after eight cycles
      - ``sequencer_bench``
    * - ``fg_via_missing`` (``signoff/core.toml``)
      - a via missing on FG in the layout

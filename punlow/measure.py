@@ -562,15 +562,24 @@ def _run_wake(arguments):
     record = read_wrdata(arguments.file)
     _scale_check(record, "time")
     out = record.vector(arguments.out)
+    en_time = arguments.en_time
+    if arguments.en is not None:
+        # EN's own rise in the record, the first after --en-time
+        en_time = crossing(record.scale, record.vector(arguments.en), arguments.level,
+                           arguments.en_time, rising=True)
+        if en_time is None:
+            raise MeasureError(
+                f"wake: {arguments.en} never rises above {arguments.level:g} after "
+                f"{arguments.en_time:g} s")
     result = wake_time(
         record.scale, out, record.vector(arguments.ready),
-        record.vector(arguments.preset), arguments.en_time, arguments.level, arguments.tol,
+        record.vector(arguments.preset), en_time, arguments.level, arguments.tol,
         arguments.settle_after, arguments.settle_span)
     figures = result._asdict()
     if arguments.vref is not None:
-        ready_time = arguments.en_time + 1e-6 * result.ready_us
+        ready_time = en_time + 1e-6 * result.ready_us
         figures["wake_peak_mv"] = 1e3 * peak_above(
-            record.scale, out, record.vector(arguments.vref), arguments.en_time, ready_time)
+            record.scale, out, record.vector(arguments.vref), en_time, ready_time)
     return _labelled(figures, arguments.label)
 
 
@@ -657,6 +666,7 @@ def _parser():
     wake.add_argument("--tol", type=number, required=True, help="volts either side")
     wake.add_argument("--vref", help="reference vector: adds OUT's peak above it from EN to READY")
     wake.add_argument("--label", help="names the figures, wake_LABEL_us and so on")
+    wake.add_argument("--en", help="EN's vector: the wake runs from its first rise after --en-time")
     wake.set_defaults(run=_run_wake)
 
     ripple = commands.add_parser("ripple", help="OUT's mean per ripple period at READY")

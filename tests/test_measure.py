@@ -617,6 +617,21 @@ def test_cli_wake_peak_and_label(tmp_path):
     assert_cli_fails(run_cli("wake", path, *arguments, "--label", "code 00"), "single word")
 
 
+def test_cli_wake_from_en_vector(tmp_path):
+    # EN rises at 50 us in the record; searched from 10 us, the wake runs from there
+    time, out, ready, preset = drifting_record(0.003)
+    en = np.where(time < 50e-6, 0.0, 1.8)
+    path = write_wrdata(tmp_path / "wake.dat", ["time", "v(out)", "v(ready)", "v(preset)", "v(en)"],
+                        [time, out, ready, preset, en])
+    arguments = ["--out", "out", "--ready", "ready", "--preset", "preset", "--level", "0.9",
+                 "--tol", "0.002", "--settle-after", "10e-3"]
+    found = figures(run_cli("wake", path, *arguments, "--en-time", "10e-6", "--en", "en",
+                            "--label", "en"))
+    assert found["wake_en_us"] == pytest.approx(200 + 1e3 * np.log(1.5), abs=0.5)
+    assert_cli_fails(run_cli("wake", path, *arguments, "--en-time", "1e-3", "--en", "en"),
+                     "never rises")
+
+
 # wake under ripple
 
 def ripple_record(error, ripple_hz=10e3, tau=2e-3, release=250e-6, ready=400e-6, stop=16e-3,

@@ -16,11 +16,12 @@ enables the output stage two cycles later, holds a preset switch across C2
 for five cycles, raises the pair's current for five more (stepping it down
 for the last two) so that OUT forgets the ripple held at release, and then
 raises READY. A power-on clear holds the sequencer cleared while VDD ramps,
-and after every release the preset lasts 512 cycles. A poly resistor and an
-8 pF shunt capacitor ahead of C1 keep switching ripple on IN off FG. The
-core, the input filter, the bias and the power-on clear are drawn in
-Magic; `signoff run signoff/core.toml` gives their areas as 52,130, 5,373,
-10,934 and 3,579 um2.
+and the sequencer counts 128 cycles from every release before a preset may
+end. A supply monitor fed from the bias clears the wake when VDD falls
+below about 1.44 V while EN is high. A poly resistor and an 8 pF shunt
+capacitor ahead of C1 keep switching ripple on IN off FG. The core, the
+input filter, the bias, the power-on clear and the supply monitor are drawn
+in Magic; `signoff run signoff/core.toml` gives their areas as @@AREAS@@ um2.
 
 ```
                  C1 (20 units)         C2 (2 units)
