@@ -77,33 +77,27 @@ C {devices/lab_pin.sym} 900 470 0 1 {name=l39 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 900 530 0 1 {name=l40 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {nulling 350 kohm, zero near 330 khz for the preset loop} 960 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MPDA L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MSTP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 530 0 1 {name=l42 sig_type=std_logic lab=IABP}
 C {devices/lab_pin.sym} 1280 500 0 0 {name=l43 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1320 470 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 470 0 1 {name=l44 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 1320 500 0 1 {name=l45 sig_type=std_logic lab=VDD}
-T {power-down, output pfet off} 1360 450 0 0 0.2 0.2 {}
+T {ties mp's gate to p1 until the output is enabled, so mp waits at its quiescent current} 1360 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 700 0 0 {name=MPDX L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 670 0 1 {name=l46 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 80 700 0 0 {name=l47 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 80 700 0 0 {name=l47 sig_type=std_logic lab=PULLDOWN}
 C {devices/lab_pin.sym} 120 730 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 700 0 1 {name=l49 sig_type=std_logic lab=VSS}
-T {power-down, output nfet off} 160 650 0 0 0.2 0.2 {}
+T {power-down, output nfet off; released with the bias} 160 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MPDO L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 670 0 1 {name=l50 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 480 700 0 0 {name=l51 sig_type=std_logic lab=PULLDOWN}
 C {devices/lab_pin.sym} 520 730 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 700 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {holds out low until the bias is enabled} 560 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MOFN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 670 0 1 {name=l54 sig_type=std_logic lab=IREFN}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MSTN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 670 0 1 {name=l54 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 880 700 0 0 {name=l55 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 920 730 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 730 0 1 {name=l56 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 920 700 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {mfn off while disabled, so mpda is not fought; sinks the bias's 25 nA} 960 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 700 0 0 {name=MOFP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 730 0 1 {name=l58 sig_type=std_logic lab=IREFP}
-C {devices/lab_pin.sym} 1280 700 0 0 {name=l59 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1320 670 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 700 0 1 {name=l61 sig_type=std_logic lab=VDD}
-T {mfp off while disabled; standard vt keeps its leakage off the reference} 1360 650 0 0 0.2 0.2 {}
+T {ties mn's gate to n1 until the output is enabled; the floating pair then carries the bias's own current, so neither switch is fought} 960 650 0 0 0.2 0.2 {}

@@ -306,8 +306,8 @@ set finger_n [expr {$mn_w / double($mn_fingers)}]
 set outn [list \
     [fingers nfet $finger_n $out_l $mn_fingers VSS OUT IABN] \
     [make_island nfet $down_out_w $down_l {OUT VSS} {{PULLDOWN top}}] \
-    [make_island nfet $down_w $down_l {IABN VSS} {{ENB top}}] \
-    [make_island nfet $down_w $down_l {IREFN VSS} {{ENB top}}] \
+    [make_island nfet $down_w $down_l {IABN VSS} {{PULLDOWN top}}] \
+    [make_island nfet $down_w $down_l {IABN N1O} {{ENB top}}] \
     [make_island nfet $ref_n_w $out_l {IABP IABN} {{IREFN top}}] \
     [make_island nfet $ref_n_w $out_l {VSS N1O} {{N1O top}}] \
     [make_island nfet $ref_n_w $out_l {N1O IREFN} {{IREFN top}}]]
@@ -321,8 +321,7 @@ set outp [list \
     [make_island pfetlvt $ref_p_w $out_l {IABP IABN} {{IREFP top}}] \
     [make_island pfetlvt $ref_p_w $out_l {VDD P1} {{P1 top}}] \
     [make_island pfetlvt $ref_p_w $out_l {P1 IREFP} {{IREFP top}}] \
-    [make_island pfet $down_w $down_l {VDD IABP} {{EN top}}] \
-    [make_island pfet $down_w $down_l {VDD IREFP} {{EN top}}]]
+    [make_island pfet $down_w $down_l {P1 IABP} {{EN top}}]]
 set y [band outp $y $outp VDD]
 
 
