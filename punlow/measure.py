@@ -37,6 +37,7 @@ class Wake(NamedTuple):
     release_error_mv: float
     ready_error_mv: float
     late_error_mv: float
+    release_step_mv: float
     out_peak_before_release_v: float
 
 
@@ -389,7 +390,7 @@ def _wake_events(time, ready, preset, en_time, level, settle_after):
 
 
 def wake_time(time, out, ready, preset, en_time, level, tolerance, settle_after,
-              settle_span=1e-3, late=2e-3):
+              settle_span=1e-3, late=2e-3, step_window=(5e-6, 10e-6), step_before=1e-6):
     """Wake-up figures from EN rising: READY high and OUT within tolerance of its settled value."""
     time, out = _real_series(time, out, "wake", 2)
     release, ready_time = _wake_events(time, ready, preset, en_time, level, settle_after)
@@ -410,6 +411,12 @@ def wake_time(time, out, ready, preset, en_time, level, tolerance, settle_after,
     def error_at(moment):
         return 1e3 * (float(np.interp(moment, time, out)) - settled)
 
+    # the release step is OUT's mean a few microseconds on, so the switches' own edge is left out
+    if release - step_before < time[0]:
+        raise MeasureError("wake: the record starts too late to see OUT before the release")
+    step = window_mean(time, out, release + step_window[0], release + step_window[1]) \
+        - float(np.interp(release - step_before, time, out))
+
     before = (time >= en_time) & (time <= release)
     peak = max(float(np.max(out[before], initial=-np.inf)),
                float(np.interp(en_time, time, out)), held)
@@ -425,6 +432,7 @@ def wake_time(time, out, ready, preset, en_time, level, tolerance, settle_after,
             (error_at(moment) for moment in np.linspace(release, ready_time, 50)), key=abs),
         ready_error_mv=error_at(ready_time),
         late_error_mv=error_at(ready_time + late),
+        release_step_mv=1e3 * step,
         out_peak_before_release_v=peak)
 
 

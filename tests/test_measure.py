@@ -549,6 +549,21 @@ def test_wake_peak_before_release():
     assert result.out_peak_before_release_v == pytest.approx(1.75, abs=1e-9)
 
 
+@pytest.mark.parametrize("step", [0.004, -0.0015])
+def test_wake_release_step(step):
+    time, out, ready, preset = wake_record(step=step, tau=1e-3)
+    result = wake(time, out, ready, preset, tolerance=0.01)
+
+    # mean of step exp(-t / tau) from 5 to 10 us after release
+    expected = step * 1e-3 * (np.exp(-5e-3) - np.exp(-10e-3)) / 5e-6
+    assert result.release_step_mv == pytest.approx(1e3 * expected, abs=1e-3)
+
+    # the switches' own edge in the first microseconds does not count
+    edge = (time > 250e-6) & (time < 253e-6)
+    result = wake(time, np.where(edge, 1.2, out), ready, preset, tolerance=0.4)
+    assert result.release_step_mv == pytest.approx(1e3 * expected, abs=1e-3)
+
+
 def test_wake_failures():
     time, out, ready, preset = wake_record()
     with pytest.raises(MeasureError, match="READY never rises"):
