@@ -301,16 +301,17 @@ foreach net {OUT CZ} xm {4.3 5.86} ym [list 2.675 [expr {$rz_top - 0.175}]] {
 set y [on_grid [expr {$rz_top + 1.0}]]
 
 
-# output stage nfets
+# output stage nfets; the start switch comes last, so that ENB's track runs beside N1O
+# and not beside IABP, whose kick at the enable would start MP hard
 set finger_n [expr {$mn_w / double($mn_fingers)}]
 set outn [list \
     [fingers nfet $finger_n $out_l $mn_fingers VSS OUT IABN] \
     [make_island nfet $down_out_w $down_l {OUT VSS} {{PULLDOWN top}}] \
     [make_island nfet $down_w $down_l {IABN VSS} {{PULLDOWN top}}] \
-    [make_island nfet $down_w $down_l {IABN N1O} {{ENB top}}] \
     [make_island nfet $ref_n_w $out_l {IABP IABN} {{IREFN top}}] \
     [make_island nfet $ref_n_w $out_l {VSS N1O} {{N1O top}}] \
-    [make_island nfet $ref_n_w $out_l {N1O IREFN} {{IREFN top}}]]
+    [make_island nfet $ref_n_w $out_l {N1O IREFN} {{IREFN top}}] \
+    [make_island nfet $down_w $down_l {IABN N1O} {{ENB top}}]]
 set y [band outn $y $outn]
 
 # output stage pfets, tied to VDD
