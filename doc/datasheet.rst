@@ -232,12 +232,13 @@ the preset holds at codes 01 and 00 (``wake`` bench, development runs on the
 extraction); the wake takes 365.7 us at the four locked corners at both
 codes.
 
-While the bias starts the output stage is held in power-down and OUT stays
-at VSS. When the stage is enabled, OUT rises to 1.38 to 1.55 V for about
-2 us before the preset loop brings it to VREF, 550 to 726 mV above VREF
-(``wake`` bench, development runs at the four corners, extracted), which
-misses the 100 mV of row ``wake_peak``. READY is low and the preset is
-closed throughout.
+While the bias starts the preset holds OUT and FG at VREF and the output
+stage waits at its quiescent bias with MP's supply switched off. When the
+stage is enabled, OUT stays within 39 mV of VREF, and its highest value from
+EN to READY is 25.9 to 38.8 mV above VREF at the four locked corners (row
+``wake_peak``, development runs on the extraction). READY is low and the
+preset is closed throughout. The release moves OUT by -2.16 to -0.09 mV
+(mean 5 to 10 us after the release).
 
 At release FG keeps C1 times IN's instantaneous ripple, and the boost cycles
 remove most of that before READY. With 2 mV peak of 10 kHz ripple on IN,

@@ -473,16 +473,71 @@ the three settings meets the row (development runs on the extraction,
 full cycles, which is the best setting at tt, and row ``wake_ripple`` is
 listed.
 
-OUT's peak at output enable (open)
-----------------------------------
-The output stage now has an enable of its own, raised two clock edges after
-bias_en, and OUT stays at VSS while the bias starts. When the stage is
-enabled OUT still rises to 1.38 to 1.55 V for about 2 us before the preset
-loop takes it to VREF, so OUT's peak from EN to READY is 550 to 726 mV above
-VREF against the 100 mV of row ``wake_peak`` (``wake`` bench, development
-runs at the four corners). The cause has not been traced; the output
-stage's control nodes, which the bias currents reach while the stage is
-disabled, are the first suspects. The row stays listed.
+OUT's peak at output enable
+---------------------------
+The output stage has an enable of its own, raised two clock edges after
+bias_en. With the class-AB references switched off while the stage was
+disabled, MP's gate (IABP) waited at VDD and MN's gate (X) at VSS, and OUT
+still rose 215 to 257 mV above VREF about 4 us after the enable (``wake``
+bench on the extraction). The trace at tt showed the cause. Once the clamps
+opened, IREFP and IREFN reached their levels within 2 us, and the floating
+pair MFP and MFN carried a large current from IABP into X. Both nodes take
+the same charge, but X carries CC and MN's gate (about 1.5 pF) and IABP
+about 0.4 pF, so IABP reached its operating point while X was still below
+0.1 V. MP then ran at up to 10 times its quiescent current with MN off, and
+OUT rose until the nanoampere first stage caught it.
+
+From bias_en the stage now waits as a mirror of its own references. MSTP
+(pfet, on while EN is low) ties IABP to P1 and MSTN (nfet, on while ENB is
+high) ties X to N1. MP and MN are 18 units of MRP1 and MRN1, so both gates
+sit at their quiescent levels, and MFP and MFN, whose gate references are
+on from bias_en, carry the bias's own current, so neither switch carries
+current or fights a clamp. The header stays on the output enable, so MP
+carries no current while it waits, and MN's quiescent current flows
+through the preset's OUT half, which holds OUT about 10 mV below VREF. X's
+clamp MPDX and OUT's pull-down follow the bias enable. The IREFP and IREFN
+clamps were removed, because in power-down the bias drives neither node.
+When the output is enabled both switches open and the stage continues from
+its quiescent point. OUT's peak from EN to READY is now 25.9, 38.8, 31.8
+and 33.1 mV at tt, ss_cold, ss_hot and ff_hot (``wake`` bench, extraction,
+code 01; code 00 within 1.4 mV).
+
+Four attempts came first (development runs on the extraction, hand edits of
+the netlist):
+
+- X's clamp and IREFN's clamp on the bias enable, with IABP clamped at VDD
+  until the enable, left X at its level and cut the peak to 47 to 60 mV.
+  MN then carried current while MP was off, so OUT sagged by 10 mV after
+  the enable, and the loop overshot when IABP fell the 0.33 V that MP
+  needs before it conducts.
+- A capacitor of 0.5 or 1 pF from IREFP to VDD slowed IREFP's fall tenfold
+  and left the peak unchanged (50 mV), because IABP was pulled down by MFN
+  as the loop drove X down, not by MFP.
+- The header on the bias enable, so that MP also carried its quiescent
+  current while waiting, gave 623 mV at the bias start at tt. While the
+  bias starts, IREFP and IABP swing by more than 0.7 V, and through the mirror
+  MP drove OUT past what the preset's hold switches can carry.
+- The mirrors as drawn first gave 63.5 to 76.3 mV. The start switch on ENB
+  sat in the band before MFN, so ENB's track ran beside IABP (12.5 fF) and
+  its fall at the enable pulled IABP 55 mV down. The switch is now placed
+  last in the band, beside N1.
+
+Release step
+------------
+The ``wake`` bench prints the release step, OUT's mean from 5 to 10 us
+after the preset's release minus OUT 1 us before it. On the extraction it
+is -2.03, -2.16, -1.76 and -0.10 mV at tt, ss_cold, ss_hot and ff_hot at
+code 01, and -1.98, -2.11, -1.73 and -0.09 mV at code 00, so tt and
+ss_cold miss the 2 mV charge-injection budget by up to 0.16 mV. The step is
+the net charge that the FG side of the preset leaves on FG, divided by C2.
+The output enable does not contribute, because OUT is within 0.6 mV of
+VREF 1 us before the release at every corner. In development runs on the
+extraction, narrowing the nfet dummy MDN (diffusions on PRESETB) from 1.4
+to 1.2 um moves the step by +0.27 (ss_cold) to +0.77 mV (ff_hot) and gives
+-1.62, -1.94, -1.45 and +0.73 mV; 1.0 um gives -1.16, -1.67, -1.15 and
++1.50 mV. The spread between ss_cold and ff_hot, about 2.2 mV at 1.4 um,
+widens as MDN narrows, so the dummies alone leave little margin at either
+end.
 
 Sequencer: power-on flag after a por release
 --------------------------------------------

@@ -70,12 +70,13 @@ Benches
        5 ms
    * - wake
      - wake_us, release_error_mv, ready_error_mv, late_error_mv,
-       held_error_mv, out_peak_before_release_v, wake_peak_mv, and the
-       same with ``_code00`` before the unit
+       held_error_mv, release_step_mv, out_peak_before_release_v,
+       wake_peak_mv, and the same with ``_code00`` before the unit
      - sequencer in d_cosim from EN rising just after a clock edge, at code
        01 (15.5 ms record) and code 00 (30.5 ms), OUT against its settled
        value (the mean of the last 1 ms) and OUT's highest value above VREF
-       from EN to READY, by ``punlow.measure wake``
+       from EN to READY, by ``punlow.measure wake``; the release step is
+       OUT's mean from 5 to 10 us after the release minus OUT 1 us before it
    * - switching_ripple
      - switching_ripple_mv, switching_drift_mv and the same at code 00
      - 20 mV peak of 200 kHz on IN in series with a 1 kHz tone of 2 mV,
