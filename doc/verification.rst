@@ -77,9 +77,10 @@ Benches
      - sequencer in d_cosim from EN rising just after a clock edge, at code
        01 (15.5 ms record) and code 00 (30.5 ms), OUT against its settled
        value (the mean of the last 1 ms) and OUT's highest value above VREF
-       from EN to READY, by ``punlow.measure wake``; VDD minus IABP while
-       out_en is low and FG - VREF in the microsecond after it, by
-       ``punlow.measure enable``
+       from EN to READY, by ``punlow.measure wake``; the release step is
+       OUT's mean from 5 to 10 us after the release minus OUT 1 us before
+       it; VDD minus IABP while out_en is low and FG - VREF in the
+       microsecond after it, by ``punlow.measure enable``
    * - switching_ripple
      - switching_ripple_mv, switching_drift_mv, switching_record_ms and the
        same at code 00
