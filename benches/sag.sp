@@ -25,8 +25,11 @@ edig vddd 0 vdd 0 1
 .control
 set num_threads=1
 save v(vdd) v(vddd) v(ready) v(seq_ready) v(seq_bias_en) v(seq_supply_good) v(seq_por) v(out) v(vref) v(probe) v(probe_good)
-* the monitor's static trips, from the copy's supply swept in dc while the circuit's own supply
-* is still at 0 V
+tran 2u $&t_end 0 10u
+set record = $curplot
+
+* the monitor's static trips, from the copy's supply swept in dc after the record, whose plot
+* the measures then return to
 dc vprobe $&supply 1.2 -1m
 let probe_half = v(probe_good) - v(probe)/2
 let trip_v = -1
@@ -46,7 +49,7 @@ if return_v < 0
 end
 set return_level = "$&return_v"
 
-tran 2u $&t_end 0 10u
+setplot $record
 
 * READY at the pin, on the logic supply, which follows VDD
 let ready_share = v(ready)/(v(vddd) + 1m)
