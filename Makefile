@@ -58,8 +58,8 @@ test: measure-tests signoff
 top: all
 	signoff sim $(CONFIG) top --corner tt
 
-# EN following VDDD from 9 ms of the 10 ms ramp, after the por release: the long preset must
-# still follow, about 18 minutes
+# EN following VDDD from 9 ms of the 10 ms ramp, after the por release: the wake must wait
+# for the power-up count, about 15 minutes
 power-up-late-en: all
 	signoff sim $(CONFIG) power_up --corner tt --at en_from=9m --out build/power_up_late_en
 
@@ -118,7 +118,7 @@ SWEEP_JOBS ?= 4
 switching-sweep: all
 	@mkdir -p build/switching_sweep
 	@for frequency in $(SWEEP_FREQUENCIES); do for corner in $(SWEEP_CORNERS); do echo "$$corner $$frequency"; done; done | \
-	  xargs -P $(SWEEP_JOBS) -L 1 sh -c 'signoff sim $(CONFIG) switching_ripple --corner $$0 --at ripple_hz=$$1 \
+	  xargs -P $(SWEEP_JOBS) -L 1 sh -c 'signoff sim tests/cases/switching_sweep.toml switching_ripple --corner $$0 --at ripple_hz=$$1 \
 	    --out build/switching_sweep/$$0.$$1 > build/switching_sweep/$$0.$$1.log 2>&1 || echo "$$0 $$1 failed"'
 	@for corner in $(SWEEP_CORNERS); do for frequency in $(SWEEP_FREQUENCIES); do \
 	  echo "$$corner $$frequency Hz"; grep -h "^switching_ripple \|^row " build/switching_sweep/$$corner.$$frequency.log || echo "no figures"; \

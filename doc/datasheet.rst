@@ -180,10 +180,10 @@ Power-on clear
 
 A power-on clear cell (por) on VDD holds the sequencer cleared while VDD is
 below its release threshold, so READY stays low when EN is tied high during
-a VDD ramp. After a release by por with EN high the preset is held for 512
-cycles (15.6 ms) instead of five, which covers any VDD ramp from 0 V of up
-to 10 ms, the longest ramp for which READY is specified. A wake by EN after
-a power-up with EN low keeps the five cycles. Source: bench ``por`` on the
+a VDD ramp. After a release by por the sequencer counts 128 cycles
+(3.9 ms), which covers the tail of any VDD ramp from 0 V of up to 10 ms, the
+longest ramp for which READY is specified; a wake during the count ends
+within 400 us of its end, and a wake after it takes the normal time. Source: bench ``por`` on the
 extracted cell.
 
 .. list-table::
@@ -220,16 +220,29 @@ extracted cell.
      - 0
      - none
 
-The cell's current is part of the power-down and quiescent rows. The cell
-does not detect brown-outs reliably. POR is asserted again on a slow fall
-only at 1.09 V (ss_cold) to 1.34 V (ff_hot), and within 100 us after a fall
-of 10 us to 500 ms to 1.0 V or 1.3 V held for 1 ms in only 2 of 8 cases at
-tt and 5 of 8 at ff_hot (``por`` bench, extracted). A supply dip below
-1.62 V can therefore leave READY high while OUT is off, and the system must
-take EN low after such a dip to rerun the wake. A power cycle must hold
-VDD at 0 V for at least 10 ms for POR to be asserted again at ss_cold
-(checked by the bench). POR is judged from 0.9 V of supply up, because it
-lags a 10 us ramp below that.
+The cell's current is part of the power-down and quiescent rows. POR is
+asserted again on a slow fall only at 1.09 V (ss_cold) to 1.34 V (ff_hot),
+and misses most fast falls, so the cell keeps only the power-on function;
+falls while EN is high are caught by the supply monitor (below). A power
+cycle must hold VDD at 0 V for at least 10 ms for POR to be asserted again
+at ss_cold (checked by the bench). POR is judged from 0.9 V of supply up,
+because it lags a 10 us ramp below that.
+
+Brown-out
+---------
+
+While bias_en is high, a supply monitor fed from the bias compares VDD
+with a threshold of device thresholds and drives supply_good, which a bias
+current pulls high, so a stopped bias reads as a low supply. READY at the
+pin is the sequencer's READY gated by supply_good, so it falls as soon as
+supply_good does; the sequencer clears the wake (preset closed, output
+disabled) on the next CLK edge that samples supply_good low, leaves
+bias_en with EN, and after supply_good returns runs the 128-cycle count
+and a wake. A dip shorter than one CLK period that no edge samples takes
+READY low for its length and does not rerun the wake. In power-down
+READY is low anyway and the monitor draws only leakage.
+
+@@BROWNOUT@@
 
 Conditions of the wake window
 -----------------------------

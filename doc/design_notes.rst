@@ -630,9 +630,49 @@ switch as before the wake's changes; the sweep has not been repeated on
 the final preset switch). OUT's mean minus its value without ripple, in mV,
 each record run until it settled to 0.1 mV:
 
-@@SWEEP@@
+.. list-table::
+   :header-rows: 1
 
-The worst frequency is 30 kHz, just above the band, where the loop still
+   * - Frequency
+     - tt, code 01
+     - tt, code 00
+     - ff_hot, code 01
+     - ff_hot, code 00
+   * - 30 kHz
+     - -11.82
+     - -9.76
+     - -15.53
+     - -14.37
+   * - 50 kHz
+     - -3.65
+     - -2.28
+     - -6.55
+     - -5.48
+   * - 100 kHz
+     - +0.44
+     - +0.92
+     - +0.26
+     - +0.43
+   * - 200 kHz
+     - +3.41
+     - +5.39
+     - +2.37
+     - +4.23
+   * - 500 kHz, 1 MHz, 2 MHz
+     - not finished
+     - not finished
+     - not finished
+     - not finished
+
+Every finished record settled to within 0.1 mV over its last 2 ms window,
+in 9 to 29 ms. The records at 500 kHz and above ran past the bench's
+40-minute limit on one thread (the ripple's period sets the time step) and
+gave no figure; the target now runs through ``tests/cases/switching_sweep.toml``,
+whose patience allows them eight hours, and has not been rerun. Earlier
+trial transients of 10 ms at 500 kHz moved OUT by about +2 mV at tt
+(above).
+
+The worst frequency of those run is 30 kHz, just above the band, where the loop still
 has gain: OUT carries the ripple amplified and the pair rectifies OUT's
 swing as in the ripple walk (the sign is negative, as in ``ripple_walk`` at
 ff_hot), not FG's ripple. From 100 kHz up the filter's attenuation, squared
