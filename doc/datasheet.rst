@@ -243,13 +243,12 @@ preset is closed throughout. The release moves OUT by -2.16 to -0.09 mV
 At release FG keeps C1 times IN's instantaneous ripple, and the boost cycles
 remove most of that before READY. With 2 mV peak of 10 kHz ripple on IN,
 peaking at release, OUT's mean over a ripple period at READY lies within 5
-mV of its settled mean at tt (-1.17 mV) and ss_hot (+4.97 mV) but not at
-ff_hot (+9.70 mV), so at fast process and 70 C the 10 kHz window holds only
-for ripple below about 1 mV peak, scaled linearly (row ``wake_ripple``,
-development runs on the extraction). With 2 mV of 1 kHz ripple it
-is +14.6 mV off at tt (row ``wake_ripple_1k``, listed as a miss), because a
-boost of five cycles cannot average a 1 ms period. Scaled linearly from that
-run, the window holds at 1 kHz for ripple below about 0.7 mV peak in the
+mV of its settled mean at every locked corner: +0.26, +2.49, +3.63 and +4.48
+mV at tt, ss_cold, ss_hot and ff_hot (row ``wake_ripple``, development runs
+on the extraction). With 2 mV of 1 kHz ripple it is +14.5 to +15.4 mV off
+(row ``wake_ripple_1k``, listed as a miss), because a boost of five cycles
+cannot average a 1 ms period. Scaled linearly from that run, the window
+holds at 1 kHz for ripple below about 0.65 mV peak in the
 phase that the bench tests. A sweep of phase and frequency was run on the
 schematic of an earlier revision (before the replica cascodes): at any
 phase the window held up to about 0.9 mV peak at 10 kHz, and from 1 to 10

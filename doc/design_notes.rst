@@ -470,8 +470,10 @@ same bench at ff_hot with the full boost held for 4 of the 5 cycles gave
 from the new circuit around the release, not from the step, and none of
 the three settings meets the row (development runs on the extraction,
 ``BOOST_FULL_CYCLES`` set in a copy of the RTL). The sequencer keeps three
-full cycles, which is the best setting at tt, and row ``wake_ripple`` is
-listed.
+full cycles, which is the best setting at tt, and row ``wake_ripple`` was
+listed. With the resized preset dummies and the output stage's start as a
+mirror (below), the row is met at every corner: +0.26, +2.49, +3.63 and
++4.48 mV at tt, ss_cold, ss_hot and ff_hot (extraction).
 
 OUT's peak at output enable
 ---------------------------
