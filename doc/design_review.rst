@@ -250,8 +250,10 @@ that shows them. Open rows are listed in ``signoff/pending``.
        enabled: the class-AB references fought the power-down clamp and
        the first stage started from a fully unbalanced pair.
      - high
-     - The class-AB reference branches are off while out_en is low, and
-       the preset holds FG at VREF; @@R28FIX@@
+     - From bias_en until out_en the output stage waits as a mirror of its
+       own references (MP's gate on P1, MN's gate on N1, the header off),
+       so it starts at its quiescent point when out_en rises; the preset
+       holds FG and OUT at VREF meanwhile (R32).
      - ``wake`` bench, row ``wake_peak`` at every corner; the bench also
        prints IABP's distance from VDD while out_en is low
        (``iabp_gap_mv``).
@@ -276,7 +278,10 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - The quiet wake's error between release and READY was 13.2 mV at
        ff_hot.
      - high
-     - @@R31FIX@@
+     - The preset dummies resized against the release charge over corners
+       and FG's and OUTF's tracks kept away from the preset controls
+       (design notes); the release step is printed and judged against the
+       2 mV budget.
      - ``wake`` bench: the release step (``release_step_mv``), the
        errors at release, at READY and 2 ms later, at codes 01 and 00,
        every corner; row ``wake_ripple``.
