@@ -33,20 +33,8 @@ module sequencer_power_up #(
   logic boost_full;
   logic ready;
 
-  sequencer dut (
-    .clk         (clk),
-    .en          (en),
-    .por         (por),
-    .supply_good (supply_good),
-    .bias_en     (bias_en),
-    .out_en      (out_en),
-    .preset      (preset),
-    .preset_out  (preset_out),
-    .hold        (hold),
-    .boost       (boost),
-    .boost_full  (boost_full),
-    .ready       (ready)
-  );
+  // every port on the signal of its own name
+  sequencer dut (.*);
 
   // Inputs are unknown until POWER_UP (1 ns), when por rises from x as the power-on cell
   // drives it and EN and CLK take their first values. The clear starts there, so unknown

@@ -29,20 +29,8 @@ module sequencer_tb;
   logic boost_full;
   logic ready;
 
-  sequencer dut (
-    .clk         (clk),
-    .en          (en),
-    .por         (por),
-    .supply_good (supply_good),
-    .bias_en     (bias_en),
-    .out_en      (out_en),
-    .preset      (preset),
-    .preset_out  (preset_out),
-    .hold        (hold),
-    .boost       (boost),
-    .boost_full  (boost_full),
-    .ready       (ready)
-  );
+  // every port on the signal of its own name
+  sequencer dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
