@@ -164,3 +164,8 @@ CELLS += por
 netlists: build/xschem/por.spice
 layout: build/layout/por.mag
 CROSSING_BENCHES += por
+
+# supply monitor
+CELLS += supply_monitor
+netlists: build/xschem/supply_monitor.spice
+layout: build/layout/supply_monitor.mag

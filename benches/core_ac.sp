@@ -28,7 +28,7 @@ rboost_full boost_source boost_full 1k
 
 * OUT and OUTF joined here as in the level above
 xcore vdd 0 in vref out out itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 boost boost_full core
-xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
+xbias vdd 0 en enb itail iabp iabn irefp irefn irep 0 bias
 
 .control
 set num_threads=1

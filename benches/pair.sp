@@ -12,7 +12,7 @@ vbias_en bias_en_source 0 {vdd}
 rbias_en bias_en_source seq_bias_en 1k
 xen seq_bias_en 0 0 vddd vddd en sky130_fd_sc_hd__buf_1
 xenb seq_bias_en 0 0 vddd vddd enb sky130_fd_sc_hd__inv_1
-xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
+xbias vdd 0 en enb itail iabp iabn irefp irefn irep 0 bias
 xadapt 0 fg out vref irep trim0 trim1 0 adaptation_pair
 
 * next-stage loads of the other bias outputs

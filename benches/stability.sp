@@ -9,7 +9,7 @@ rin in_source in 1k
 xfilter in inf 0 input_filter
 
 * core with the loop broken between the output stage (out) and the feedback side (feedback)
-xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
+xbias vdd 0 en enb itail iabp iabn irefp irefn irep 0 bias
 xcore vdd 0 inf vref out feedback itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 0 0 core
 vinject feedback out dc 0 ac 1
 iinject 0 out dc 0 ac 0

@@ -15,7 +15,7 @@ rctl ctl_src ctl 1k
 xinv1 ctl 0 0 vdig vdig enb sky130_fd_sc_hd__inv_1
 xinv2 enb 0 0 vdig vdig en sky130_fd_sc_hd__inv_1
 
-xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
+xbias vdd 0 en enb itail iabp iabn irefp irefn irep 0 bias
 
 * ITAIL into an lvt input pair at mid-supply
 vmtail itail tail 0

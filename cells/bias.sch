@@ -14,6 +14,7 @@ C {devices/opin.sym} 80 -720 0 0 {name=p7 lab=IABN}
 C {devices/opin.sym} 80 -690 0 0 {name=p8 lab=IREFP}
 C {devices/opin.sym} 80 -660 0 0 {name=p9 lab=IREFN}
 C {devices/opin.sym} 80 -630 0 0 {name=p10 lab=IREP}
+C {devices/opin.sym} 80 -600 0 0 {name=p11 lab=IMON}
 T {core} 240 -1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -900 0 0 {name=M3
 W=4
@@ -660,3 +661,55 @@ C {devices/lab_pin.sym} 1720 200 0 1 {name=l146 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 170 0 1 {name=l147 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 230 0 1 {name=l148 sig_type=std_logic lab=IREP}
 T {one pmos unit against five in m19} 1640 245 0 0 0.16 0.16 {}
+T {monitor feed} 1890 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 200 0 0 {name=M23
+W=1
+L=16
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1930 200 0 0 {name=lM23g sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 1970 200 0 1 {name=lM23b sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1970 170 0 1 {name=lM23s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1970 230 0 1 {name=lM23d sig_type=std_logic lab=imon_mid}
+T {narrow unit, about a fifth of the replica current} 1890 245 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=M24
+W=1
+L=16
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=lM24g sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 2220 200 0 1 {name=lM24b sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2220 170 0 1 {name=lM24s sig_type=std_logic lab=imon_mid}
+C {devices/lab_pin.sym} 2220 230 0 1 {name=lM24d sig_type=std_logic lab=imon_low}
+T {series unit} 2140 245 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2450 200 0 0 {name=M25
+W=1
+L=16
+nf=1
+mult=1
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2430 200 0 0 {name=lM25g sig_type=std_logic lab=vq}
+C {devices/lab_pin.sym} 2470 200 0 1 {name=lM25b sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2470 170 0 1 {name=lM25s sig_type=std_logic lab=imon_low}
+C {devices/lab_pin.sym} 2470 230 0 1 {name=lM25d sig_type=std_logic lab=IMON}
+T {series unit, about 1.8 nA out at tt} 2390 245 0 0 0.16 0.16 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -20 -80 120 {}
-L 4 80 -20 80 120 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -41,5 +41,8 @@ T {IREFN} 75 74 0 1 0.2 0.2 {}
 L 4 80 100 100 100 {}
 B 5 97.5 97.5 102.5 102.5 {name=IREP dir=out}
 T {IREP} 75 94 0 1 0.2 0.2 {}
+L 4 80 120 100 120 {}
+B 5 97.5 117.5 102.5 122.5 {name=IMON dir=out}
+T {IMON} 75 114 0 1 0.2 0.2 {}
 T {@symname} -30 -40 0 0 0.3 0.3 {}
-T {@name} -30 125 0 0 0.2 0.2 {}
+T {@name} -30 145 0 0 0.2 0.2 {}

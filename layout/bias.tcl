@@ -5,6 +5,9 @@
 set unit_w 4
 set unit_l 16
 
+# the monitor's feed, narrow units in series
+set feed_w 1
+
 # switches and start-up
 set switch_w 0.42
 set switch_l 0.5
@@ -204,7 +207,8 @@ set p_out [list \
     [island pfet $switch_w $switch_l {vp pm} {{x top}}] \
     [island pfet $switch_w $switch_l {vp VDD vq} {{EN top} {EN top}}] \
     [island pfet $unit_w $unit_l {IREFN VDD IABP VDD} [lrepeat 3 {vp top}]] \
-    [island pfet $unit_w $unit_l {IREP VDD vq VDD vq VDD vq} [lrepeat 6 {vq top}]]]
+    [island pfet $unit_w $unit_l {IREP VDD vq VDD vq VDD vq} [lrepeat 6 {vq top}]] \
+    [island pfet $feed_w $unit_l {VDD _imon_mid _imon_low IMON} [lrepeat 3 {vq top}]]]
 set p_mirror [list \
     [island pfet $unit_w $unit_l {VDD ITAIL VDD ITAIL VDD} [lrepeat 4 {vp top}]] \
     [island pfet $unit_w $unit_l {vp VDD vn} [lrepeat 2 {vp top}]] \
@@ -222,7 +226,7 @@ set height [expr {max($y, $res_top + 0.5)}]
 
 # spines: ports in a field on the right, inner nets that leave their channel at the middle of
 # their stubs, which keeps the slow nodes' tracks short
-set ports {VDD VSS EN ENB ITAIL IABP IABN IREFP IREFN IREP}
+set ports {VDD VSS EN ENB ITAIL IABP IABN IREFP IREFN IREP IMON}
 set spine_x [place_spines $ports [expr {$right + 1.5}] {}]
 draw_spines $ports $spine_x
 

@@ -23,7 +23,7 @@ rtrim1 trim1_source trim1 1k
 
 * in the top level's order, so a mismatch sample draws the same devices as in the benches
 xcore vdd 0 in vref out outf itail iabp iabn irefp irefn irep en enb preset presetb trim0 trim1 boost boost_full core
-xbias vdd 0 en enb itail iabp iabn irefp irefn irep bias
+xbias vdd 0 en enb itail iabp iabn irefp irefn irep 0 bias
 
 * load
 vmid mid 0 {vdd/2}
