@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 820 -870 0 1 {name=l12 sig_type=std_logic lab=comparator
 T {hvt, long: trips near 1.48 V at tt} 740 -855 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1050 -900 0 0 {name=M3
 W=1
-L=1
+L=0.5
 nf=1
 mult=1
 ad=0.29 as=0.29

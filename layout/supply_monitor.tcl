@@ -7,7 +7,8 @@ set unit_l 16
 set sink_w 0.84
 set comparator_w 1
 set comparator_l 20
-set cascode_l 1
+set cascode_l 0.5
+set sink_top_l 1
 set pull_l 8
 set diode_w 0.84
 
@@ -55,7 +56,7 @@ set pulls [list \
     [island nfet $unit_w $unit_l {pgate pull_1 pull_2 pull_3 pull_4 pull_5 VSS diode_mid IMON} [lrepeat 8 IMON]]]
 set nmos [list \
     [island nfet $sink_w $unit_l {VSS sink_low sink_mid} [lrepeat 2 IMON]] \
-    [island nfet $sink_w $cascode_l {sink_mid compare} {IMON}] \
+    [island nfet $sink_w $sink_top_l {sink_mid compare} {IMON}] \
     [island nfet $switch_w $switch_l {compare hyst} {low}] \
     [island nfet $switch_w $switch_l {SUPPLY_GOOD VSS SUPPLY_GOOD} {low ENB}] \
     [island nfetlvt $switch_w $leak_l {SUPPLY_GOOD VSS} {VSS}]]
