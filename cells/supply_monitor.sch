@@ -454,15 +454,15 @@ C {devices/lab_pin.sym} 280 960 0 0 {name=l101 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 320 960 0 1 {name=l102 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 990 0 1 {name=l104 sig_type=std_logic lab=pgate}
-T {diode, twice m11} 240 1005 0 0 0.16 0.16 {}
+T {diode of the pull-up mirror} 240 1005 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 550 960 0 0 {name=M11
-W=0.42
+W=0.84
 L=8
 nf=1
 mult=1
-ad=0.1218 as=0.1218
-pd=1.42 ps=1.42
-nrd=0.690476 nrs=0.690476
+ad=0.2436 as=0.2436
+pd=2.26 ps=2.26
+nrd=0.345238 nrs=0.345238
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -471,7 +471,7 @@ C {devices/lab_pin.sym} 530 960 0 0 {name=l105 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 570 960 0 1 {name=l106 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 570 930 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 570 990 0 1 {name=l108 sig_type=std_logic lab=SUPPLY_GOOD}
-T {half the diode current pulls the output up} 490 1005 0 0 0.16 0.16 {}
+T {as wide as m10, a sixth of imon charges the output at start} 490 1005 0 0 0.16 0.16 {}
 T {output} 240 1260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1380 0 0 {name=M12
 W=0.42

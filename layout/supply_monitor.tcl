@@ -11,6 +11,7 @@ set cascode_l 0.5
 set sink_top_l 1
 set pull_l 8
 set diode_w 0.84
+set pull_w 0.84
 
 # gain stage, logic and the leaker
 set stage_w 1
@@ -48,24 +49,25 @@ proc gate {type xg yd w l} {
     return $ys
 }
 
-# devices, in bands from the bottom: the hysteresis and gain-stage sinks, the pull-up sink, the
-# threshold diode and the comparator's sink with the logic, then the pmos
+# devices, in bands from the bottom: the gain-stage and hysteresis sinks, the pull-up sink with the
+# threshold diode, the switches and the comparator's sink, then the pmos; the devices on low and
+# compare sit at the left end of every band, which keeps those two nodes' tracks short
 set sinks [list \
-    [island nfet $unit_w $unit_l {hyst hyst_1 hyst_2 hyst_3 VSS stage_5 stage_4 stage_3 stage_2 stage_1 low} [lrepeat 10 IMON]]]
+    [island nfet $unit_w $unit_l {low stage_1 stage_2 stage_3 stage_4 stage_5 VSS hyst_3 hyst_2 hyst_1 hyst} [lrepeat 10 IMON]]]
 set pulls [list \
     [island nfet $unit_w $unit_l {pgate pull_1 pull_2 pull_3 pull_4 pull_5 VSS diode_mid IMON} [lrepeat 8 IMON]]]
 set nmos [list \
-    [island nfet $sink_w $unit_l {VSS sink_low sink_mid} [lrepeat 2 IMON]] \
-    [island nfet $sink_w $sink_top_l {sink_mid compare} {IMON}] \
-    [island nfet $switch_w $switch_l {compare hyst} {low}] \
+    [island nfet $switch_w $switch_l {hyst compare} {low}] \
+    [island nfet $sink_w $sink_top_l {compare sink_mid} {IMON}] \
     [island nfet $switch_w $switch_l {SUPPLY_GOOD VSS SUPPLY_GOOD} {low ENB}] \
-    [island nfetlvt $switch_w $leak_l {SUPPLY_GOOD VSS} {VSS}]]
+    [island nfetlvt $switch_w $leak_l {SUPPLY_GOOD VSS} {VSS}] \
+    [island nfet $sink_w $unit_l {sink_mid sink_low VSS} [lrepeat 2 IMON]]]
 set pmos [list \
-    [island pfethvt $comparator_w $comparator_l {VDD comparator_mid} {IMON}] \
-    [island pfethvt $comparator_w $cascode_l {comparator_mid compare} {IMON}] \
-    [island pfet $stage_w $stage_l {VDD low} {compare}] \
+    [island pfet $stage_w $stage_l {low VDD} {compare}] \
+    [island pfethvt $comparator_w $cascode_l {compare comparator_mid} {IMON}] \
+    [island pfethvt $comparator_w $comparator_l {comparator_mid VDD} {IMON}] \
     [island pfet $diode_w $pull_l {pgate VDD} {pgate}] \
-    [island pfet $switch_w $pull_l {VDD SUPPLY_GOOD} {pgate}]]
+    [island pfet $pull_w $pull_l {VDD SUPPLY_GOOD} {pgate}]]
 
 set y 1.4
 set right 0
