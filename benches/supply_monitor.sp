@@ -88,7 +88,9 @@ print falling_trip_v rising_trip_v hysteresis_mv
 set trip_level = "$&falling_trip_v"
 
 * falls from the supply to each floor, held 1 ms, back in 1 ms and held 1 ms; the delay runs from
-* VDD crossing the slow ramp's falling trip to the sequencer input falling through half its supply
+* VDD crossing the slow ramp's falling trip to the sequencer input falling through half its supply.
+* A fall counts as missed after 90 us, because READY is gated by supply_good in the top level and
+* no sampling delay adds to the monitor's own
 set miss_total = 0
 set return_total = 0
 foreach floor 1.0 1.3
@@ -116,7 +118,7 @@ foreach floor 1.0 1.3
       quit 1
     end
     let delay_us = 1e6*(t_low - t_cross)
-    let miss = ((t_low lt 0) + (delay_us gt 50)) gt 0
+    let miss = ((t_low lt 0) + (delay_us gt 90)) gt 0
     let misses = $miss_total + miss
     set miss_total = "$&misses"
     let returned = good_end gt 0

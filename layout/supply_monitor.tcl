@@ -1,16 +1,17 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/supply_monitor.tcl
 # writes build/layout/supply_monitor.mag and supply_monitor.gds from the project root
 
-# long mirror units on IMON, the comparator and the pull-up diode
+# mirror units on IMON, the comparator's stack and the pull-up mirror
 set unit_w 0.42
-set unit_l 16
+set unit_l 8
 set sink_w 0.84
-set comparator_w 1
-set comparator_l 20
+set comparator_w 0.42
+set comparator_l 16
+set cascode_w 1
 set cascode_l 0.5
 set sink_top_l 1
-set pull_l 8
-set diode_w 0.84
+set pull_l 2
+set diode_w 0.42
 set pull_w 0.84
 
 # gain stage, logic and the leaker
@@ -39,46 +40,48 @@ foreach line [split [read $script_file] "\n"] {
 }
 close $script_file
 
-# the comparator is hvt, which the por script does not draw
-proc contact_type {type} { return [dict get {nfet ndc nfetlvt ndc pfet pdc pfethvt pdc} $type] }
-proc diff_type {type} { return [dict get {nfet ndiff nfetlvt ndiff pfet pdiff pfethvt pdiff} $type] }
-rename gate por_gate
-proc gate {type xg yd w l} {
-    set ys [por_gate $type $xg $yd $w $l]
-    if {$type eq "pfethvt"} { rect pfethvt $xg $yd [expr {$xg + $l}] [expr {$yd + $w}] }
-    return $ys
-}
-
-# devices, in bands from the bottom: the gain-stage and hysteresis sinks, the pull-up sink with the
-# threshold diode, the switches and the comparator's sink, then the pmos; the devices on low and
-# compare sit at the left end of every band, which keeps those two nodes' tracks short
+# devices, in bands from the bottom: the gain-stage and hysteresis sinks, the threshold diode with
+# the pull-up sink, the switches and the comparator's sink, then the pmos; the devices on low and
+# compare sit at the left end of every band, in an order that keeps their tracks apart, and those on SUPPLY_GOOD and pgate at the right end,
+# next to the port field, which keeps the output's track short
 set sinks [list \
-    [island nfet $unit_w $unit_l {low stage_1 stage_2 stage_3 stage_4 stage_5 VSS hyst_3 hyst_2 hyst_1 hyst} [lrepeat 10 IMON]]]
+    [island nfet $unit_w $unit_l {low stage_1 VSS hyst_3 hyst_2 hyst_1 hyst} [lrepeat 6 IMON]]]
 set pulls [list \
-    [island nfet $unit_w $unit_l {pgate pull_1 pull_2 pull_3 pull_4 pull_5 VSS diode_mid IMON} [lrepeat 8 IMON]]]
+    [island nfet $unit_w $unit_l {IMON diode_mid VSS pull_1 pgate} [lrepeat 4 IMON]]]
 set nmos [list \
-    [island nfet $switch_w $switch_l {hyst compare} {low}] \
     [island nfet $sink_w $sink_top_l {compare sink_mid} {IMON}] \
-    [island nfet $switch_w $switch_l {SUPPLY_GOOD VSS SUPPLY_GOOD} {low ENB}] \
-    [island nfetlvt $switch_w $leak_l {SUPPLY_GOOD VSS} {VSS}] \
-    [island nfet $sink_w $unit_l {sink_mid sink_low VSS} [lrepeat 2 IMON]]]
+    [island nfet $switch_w $switch_l {hyst compare} {low}] \
+    [island nfet $sink_w $unit_l {sink_mid VSS} {IMON}] \
+    [island nfet $switch_w $switch_l {low VSS} {ENB}] \
+    [island nfetlvt $switch_w $leak_l {VSS SUPPLY_GOOD} {VSS}] \
+    [island nfet $switch_w $switch_l {VSS SUPPLY_GOOD VSS} {low ENB}]]
 set pmos [list \
+    [island pfet $cascode_w $cascode_l {compare comparator_mid} {IMON}] \
     [island pfet $stage_w $stage_l {low VDD} {compare}] \
-    [island pfethvt $comparator_w $cascode_l {compare comparator_mid} {IMON}] \
-    [island pfethvt $comparator_w $comparator_l {comparator_mid VDD} {IMON}] \
+    [island pfet $comparator_w $comparator_l {comparator_mid comparator_1 comparator_2 VDD} [lrepeat 3 IMON]] \
     [island pfet $diode_w $pull_l {pgate VDD} {pgate}] \
     [island pfet $pull_w $pull_l {VDD SUPPLY_GOOD} {pgate}]]
 
-set y 1.4
+# every band ends at the right edge of the widest, so the devices at the right ends sit next to
+# the port field
+proc band_width {islands} {
+    set width 1.0
+    foreach isl $islands { set width [expr {$width + [island_width $isl] + 1.4}] }
+    return $width
+}
 set right 0
-lassign [band sinks 0 $y $sinks] y band_right
-set right [expr {max($right, $band_right)}]
-lassign [band pulls 0 $y $pulls] y band_right
-set right [expr {max($right, $band_right)}]
-lassign [band nmos 0 $y $nmos] y band_right
-set right [expr {max($right, $band_right)}]
-lassign [band pmos 0 $y $pmos VDD] y band_right
-set right [expr {max($right, $band_right)}]
+foreach islands [list $sinks $pulls $nmos $pmos] { set right [expr {max($right, [band_width $islands])}] }
+
+set y 1.4
+foreach chan {sinks pulls nmos pmos} well {"" "" "" VDD} {
+    set islands [set $chan]
+    set x0 [expr {$right - [band_width $islands]}]
+    if {$well eq ""} {
+        lassign [band $chan $x0 $y $islands] y band_right
+    } else {
+        lassign [band $chan $x0 $y $islands $well] y band_right
+    }
+}
 
 # spines: ports in a field on the right, inner nets that leave their channel at the middle of
 # their stubs
