@@ -21,9 +21,9 @@ cready ready 0 5f
 
 * the monitor's trips: a copy of the bias and the monitor whose supply the deck sweeps in dc,
 * down for the falling trip and up for the rising one, with the bias's other outputs into fixed
-* loads near their operating points
-vprobe probe 0 {vdd}
-vprobe_en probe_en 0 {vdd}
+* loads near their operating points; unpowered in the transient
+vprobe probe 0 0
+eprobe_en probe_en 0 probe 0 1
 vprobe_enb probe_enb 0 0
 xprobe_bias probe 0 probe_en probe_enb probe_tail probe_abp probe_abn probe_refp probe_refn probe_rep probe_imon bias
 vprobe_tail probe_tail 0 0.9
