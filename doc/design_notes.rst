@@ -541,6 +541,14 @@ to 1.2 um moves the step by +0.27 (ss_cold) to +0.77 mV (ff_hot) and gives
 widens as MDN narrows, so the dummies alone leave little margin at either
 end.
 
+The drawn core with MDN at 1.1 um (two fingers of 0.55 um) gave a release
+step of -1.33, -1.75, -1.28 and +1.09 mV at tt, ss_cold, ss_hot and ff_hot
+at code 01, and -1.28, -1.69, -1.25 and +1.10 mV at code 00, within the
+budget at every corner. The other rows of the ``wake`` and ``ac`` benches
+held, but row ``wake_ripple`` rose from +4.48 to +5.06 mV at ff_hot, over
+its 5 mV limit (``signoff sim`` at each corner, extraction). MDN therefore
+stays at 1.4 um, and the release step remains listed.
+
 Sequencer: power-on flag after a por release
 --------------------------------------------
 Set by por and cleared on EN's rising edge, the flag was lost when EN rose
