@@ -547,7 +547,11 @@ at code 01, and -1.28, -1.69, -1.25 and +1.10 mV at code 00, within the
 budget at every corner. The other rows of the ``wake`` and ``ac`` benches
 held, but row ``wake_ripple`` rose from +4.48 to +5.06 mV at ff_hot, over
 its 5 mV limit (``signoff sim`` at each corner, extraction). MDN therefore
-stays at 1.4 um, and the release step remains listed.
+stays at 1.4 um, and the release step remains listed. At 1.2 um the drawn
+core gave -1.57, -1.88, -1.44 and +0.69 mV at code 01 and -1.52, -1.92,
+-1.41 and +0.70 mV at code 00, with ``wake_ripple`` at +4.87 mV at ff_hot
+and +2.62 mV at ss_cold. Its ``ac`` rows and the ripple at tt and ss_hot
+were not run.
 
 Sequencer: power-on flag after a por release
 --------------------------------------------
