@@ -719,4 +719,54 @@ brown-out then clears the wake on the next edge. A dip shorter than one
 CLK period that no edge samples takes READY low for its length and does
 not rerun the wake (datasheet).
 
-@@MONITOR@@
+Supply monitor (open)
+---------------------
+The monitor compares VDD with a threshold of device thresholds: IMON from
+the bias into an nfet diode sets the gate of a pfet comparator on VDD,
+which works against a sink of a few IMON; a gain stage, a switched sink
+for the hysteresis and a pull-up of bias current on SUPPLY_GOOD follow, an
+lvt leaker holds SUPPLY_GOOD low when the bias has stopped, and ENB holds
+it low in power-down. Its bench (``supply_monitor``, extraction) judges
+twelve falls from VDD crossing the falling trip of a 400 ms ramp to the
+interface buffer's output. Three designs were drawn:
+
+* First: one long hvt comparator (1/15) on the comparator node and an
+  inverter. 4.16 nA at tt, trips 1.439 and 1.471 V, start 26 us, and 8 of
+  12 falls over 50 us at tt (10 ms 143 us, 50 ms 237 us; 10 us to 1.0 V
+  80 us). The long channel put about 100 fF on the comparator node, which
+  near the trip had 0.1 to 0.2 nA of imbalance to swing about 0.7 V; on a
+  fast fall to 1.0 V the bias stops and only about 0.7 nA pulled it down.
+* Second: short drain units in front of the long comparator and its sink,
+  a pfet gain stage instead of the inverter, and the devices on the fast
+  nodes at the band's end (27.5 to 8 fF on the gain stage's output). Fast
+  falls met 50 us at every corner, the 10 and 50 ms falls did not (52 to
+  162 us), the falling trip spread from 1.352 V (ff_hot) to 1.573 V
+  (ss_cold), and SUPPLY_GOOD, 45 fF charged by 0.5 nA, started in 208 to
+  257 us, too late for the release's two samples of supply_good.
+* Third (drawn now): a standard-vt comparator of three 0.42/16 pfets with a
+  1/0.5 cascode against 3.5 IMON, IMON units of L=8, a power-down switch
+  on the gain stage's output, two IMON of pull-up and 7 fF on
+  SUPPLY_GOOD. 7.28 nA at tt (above the plan's 5 nA), falling trips 1.352
+  to 1.519 V and rising 1.372 to 1.533 V over the corners, hysteresis 14
+  to 20 mV, start 10.5 to 75.8 us, and 12 of 48 falls over 90 us: every
+  50 ms fall (98 to 146 us), the 10 ms falls at tt and ss_cold, and the
+  10 us fall to 1.0 V at tt (103.7 us). READY at the pin is gated by
+  supply_good, so the monitor's budget is 90 us rather than 50.
+
+Rejected on the way: lvt gain stages (over 1 nA of leakage at zero drive,
+trips moved 57 mV at ss_hot), 0.15 um gain stages (leakage above their sink
+at ff_hot), narrow or short hvt comparators (trip below 1.3 V at ff_hot or
+model checks failing at ss), a six-unit standard-vt stack (its channel
+charge made the 10 us fall take 220 us), and a 0.84/0.25 gain stage, the
+best of the sweep, whose gate contact the layout script left unconnected.
+
+The slow falls are limited by the gain stage's switching point: the
+comparator node slides with VDD for more than 0.5 V at ss_cold before the
+gain stage's pfet turns on, and near the trip a slow fall adds current
+only at gm times the rate of fall, so the delay grows with the square root
+of the node's charge over gm times that rate. A second stage matched to the
+first (a differential stage referenced to VDD, so the comparator node
+needs tens of millivolts), damping of the bias's IMON start (it kicks IMON
+to about 28 nA at ss_cold and sets the 75.8 us start), or twice the
+comparator's current are the next steps. Rows ``por_brownout`` and
+``supply_monitor_misses`` stay listed.

@@ -110,7 +110,7 @@ under mismatch) are in the datasheet with the runs that made them.
 | IN | analog in | sensed rail, coupled through C1 |
 | VREF | analog in | mid-supply reference |
 | OUT | analog out | class-AB output, pulled low while EN is low |
-| READY | digital out | high once OUT has settled after wake |
+| READY | digital out | high once OUT has settled after wake; low at once when the supply monitor reads VDD below its trip |
 | TRIM0, TRIM1 | digital in | low-corner trim, code 01 nominal, f_L about doubles per code |
 | EN, CLK | digital in | to the sequencer; EN low powers down and clears it at once, EN may be tied high |
 
@@ -118,9 +118,9 @@ under mismatch) are in the datasheet with the runs that made them.
 
 | Folder | Content |
 |---|---|
-| cells/ | xschem leaf cells: bias, input_pair, output_stage, adaptation_pair, preset_switch, cap_array, input_filter, por |
+| cells/ | xschem leaf cells: bias, input_pair, output_stage, adaptation_pair, preset_switch, cap_array, input_filter, por, supply_monitor |
 | spice/ | hand-written levels above them (core, punlow) and the sequencer's co-simulation subcircuit |
-| layout/ | Magic Tcl scripts that draw the core, the input filter, the bias and the por cell |
+| layout/ | Magic Tcl scripts that draw the core, the input filter, the bias, the por cell and the supply monitor |
 | rtl/ | the wake sequencer and its wrapper for d_cosim |
 | tb/ | the sequencer's self-checking testbench and its reset test (Icarus) |
 | flow/ | the script and inputs that take the sequencer through the OpenROAD flow |
@@ -149,7 +149,7 @@ library first):
 
     make test
 
-`make layout` draws the core, the input filter, the bias and the por cell (build/layout/), and
+`make layout` draws the core, the input filter, the bias, the por cell and the supply monitor (build/layout/), and
 `make layout-png` redraws doc/core_layout.png. `make sequencer-bench` runs
 the sequencer's testbench and reset test, and `make flow` its OpenROAD flow.
 The model's long records are `make model-ramp` (supply ramp and droop steps
@@ -162,7 +162,9 @@ V_DS - V_DSsat of every stacked branch at ss_cold, `make pair` the
 adaptation pair's saturation currents and `make quiescent-branch` the
 output stage's current (these three on the core's schematic), `make ron` the
 preset switch's on-resistance, `make power-up-late-en` the whole circuit
-with EN following VDDD from 9 ms of a 10 ms supply ramp, `make crossings` runs the block benches at
+with EN following VDDD from 9 ms of a 10 ms supply ramp, `make sag` the whole circuit through a sag of
+VDD from 1.8 V to 1.0 V over 50 ms and back at tt and ss_cold, `make switching-sweep` the
+switching-ripple bench from 30 kHz to 2 MHz at tt and ff_hot, `make crossings` runs the block benches at
 six crossings of the ranges, and `make leakage` sums the sequencer's
 leakage from the kit's Liberty.
 
