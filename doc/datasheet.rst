@@ -147,9 +147,9 @@ release (edge 7) have run, and ends within 400 us of the count's end. The
 preset is released only when supply_good has been sampled high on the two
 edges before the release. Row ``power_up_wake`` (bench ``power_up`` at
 tt, extracted): powered up with EN low and EN raised 5 ms after the por
-release, READY rises @@PUWAKE@@ after EN. In bench ``power_up`` (EN tied
+release, READY rises 339.8 us after EN (CI run, extracted). In bench ``power_up`` (EN tied
 high, POR released 8.25 ms into a 10 ms VDD ramp at tt) READY rises at
-@@PUREADY@@.
+12.34 ms with OUT 0.26 mV from its settled value (CI run, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -301,8 +301,11 @@ the plan's budget; the por cell adds 0.07 nA. READY therefore falls within
 100 us of a fall to 1.0 V or 1.3 V only for falls faster than about 10 ms
 at every corner, and a slow fall leaves READY high for up to about 150 us
 after VDD has crossed the trip, a few millivolts below it. Whole circuit,
-bench ``brownout`` (row ``por_brownout``, falls of 10 us to 10 ms):
-@@BROWNOUT@@
+bench ``brownout`` (row ``por_brownout``, falls of 10 us to 10 ms): a
+development run at tt with the first monitor design missed the two 10 ms
+falls (READY low 159 and 193 us after VDD crossed the static trip) and met
+the other six (41 to 81 us); ``signoff/pending`` gives the figures of the
+last CI run.
 
 Conditions of the wake window
 -----------------------------

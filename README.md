@@ -21,7 +21,8 @@ end. A supply monitor fed from the bias clears the wake when VDD falls
 below about 1.44 V while EN is high. A poly resistor and an 8 pF shunt
 capacitor ahead of C1 keep switching ripple on IN off FG. The core, the
 input filter, the bias, the power-on clear and the supply monitor are drawn
-in Magic; `signoff run signoff/core.toml` gives their areas as @@AREAS@@ um2.
+in Magic; `signoff run signoff/core.toml` gives their areas as 53,849,
+5,373, 13,427, 3,579 and 2,180 um2.
 
 ```
                  C1 (20 units)         C2 (2 units)
