@@ -36,8 +36,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Source: ``signoff run signoff/punlow.toml`` of the last CI run, extracted
-core, bias and por cell, trim code 01.
+Source: the CI run of ``signoff run signoff/punlow.toml`` of this revision,
+extracted core, bias, por cell, input filter and supply monitor, trim code
+01.
 
 .. list-table::
    :header-rows: 1
@@ -45,82 +46,104 @@ core, bias and por cell, trim code 01.
    * - Parameter
      - tt
      - ss_cold
+     - ss_hot
      - ff_hot
      - Specification
    * - Midband gain at 1 kHz
      - 19.93 dB
      - 19.92 dB
-     - 19.92 dB
+     - 19.93 dB
+     - 19.93 dB
      - 19.5 to 20.5 dB
    * - Upper -3 dB edge
-     - 15.8 kHz
-     - 12.5 kHz
-     - 20.7 kHz
+     - 13.19 kHz
+     - 10.49 kHz
+     - 11.00 kHz
+     - 17.09 kHz
      - at least 10 kHz
    * - Lower -3 dB edge
      - 40.0 Hz
      - 30.7 Hz
-     - 54.7 Hz
+     - 32.5 Hz
+     - 54.3 Hz
      - at most 100 Hz
-   * - Supply current, no resistive load
-     - 0.966 uA
+   * - Supply current, no resistive load, supply monitor included
+     - 0.973 uA
+     -
      -
      -
      - at most 1.2 uA
-   * - Power-down current from VDD, por cell included
-     - 0.10 nA
+   * - Power-down current from VDD, por cell and monitor included
+     - 0.095 nA
      - 0.006 nA
-     - 5.69 nA
+     - 0.46 nA
+     - 5.03 nA
      - at most 20 nA
-   * - Wake-up time
+   * - Wake-up time, codes 01 and 00
      - 365.7 us
-     - 367.0 us
+     - 365.7 us
+     - 365.7 us
      - 365.7 us
      - at most 400 us
+   * - OUT's peak above VREF from EN to READY
+     - 26.0 mV
+     - 37.0 mV
+     - 30.8 mV
+     - 32.9 mV
+     - at most 100 mV (project row)
    * - THD, VDD - 0.3 V peak to peak at 1 kHz
-     - 0.13 %
+     - 0.14 %
      - 0.17 %
-     - 0.19 %
+     - 0.15 %
+     - 0.17 %
      - at most 1 %
    * - Input noise, 100 Hz to 10 kHz (estimate from .noise)
-     - 27.3 uVrms
-     - 27.2 uVrms
-     - 27.9 uVrms
+     - 28.4 uVrms
+     - 28.3 uVrms
+     - 30.4 uVrms
+     - 28.9 uVrms
      - at most 80 uVrms (stretch)
    * - Output offset, mean and 3 sigma, 30 samples
-     - -2.35 to 1.44 mV
+     - -3.09 to 1.96 mV
+     -
      -
      -
      - within 20 mV (stretch)
    * - Tone gain of the whole circuit after wake
      - 19.90 dB
+     - 19.88 dB
      - 19.89 dB
-     - 19.91 dB
+     - 19.89 dB
      - 19.5 to 20.5 dB
    * - Phase margin, gain 10 / preset closed
-     - 88.1 / 55.0 deg
-     - 88.4 / 51.2 deg
-     - 87.8 / 54.1 deg
+     - 93.9 / 59.3 deg
+     - 94.0 / 56.9 deg
+     - 94.6 / 59.1 deg
+     - 93.6 / 57.9 deg
      - at least 45 deg
    * - Bias start-up
-     - 50.0 us
-     - 30.6 us
-     - 49.0 us
+     - 29.8 us
+     - 26.3 us
+     - 20.3 us
+     - 27.0 us
      - at most 60 us
    * - OUT - VREF at the operating point
-     - -0.45 mV
-     - -0.54 mV
-     - 4.08 mV
+     - -0.52 mV
+     - -0.56 mV
+     - -0.92 mV
+     - -0.56 mV
      - within 5 mV (project row)
    * - EN tied high, VDD from 0 V in 10 ms: OUT at READY minus settled
-     - -0.06 mV
-     - +0.03 mV
-     - -4.35 mV
+     - +0.26 mV
+     - +0.29 mV
+     - +0.62 mV
+     - +0.48 mV
      - within 5 mV (project row)
    * - Model's upper edge against the transistors'
-     - 0.22 %
-     - 0.26 %
-     - 0.43 %
+     - 0.27 to 0.46 % over the corners
+     -
+     -
+     -
      - at most 15 %
 
 The stretch rows (noise and offset) gate nothing. The noise is an estimate

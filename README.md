@@ -43,49 +43,51 @@ in Magic; `signoff run signoff/core.toml` gives their areas as 53,849,
 
 ## Results
 
-Every figure below is from `signoff run signoff/punlow.toml` (which
-`make test` runs) on the capacitance-only extraction of the drawn core, bias
-and por cell, with the kit's interface cells extracted from the kit's
-layout, except the pair walk, which is from `make pair-walk` on the same
-netlists. `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero DRC
-errors in the kit's KLayout deck and Magic's full rules, an LVS match for
-the core, the bias and the por cell, and the core's own gain row (19.93,
-19.92 and 19.92 dB at tt, ss_cold and ff_hot). `signoff run
-signoff/punlow.toml` ends in SIGNOFF OPEN: every binding row is met, and
-the open items are listed in `signoff/pending`.
+Every figure below is from the CI run of `signoff run signoff/punlow.toml`
+(which `make test` runs) on the capacitance-only extraction of the drawn
+core, bias, por cell, input filter and supply monitor, with the kit's
+interface cells extracted from the kit's layout, at the four locked corners
+(tt; ss, 1.62 V, 0 C; ss, 1.62 V, 70 C; ff, 1.98 V, 70 C). That run had not
+finished the brown-out and supply-monitor benches when this table was
+written; their figures are from development runs and are marked so, and
+`signoff/pending` lists every row still open. `signoff run
+signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the kit's
+KLayout deck and Magic's full rules, an LVS match for every drawn cell, and
+the core's own gain row.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Midband gain at 1 kHz | 19.5 to 20.5 dB | 19.93 | 19.92 | 19.92 | extracted, bench ac |
-| Upper -3 dB edge | at least 10 kHz | 15.8 kHz | 12.5 kHz | 20.7 kHz | extracted, bench ac |
-| Lower -3 dB edge, code 01 | at most 100 Hz | 40.0 Hz | 30.7 Hz | 54.7 Hz | extracted, bench ac |
-| Quiescent supply current | at most 1.2 uA | 0.966 uA | | | extracted, bench quiescent |
-| Power-down current, EN low | at most 20 nA | 0.10 nA | 0.006 nA | 5.69 nA | extracted, bench powerdown |
-| Wake-up time | at most 400 us | 365.7 us | 367.0 us | 365.7 us | extracted, bench wake |
-| THD, VDD - 0.3 V pp at 1 kHz | at most 1% | 0.13% | 0.17% | 0.19% | extracted, bench thd |
-| Input noise, 100 Hz to 10 kHz (stretch) | at most 80 uVrms | 27.3 | 27.2 | 27.9 | extracted, bench noise |
-| Output offset, mean and 3 sigma of 30 samples (stretch) | within 20 mV | -2.35 to 1.44 mV | | | extracted, bench offset |
-| Whole circuit, tone gain after wake | 19.5 to 20.5 dB | 19.90 | 19.89 | 19.91 | extracted, bench top |
-| Phase margin, gain 10 | at least 45 deg | 88.1 | 88.4 | 87.8 | extracted, bench stability |
-| Phase margin, preset closed | at least 45 deg | 55.0 | 51.2 | 54.1 | extracted, bench stability |
-| Bias start-up | at most 60 us | 50.0 us | 30.6 us | 49.0 us | extracted, bench startup |
-| Model against transistors, upper edge | at most 15% | 0.22% | 0.26% | 0.43% | model and extracted, bench model |
-| Sequencer testbench, failed checks | 0 | 0 | | | RTL in Icarus, bench sequencer |
-| Sequencer reset test, unknown outputs | 0 | 0 | | | RTL in Icarus, bench sequencer |
-| Sequencer setup / hold slack, slow and fast, 5% derate | at least 0 ns | 24411 / 0.106 ns | | | routed, bench flow |
-| Sequencer detailed-route violations | 0 | 0 | | | routed, bench flow |
-| Preset switch R_on, largest (project row) | at most 80 kohm | 11.2 | 35.6 | 7.1 | core schematic, bench ron |
-| OUT - VREF at the operating point (project row) | within 5 mV | -0.45 | -0.54 | 4.08 | extracted, bench ac |
-| Sequencer in d_cosim, edges and bit order (project row) | 0 errors | 0 | | | RTL in d_cosim, bench cosim_order |
-| OUT's mean at READY under 2 mV of 10 kHz ripple (project row) | within 5 mV | +1.43 | +2.32 | -4.21 | extracted, bench wake_ripple |
-| EN tied high, VDD from 0 V in 10 ms: OUT at READY minus settled (project row) | within 5 mV | -0.06 | +0.03 | -4.35 | extracted, bench power_up |
-| POR release (project row) | 1.0 to 1.55 V | 1.400 | 1.462 | 1.478 | extracted, bench por |
-| POR hysteresis (project row) | at least 50 mV | 147 | 373 | 138 | extracted, bench por |
-| POR supply current, released (project row) | at most 2 nA | 0.067 | 0.008 | 1.615 | extracted, bench por |
-| POR glitches on ramps of 10 us to 10 ms (project row) | 0 | 0 | 0 | 0 | extracted, bench por |
-| OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -12.3 | **+97.9, not met** | **-94.0, not met** | extracted, bench ripple |
-| OUT's walk at full swing, mean and 3 sigma of 8 samples (project row) | within 60 mV | **-482 to +520 mV, not met** | | | extracted, make pair-walk |
-| The same walk from the model, 0.6 s (record) | | -491 to +558 mV | | | model, make model-walk |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Midband gain at 1 kHz | 19.5 to 20.5 dB | 19.93 | 19.92 | 19.93 | 19.93 | bench ac |
+| Upper -3 dB edge | at least 10 kHz | 13.19 kHz | 10.49 kHz | 11.00 kHz | 17.09 kHz | bench ac |
+| Lower -3 dB edge, code 01 | at most 100 Hz | 40.0 Hz | 30.7 Hz | 32.5 Hz | 54.3 Hz | bench ac |
+| Quiescent supply current, supply monitor included | at most 1.2 uA | 0.973 uA | | | | bench quiescent |
+| Power-down current, EN low | at most 20 nA | 0.095 nA | 0.006 nA | 0.46 nA | 5.03 nA | bench powerdown |
+| Wake-up time, codes 01 and 00 | at most 400 us | 365.7 us | 365.7 us | 365.7 us | 365.7 us | bench wake |
+| OUT's peak above VREF from EN to READY (project row) | at most 100 mV | 26.0 | 37.0 | 30.8 | 32.9 | bench wake |
+| Wake 5 ms after a power-up with EN low (project row) | at most 400 us | 339.8 us | | | | bench power_up, tt |
+| THD, VDD - 0.3 V pp at 1 kHz | at most 1% | 0.14% | 0.17% | 0.15% | 0.17% | bench thd |
+| Input noise, 100 Hz to 10 kHz (stretch) | at most 80 uVrms | 28.4 | 28.3 | 30.4 | 28.9 | bench noise |
+| Output offset, mean and 3 sigma of 30 samples (stretch) | within 20 mV | -3.09 to 1.96 mV | | | | bench offset |
+| Whole circuit, tone gain after wake | 19.5 to 20.5 dB | 19.90 | 19.88 | 19.89 | 19.89 | bench top |
+| Phase margin, gain 10 | at least 45 deg | 93.9 | 94.0 | 94.6 | 93.6 | bench stability |
+| Phase margin, preset closed | at least 45 deg | 59.3 | 56.9 | 59.1 | 57.9 | bench stability |
+| Bias start-up | at most 60 us | 29.8 us | 26.3 us | 20.3 us | 27.0 us | bench startup |
+| Model against transistors, upper edge | at most 15% | 0.27 to 0.46% over the corners | | | | model and extraction, bench model |
+| Sequencer testbench failures / reset unknowns | 0 | 0 / 0 | | | | RTL in Icarus |
+| Sequencer setup / hold slack, 5% derate; route violations | at least 0 ns; 0 | 24411 / 0.106 ns; 0 | | | | routed, bench flow |
+| Preset switch R_on, largest (project row) | at most 80 kohm | 11.2 | 35.6 | 20.8 | 7.1 | core schematic, bench ron |
+| OUT - VREF at the operating point, code 01 (project row) | within 5 mV | -0.52 | -0.56 | -0.92 | -0.56 | bench ac |
+| Net leakage into FG (project row) | within 50 fA | 1.9 | 1.4 | 28.1 | 36.5 | bench ac |
+| Sequencer in d_cosim, edges and bit order (project row) | 0 errors | 0 | | | | bench cosim_order |
+| EN tied high, VDD from 0 V in 10 ms: OUT at READY minus settled (project row) | within 5 mV | +0.26 | +0.29 | +0.62 | +0.48 | bench power_up |
+| 2 mV of 10 kHz at release: OUT's mean at READY (project row) | within 5 mV | +0.39 | | | | bench wake_ripple (other corners still running) |
+| 20 mV of 200 kHz on IN: OUT's mean shift, code 01 (project row) | within 5 mV | +3.67 | +3.91 | **+5.32, not met** | +2.35 | bench switching_ripple |
+| The same at code 00 (project row) | within 5 mV | **+5.40, not met** | | | | bench switching_ripple (other corners still running) |
+| POR release / hysteresis / current (project rows) | 1.0 to 1.55 V / 50 mV / 2 nA | 1.400 V / 147 mV / 0.067 nA | 1.462 V / 373 mV / 0.008 nA | | | bench por |
+| Brown-out: READY low within 100 us of the trip, falls of 10 us to 10 ms (project row) | 0 misses | **2, not met** (development run, first monitor design) | | | | bench brownout |
+| Supply monitor: falls of 10 us to 500 ms over 90 us (project row) | 0 | **4** | **4** | **2** | **2** | development runs, bench supply_monitor |
+| OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -34.2 | **+65.2** | -57.2 | **-148.5** | bench ripple |
+| OUT's walk at full swing, mean and 3 sigma of 8 samples (project row) | within 60 mV | **-482 to +520 mV, not met** | | | | make pair-walk, earlier revision |
 
 The preset switch's on-resistance is a DC figure, so it is taken from the
 switch's schematic inside the core netlist, which a capacitance-only
@@ -94,11 +96,8 @@ curves, the trim table, the wake conditions and the sequencer's leakage;
 doc/verification.rst describes the benches, doc/layout.rst the layout, and
 doc/design_notes.rst the failures met on the way.
 
-The two large-signal rows that are still missed stand in `signoff/pending`,
-with the rows that `make crossings` misses outside the locked corners: the
-wake window and the operating offset at 70 C, the preset loop's phase
-margin at ss, 1.62 V, 0 C with low passives, and the bias start-up at ff,
-1.98 V, 70 C with high passives (doc/verification.rst).
+The rows still missed stand in `signoff/pending`; `make crossings` was not
+rerun on this revision (doc/verification.rst gives its last run).
 The model's long records (supply ramp, lower edge against temperature, walk
 under mismatch) are in the datasheet with the runs that made them.
 
