@@ -3,11 +3,11 @@ Punlow datasheet
 
 Punlow is a C4 band-pass amplifier with a gain of 10 (20 dB) from below
 100 Hz to above 10 kHz, drawing about 1 uA from a 1.62 to 1.98 V supply at 0
-to 70 C. The amplifier core, the bias and the power-on clear are drawn in
-Magic, and every figure below comes from simulation of their
-capacitance-only extraction, with the kit's interface cells extracted from
-the kit's layout, at the three corners of the locked limits, unless the row
-says otherwise. Figures marked as the model's come from the Python model,
+to 70 C. The amplifier core, the input filter, the bias, the power-on clear
+and the supply monitor are drawn in Magic, and every figure below comes
+from simulation of their capacitance-only extraction, with the kit's
+interface cells extracted from the kit's layout, at the four corners of the
+locked limits, unless the row says otherwise. Figures marked as the model's come from the Python model,
 whose parameters are fitted to block runs of the same extraction. The
 source of each table is named above it.
 
@@ -588,8 +588,9 @@ Curves
 
 .. figure:: ac_response.png
 
-   Gain from IN to OUT at the three corners and every trim code, bench
-   ``ac``, extracted.
+   Gain from IN to OUT at the three corners of an earlier revision (before
+   the fourth corner, ss_hot) and every trim code, bench ``ac``, extracted;
+   the plot has not been redrawn.
 
 .. figure:: wake.png
 
