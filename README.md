@@ -80,9 +80,9 @@ the core's own gain row.
 | Net leakage into FG (project row) | within 50 fA | 1.9 | 1.4 | 28.1 | 36.5 | bench ac |
 | Sequencer in d_cosim, edges and bit order (project row) | 0 errors | 0 | | | | bench cosim_order |
 | EN tied high, VDD from 0 V in 10 ms: OUT at READY minus settled (project row) | within 5 mV | +0.26 | +0.29 | +0.62 | +0.48 | bench power_up |
-| 2 mV of 10 kHz at release: OUT's mean at READY (project row) | within 5 mV | +0.39 | | | | bench wake_ripple (other corners still running) |
+| 2 mV of 10 kHz at release: OUT's mean at READY (project row) | within 5 mV | +0.39 | +2.68 | +3.83 | +4.79 | bench wake_ripple |
 | 20 mV of 200 kHz on IN: OUT's mean shift, code 01 (project row) | within 5 mV | +3.67 | +3.91 | **+5.32, not met** | +2.35 | bench switching_ripple |
-| The same at code 00 (project row) | within 5 mV | **+5.40, not met** | | | | bench switching_ripple (other corners still running) |
+| The same at code 00 (project row) | within 5 mV | **+5.40, not met** | | | +4.63 | bench switching_ripple (ss corners still running) |
 | POR release / hysteresis / current (project rows) | 1.0 to 1.55 V / 50 mV / 2 nA | 1.400 V / 147 mV / 0.067 nA | 1.462 V / 373 mV / 0.008 nA | | | bench por |
 | Brown-out: READY low within 100 us of the trip, falls of 10 us to 10 ms (project row) | 0 misses | **2, not met** (development run, first monitor design) | | | | bench brownout |
 | Supply monitor: falls of 10 us to 500 ms over 90 us (project row) | 0 | **4** | **4** | **2** | **2** | development runs, bench supply_monitor |
