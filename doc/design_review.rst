@@ -209,7 +209,9 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - high
      - A res_high_po snake in series with IN and 8 pF of MIM from C1's
        bottom plate to VSS (cell ``input_filter``), pole near 41 kHz at
-       ss_cold. Code 01 meets the row at every corner; code 00 is R30.
+       ss_cold. With records run until they settle, code 01 misses at
+       ss_hot (+5.32 mV) and code 00 at tt (+5.40 mV), so both rows are
+       listed (R30).
      - ``switching_ripple`` bench, 20 mV of 200 kHz with a 1 kHz tone, at
        codes 01 and 00, every corner, each record run until OUT's mean
        settles; row ``switching_ripple``; ``make switching-sweep`` from
