@@ -770,3 +770,27 @@ needs tens of millivolts), damping of the bias's IMON start (it kicks IMON
 to about 28 nA at ss_cold and sets the 75.8 us start), or twice the
 comparator's current are the next steps. Rows ``por_brownout`` and
 ``supply_monitor_misses`` stay listed.
+
+Supply sag on the whole circuit (open)
+--------------------------------------
+``make sag`` (extraction; VDD from 1.8 V to 1.0 V over 50 ms and back, EN
+high) at this revision:
+
+* ss_cold: READY fell 151.6 us after VDD crossed the monitor's static trip
+  (1.5195 V), stayed low, and rose 4.36 ms after VDD crossed the rising
+  trip (1.5325 V), after the count; bias_en stayed high, POR was not
+  asserted, and OUT was 0.21 mV below VREF at READY.
+* tt: READY fell 110.4 us after VDD crossed the trip (1.4555 V). The por
+  cell asserted on the way down (POR up to 1.45 V), which cleared bias_en
+  as the plan has it, and released at about 1.40 V on the way up. Its
+  release started the 128-cycle count, which ran out while VDD was still
+  below the monitor's rising trip, and READY rose 455 us after VDD crossed
+  the rising trip (1.4715 V), with VDD still rising at 16 V/s. OUT was
+  0.55 mV below VREF at READY. The count after a return therefore does not
+  cover a sag deep enough for the por cell to assert: the sequencer clears
+  its trust in supply_good at POR, so the monitor's return is not counted
+  as the end of a brown-out. Starting the count also at the first high
+  sample of supply_good after a por release would cover it; not built.
+
+Both delays miss the 100 us of ``por_brownout`` for the reason given under
+the supply monitor.
