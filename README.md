@@ -48,7 +48,7 @@ Every figure below is from the CI run of `signoff run signoff/punlow.toml`
 core, bias, por cell, input filter and supply monitor, with the kit's
 interface cells extracted from the kit's layout, at the four locked corners
 (tt; ss, 1.62 V, 0 C; ss, 1.62 V, 70 C; ff, 1.98 V, 70 C). That run had not
-finished the brown-out bench at three corners and the code 00 switching
+finished the brown-out bench at ff_hot and the code 00 switching
 ripple at the ss corners when this table was written, and
 `signoff/pending` lists every row still open. `signoff run
 signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the kit's
@@ -84,7 +84,7 @@ the core's own gain row.
 | 20 mV of 200 kHz on IN: OUT's mean shift, code 01 (project row) | within 5 mV | +3.67 | +3.91 | **+5.32, not met** | +2.35 | bench switching_ripple |
 | The same at code 00 (project row) | within 5 mV | **+5.40, not met** | | | +4.63 | bench switching_ripple (ss corners still running) |
 | POR release / hysteresis / current (project rows) | 1.0 to 1.55 V / 50 mV / 2 nA | 1.400 V / 147 mV / 0.067 nA | 1.462 V / 373 mV / 0.008 nA | | | bench por |
-| Brown-out: READY low within 100 us of the trip, falls of 10 us to 10 ms (project row) | 0 misses | still running | **2, not met** | still running | still running | bench brownout |
+| Brown-out: READY low within 100 us of the trip, falls of 10 us to 10 ms (project row) | 0 misses | **1, not met** | **2, not met** | 0 | still running | bench brownout |
 | Supply monitor: falls of 10 us to 500 ms over 90 us (project row) | 0 | **4** | **4** | **2** | **2** | bench supply_monitor |
 | OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -34.2 | **+65.2** | -57.2 | **-148.5** | bench ripple |
 | OUT's walk at full swing, mean and 3 sigma of 8 samples (project row) | within 60 mV | **-482 to +520 mV, not met** | | | | make pair-walk, earlier revision |
