@@ -103,6 +103,9 @@ while k le 8
   let t_low = -1
   let t_back = -1
   let t_again = -1
+  * a measure that fails leaves these at values that count as a miss
+  let ready_before = -1
+  let bias_en_low = -1
   meas tran ready_before find ready_share at=$start
   meas tran t_cross when v(vdd)=$trip_level fall=1 from=$start
   meas tran t_low when ready_share=0.5 fall=1 from=$start
@@ -126,6 +129,7 @@ while k le 8
 end
 * READY back after the last fall
 let last_check = t_end - 10u
+let ready_last = -1
 meas tran ready_last find ready_share at=$&last_check
 let brownout_misses = $misses + $early + (ready_last lt 0.5)
 let brownout_early_ready = $early

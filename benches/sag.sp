@@ -62,6 +62,12 @@ let t_cross = -1
 let t_low = -1
 let t_back = -1
 let t_again = -1
+* a measure that fails leaves these at values that fail their figures
+let ready_before = -1
+let bias_en_min = -1
+let por_max = 2*supply
+let out_at_ready = -1
+let vref_at_ready = 0
 meas tran ready_before find ready_share at=$&sag_start
 meas tran t_cross when v(vdd)=$trip_level fall=1 from=$&sag_start
 meas tran t_low when ready_share=0.5 fall=1 from=$&sag_start
@@ -69,7 +75,6 @@ meas tran t_back when v(vdd)=$return_level rise=1 from=$&sag_bottom
 meas tran t_again when ready_share=0.5 rise=1 from=$&sag_start
 meas tran bias_en_min min v(seq_bias_en) from=$&sag_start to=$&t_end
 meas tran por_max max v(seq_por) from=$&sag_start to=$&t_end
-meas tran good_min_vdd find v(vdd) at=$&t_low
 let sag_delay_us = 1e6*(t_low - t_cross)
 let sag_count_us = 1e6*(t_again - t_back)
 let sag_ready_early = (t_again lt (t_back + count_time)) + (ready_before lt 0.5) + (t_low lt 0)
