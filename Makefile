@@ -10,7 +10,7 @@ CONFIG := signoff/punlow.toml
 PYTHON ?= python3
 
 .PHONY: all netlists cosim test measure-tests signoff top power-up-late-en headroom pair quiescent-branch pair-walk crossings ron leakage layout layout-png model-ramp model-temperature model-walk
-all: netlists build/xschem/core.spice layout cosim
+all: netlists build/xschem/core.spice layout extracted cosim
 
 netlists: $(NETLISTS)
 
@@ -31,6 +31,23 @@ build/layout/%.mag: layout/%.tcl layout/wiring.tcl layout/devices.tcl
 	rm -f build/layout/$*.mag build/layout/$*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	@test -s build/layout/$*.mag -a -s build/layout/$*.gds || { grep -i error build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
+
+# The benches simulate the capacitance-only extraction of each drawn cell, as `signoff
+# extract` writes it from signoff/core.toml (which signs off on Magic's own), with parallel
+# transistors merged and shorted dummies dropped: the same circuit in a fifth of the time
+DRAWN := core bias por supply_monitor input_filter
+.PHONY: extracted
+extracted: $(DRAWN:%=build/merged/%.spice)
+
+build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice
+	signoff extract signoff/core.toml $*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+build/extracted/core.spice: build/xschem/core.spice
+
+build/merged/%.spice: build/extracted/%.spice punlow/merge_parallel.py
+	@mkdir -p build/merged
+	$(PYTHON) -m punlow.merge_parallel $< $@
 
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/core.gds doc/core_layout.png
