@@ -49,6 +49,7 @@ module sequencer #(
   logic                      trusted;
   logic                      brown;
   logic                      run;
+  logic                      supply_wait;
   logic                      counting;
   logic [POWER_UP_WIDTH-1:0] power_up_count;
   logic                      release_now;
@@ -65,10 +66,11 @@ module sequencer #(
   assign clear_n = en & ~por;
 
   // The clear is released with no synchroniser of its own. This is safe because on the
-  // first clock edge after the release every flop but en_meta and good_now loads the value
-  // it already holds (the flops behind en_sync take its cleared output, trusted takes the
-  // cleared good_now), so only the two sampling flops can go metastable, and each has a
-  // whole period to settle before its output is used.
+  // first clock edge after the release every flop but en_meta and good_now loads a value
+  // that the release cannot change (the flops behind en_sync take its cleared output,
+  // trusted takes the cleared good_now, supply_wait takes the low en_sync), so only the two
+  // sampling flops can go metastable, and each has a whole period to settle before its
+  // output is used.
 
   // enable synchroniser
   always_ff @(posedge clk or negedge clear_n) begin
@@ -106,22 +108,37 @@ module sequencer #(
   assign wake_clear_n = clear_n & ~brown;
   assign run          = en_sync & ~brown;
 
-  // Power-up count from a por release or from the edge after a brown-out ends, whatever
-  // EN does. por's release is not synchronised, since on its first edge only the count's
-  // low bit can change and either value is a valid count. counting powers up low in a
-  // two-state simulator, so a co-simulation with por tied low starts with the count done.
+  // Power-up count from a por release or from the edge after a brown-out ends. While the
+  // wake is on, the count is held until supply_good has been sampled high since the clear,
+  // because por can release during a sag with VDD still below the monitor's trip. With EN
+  // low the monitor is off and the count runs freely.
+  //
+  // The hold goes through supply_wait rather than straight from en_sync and good_now,
+  // because EN clears those at any moment and a count let go near an edge could load a mix
+  // of two values. Only supply_wait can then go metastable, and it has a whole period to
+  // settle. It is low whenever brown is high, so the count of a brown-out still starts on
+  // the edge after it ends.
+  //
+  // por's release is not synchronised, since on its first edge supply_wait stays low and
+  // only the count's low bit can change, and either value is a valid count. counting and
+  // supply_wait power up low in a two-state simulator, so a co-simulation with por tied low
+  // starts with the count done.
   always_ff @(posedge clk or posedge por) begin
     if (por) begin
+      supply_wait    <= 1'b0;
       counting       <= 1'b1;
       power_up_count <= '0;
-    end else if (brown) begin
-      counting       <= 1'b1;
-      power_up_count <= '0;
-    end else if (counting) begin
-      if (power_up_count == LAST_POWER_UP) begin
-        counting <= 1'b0;
+    end else begin
+      supply_wait <= en_sync & ~trusted & ~good_now;
+      if (brown) begin
+        counting       <= 1'b1;
+        power_up_count <= '0;
+      end else if (counting && !supply_wait) begin
+        if (power_up_count == LAST_POWER_UP) begin
+          counting <= 1'b0;
+        end
+        power_up_count <= power_up_count + 1'b1;
       end
-      power_up_count <= power_up_count + 1'b1;
     end
   end
 

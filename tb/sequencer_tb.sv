@@ -7,6 +7,8 @@ module sequencer_tb;
   localparam int BOOST_CYCLES      = 5;
   localparam int BOOST_FULL_CYCLES = 3;
   localparam int OUT_EN_EDGE       = 4;
+  localparam int MONITOR_EDGE      = 4;
+  localparam int MONITOR_HOLD      = MONITOR_EDGE - 2;
   localparam int RELEASE_EDGE      = 2 + PRESET_CYCLES;
   localparam realtime PERIOD       = 1.0e9 / 32768.0;
   localparam realtime SETTLE       = 1.0;
@@ -62,12 +64,17 @@ module sequencer_tb;
   // Reference model. edges counts rising clock edges since the clear was released;
   // supply_good is sampled on each of them, and a low sample after a high one is a
   // brown-out, which clears the wake but not bias_en. The power-up count runs from the
-  // por release whatever EN does and restarts on every edge that sees a brown-out.
+  // por release and restarts on every edge that sees a brown-out. While bias_en is high
+  // and no high sample has been taken since the clear, the count is held one edge late,
+  // so a wake under the monitor (first high sample on MONITOR_EDGE) holds it on edges 4
+  // and 5.
   int edges = 0;
   bit sample_now = 1'b0;
   bit sample_before = 1'b0;
   bit sampled_high = 1'b0;
   int count_edges = 0;
+  bit count_waiting = 1'b0;
+  int held_edges = 0;
   int wake_edges = 0;
   bit released = 1'b0;
   int since_release = 0;
@@ -90,13 +97,19 @@ module sequencer_tb;
     bit run_before;
     bit done_before;
     bit samples_high;
-    brown_before = model_brown();
-    done_before  = count_done();
-    run_before   = edges >= 2 && !brown_before;
-    samples_high = sample_now && sample_before;
+    bit waiting_before;
+    brown_before   = model_brown();
+    done_before    = count_done();
+    run_before     = edges >= 2 && !brown_before;
+    samples_high   = sample_now && sample_before;
+    waiting_before = count_waiting;
+    count_waiting  = por === 1'b0 && edges >= 2 && !sampled_high && !sample_now;
     if (por === 1'b0) begin
       if (brown_before) begin
         count_edges = 0;
+        held_edges  = 0;
+      end else if (!done_before && waiting_before) begin
+        held_edges++;
       end else if (!done_before) begin
         count_edges++;
         if (count_done()) count_end_time = $realtime;
@@ -126,7 +139,11 @@ module sequencer_tb;
   end
 
   always @(en or por) begin
-    if (por !== 1'b0) count_edges = 0;
+    if (por !== 1'b0) begin
+      count_edges   = 0;
+      count_waiting = 1'b0;
+      held_edges    = 0;
+    end
     if (cleared()) begin
       edges         = 0;
       sample_now    = 1'b0;
@@ -205,14 +222,28 @@ module sequencer_tb;
     if (seen != wanted) fail($sformatf("%s on edge %0d, expected edge %0d", what, seen, wanted));
   endtask
 
-  // release edge of a wake starting now, counted from its first clock edge
-  function automatic int release_edge_now();
+  // Release edge of a wake starting now, counted from its first clock edge, with
+  // supply_good first sampled high on edge good_edge. The count is held on edge 1 if it is
+  // held now, and on edges 4 to good_edge + 1.
+  function automatic int release_edge_now(input int good_edge);
+    int remaining;
     int count_end;
-    count_end = count_done() ? 0 : POWER_UP_CYCLES - count_edges + 1;
-    return count_end > RELEASE_EDGE ? count_end : RELEASE_EDGE;
+    int release_edge;
+    remaining = count_done() ? 0 : POWER_UP_CYCLES - count_edges;
+    count_end = 0;
+    while (remaining > 0) begin
+      count_end++;
+      if (!(count_end == 1 && count_waiting) && !(count_end >= 4 && count_end <= good_edge + 1)) remaining--;
+    end
+    release_edge = RELEASE_EDGE;
+    if (count_end + 1 > release_edge) release_edge = count_end + 1;
+    if (good_edge + 2 > release_edge) release_edge = good_edge + 2;
+    return release_edge;
   endfunction
 
   // clock edges, counted from the start of the wake, on which each output moves
+  int wake_ready_edge;
+
   task automatic expect_wake(input int release_edge);
     int bias_en_edge;
     int out_en_edge;
@@ -266,6 +297,7 @@ module sequencer_tb;
     expect_step("boost_full rose", full_on_edge, release_edge);
     expect_step("boost_full fell", full_off_edge, release_edge + BOOST_FULL_CYCLES);
     expect_step("ready rose", ready_edge, release_edge + BOOST_CYCLES);
+    wake_ready_edge = ready_edge;
   endtask
 
   task automatic expect_power_down();
@@ -292,7 +324,7 @@ module sequencer_tb;
     int release_edge;
     at_phase(phase);
     en = 1'b1;
-    release_edge = release_edge_now();
+    release_edge = release_edge_now(MONITOR_EDGE);
     expect_wake(release_edge);
     after_edges(2, 0.4);
     en = 1'b0;
@@ -332,6 +364,25 @@ module sequencer_tb;
         break;
       end
     end
+  endtask
+
+  // A wake that waited for the count ends within 400 us of the count's end, counted both
+  // from the end and from where the end would be without the held edges.
+  task automatic expect_late_ready(input int ready_edge);
+    realtime ready_time;
+    realtime unheld_end;
+    string   edge_word;
+    edge_word  = "edges";
+    if (held_edges == 1) edge_word = "edge";
+    ready_time = $realtime - SETTLE;
+    unheld_end = count_end_time - held_edges * PERIOD;
+    checks++;
+    if (ready_edge < 0) fail("ready did not rise");
+    else if (ready_time < count_end_time || ready_time - unheld_end > LATE_WAKE_LIMIT)
+      fail($sformatf("ready rose %0.1f us after the count's end, %0d edges held",
+                     (ready_time - count_end_time) / 1000.0, held_edges));
+    else $display("%-56s ready %0.1f us after the count's end, %0.1f us after its unheld end (%0d %s held)", "",
+                  (ready_time - count_end_time) / 1000.0, (ready_time - unheld_end) / 1000.0, held_edges, edge_word);
   endtask
 
   real phases [5] = '{0.001, 0.25, 0.5, 0.75, 0.999};
@@ -388,31 +439,96 @@ module sequencer_tb;
       #(5.0e6 - 0.3 * PERIOD + phases[index] * PERIOD);
       en = 1'b1;
       expect_wake(RELEASE_EDGE);
+      $display("%-56s ready on edge %0d after EN", "", wake_ready_edge);
       after_edges(2, 0.5);
       en = 1'b0;
       after_edges(2, 0.5);
     end
     end_case();
 
-    // 1 ms after the release the wake waits for the count, and ends within 400 us of it
+    // 1 ms after the release the wake waits for the count, which holds while the monitor
+    // starts, and ends within 400 us of it
     begin_case("EN raised 1 ms after the por release");
     foreach (phases[index]) begin
       int ready_edge;
-      realtime ready_time;
       por_pulse(0.3, 2.0);
       #(1.0e6 - 0.3 * PERIOD + phases[index] * PERIOD);
       en = 1'b1;
       edges_to_ready(POWER_UP_CYCLES + 20, ready_edge);
-      ready_time = $realtime - SETTLE;
-      checks++;
-      if (ready_edge < 0) fail("ready did not rise");
-      else if (ready_time - count_end_time > LATE_WAKE_LIMIT || ready_time < count_end_time)
-        fail($sformatf("ready rose %0.1f us after the count's end", (ready_time - count_end_time) / 1000.0));
-      else $display("%-56s ready %0.1f us after the count's end", "", (ready_time - count_end_time) / 1000.0);
+      expect_late_ready(ready_edge);
       after_edges(1, 0.5);
       en = 1'b0;
       after_edges(2, 0.5);
     end
+    end_case();
+
+    // as above, with supply_good rising in the period after bias_en
+    begin_case("EN raised 1 ms after the por release, early supply_good");
+    monitor_on  = 1'b0;
+    manual_good = 1'b0;
+    foreach (phases[index]) begin
+      int ready_edge;
+      por_pulse(0.3, 2.0);
+      #(1.0e6 - 0.3 * PERIOD + phases[index] * PERIOD);
+      en = 1'b1;
+      after_edges(2, phases[4 - index]);
+      manual_good = 1'b1;
+      edges_to_ready(POWER_UP_CYCLES + 20, ready_edge);
+      expect_late_ready(ready_edge);
+      after_edges(1, 0.5);
+      en = 1'b0;
+      manual_good = 1'b0;
+      after_edges(2, 0.5);
+    end
+    monitor_on = 1'b1;
+    end_case();
+
+    // Supply sag: por releases with EN high and VDD still below the monitor's trip, and
+    // supply_good rises 3 ms later. READY must wait for 128 high samples. The first two
+    // trials start from power-down, the others from a brown-out after READY.
+    begin_case("por released with EN high and supply_good low");
+    monitor_on  = 1'b0;
+    manual_good = 1'b0;
+    for (int trial = 0; trial < 4; trial++) begin
+      int ready_edge;
+      if (trial < 2) begin
+        at_phase(0.4);
+        por = 1'b1;
+        at_phase(0.2 + 0.5 * trial);
+        en = 1'b1;
+        after_edges(20, 0.1 + 0.8 * trial);
+        por = 1'b0;
+      end else begin
+        at_phase(0.5);
+        en = 1'b1;
+        manual_good = 1'b1;
+        expect_wake(RELEASE_EDGE);
+        after_edges(3, 0.3);
+        manual_good = 1'b0;
+        after_edges(10, 0.6);
+        por = 1'b1;
+        after_edges(trial == 2 ? 1 : 30, 0.8 - 0.7 * (trial - 2));
+        por = 1'b0;
+      end
+      #(3.0e6 + 0.25 * trial * PERIOD);
+      checks++;
+      if (ready !== 1'b0 || preset !== 1'b1 || bias_en !== 1'b1)
+        fail($sformatf("outputs %b before supply_good rose", outputs()));
+      manual_good = 1'b1;
+      edges_to_ready(POWER_UP_CYCLES + 20, ready_edge);
+      checks++;
+      if (ready_edge < 0) fail("ready did not rise after supply_good");
+      else if (ready_edge <= POWER_UP_CYCLES) fail($sformatf("ready rose on high sample %0d", ready_edge));
+      else if ((ready_edge - POWER_UP_CYCLES) * PERIOD > LATE_WAKE_LIMIT)
+        fail($sformatf("ready rose %0.1f us after the count", (ready_edge - POWER_UP_CYCLES) * PERIOD / 1000.0));
+      else $display("%-56s ready on high sample %0d, %0.1f us after the %0dth", "", ready_edge,
+                    (ready_edge - POWER_UP_CYCLES) * PERIOD / 1000.0, POWER_UP_CYCLES);
+      after_edges(2, 0.5);
+      en = 1'b0;
+      manual_good = 1'b0;
+      after_edges(3, 0.5);
+    end
+    monitor_on = 1'b1;
     end_case();
 
     // EN rising late in the count: the release still waits for the wake's own edge 7
@@ -423,6 +539,8 @@ module sequencer_tb;
       after_edges(POWER_UP_CYCLES - late_steps[index], phases[index % 5]);
       en = 1'b1;
       release_edge = late_steps[index] + 1 > RELEASE_EDGE ? late_steps[index] + 1 : RELEASE_EDGE;
+      // a count with more than three edges left runs into the hold on edges 4 and 5
+      if (late_steps[index] > 3) release_edge = late_steps[index] + 1 + MONITOR_HOLD;
       expect_wake(release_edge);
       after_edges(1, 0.5);
       en = 1'b0;
@@ -436,7 +554,7 @@ module sequencer_tb;
       por_pulse(0.2, 1.5);
       after_edges(ramp_steps[index], phases[index % 5]);
       en = 1'b1;
-      expect_wake(POWER_UP_CYCLES - ramp_steps[index] + 1);
+      expect_wake(POWER_UP_CYCLES - ramp_steps[index] + 1 + MONITOR_HOLD);
       after_edges(1, 0.5);
       en = 1'b0;
       after_edges(2, 0.5);
@@ -457,11 +575,11 @@ module sequencer_tb;
       #((trial < 2 ? 0.3 : 2.3) * PERIOD);
       por = 1'b0;
       if (trial % 2 == 1) begin
-        expect_wake(POWER_UP_CYCLES + 1);
+        expect_wake(POWER_UP_CYCLES + 1 + MONITOR_HOLD);
       end else begin
         after_edges(100, 0.2);
         en = 1'b1;
-        expect_wake(POWER_UP_CYCLES - 100 + 1);
+        expect_wake(POWER_UP_CYCLES - 100 + 1 + MONITOR_HOLD);
       end
       after_edges(1, 0.5);
       en = 1'b0;
@@ -480,7 +598,7 @@ module sequencer_tb;
       en = 1'b0;
       #((index % 2 == 0 ? 0.45 : 3.5) * PERIOD);
       en = 1'b1;
-      expect_wake(release_edge_now());
+      expect_wake(release_edge_now(MONITOR_EDGE));
       after_edges(1, 0.5);
       en = 1'b0;
       after_edges(2, 0.5);
@@ -661,7 +779,7 @@ module sequencer_tb;
         #((trial == 2 ? 0.2 : 3.2) * PERIOD);
         por = 1'b0;
         supply_low = 1'b0;
-        expect_wake(POWER_UP_CYCLES + 1);
+        expect_wake(POWER_UP_CYCLES + 1 + MONITOR_HOLD);
         after_edges(1, 0.5);
         en = 1'b0;
         after_edges(2, 0.5);
@@ -751,7 +869,7 @@ module sequencer_tb;
       por = 1'b1;
       #((index % 2 == 0 ? 0.2 : 2.2) * PERIOD);
       por = 1'b0;
-      expect_wake(POWER_UP_CYCLES + 1);
+      expect_wake(POWER_UP_CYCLES + 1 + MONITOR_HOLD);
       after_edges(1, 0.5);
       en = 1'b0;
       after_edges(2, 0.5);
@@ -766,7 +884,7 @@ module sequencer_tb;
     por = 1'b1;
     after_edges(100, 0.9);
     por = 1'b0;
-    expect_wake(POWER_UP_CYCLES + 1);
+    expect_wake(POWER_UP_CYCLES + 1 + MONITOR_HOLD);
     after_edges(3, 0.6);
     en = 1'b0;
     after_edges(3, 0.5);
