@@ -51,12 +51,12 @@ C {devices/lab_pin.sym} 480 300 0 0 {name=l22 sig_type=std_logic lab=HOLDB}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l23 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {holds m at vref while open} 560 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MDN L=0.5 W=1.4 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.2071 nrs=0.2071 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MDN L=0.5 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.2231 nrs=0.2231 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l25 sig_type=std_logic lab=PRESETB}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l26 sig_type=std_logic lab=FG}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l27 sig_type=std_logic lab=PRESETB}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {dummy of msn1, gate on fg so that no n+ leaks there; 1.4 um with mdp nulls the release charge over corners} 960 250 0 0 0.2 0.2 {}
+T {dummy of msn1, gate on fg so that no n+ leaks there; 1.3 um with mdp keeps the release step within 2 mV from ss_cold to ff_hot} 960 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 300 0 0 {name=MDP L=0.5 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l29 sig_type=std_logic lab=PRESET}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l30 sig_type=std_logic lab=FG}

@@ -162,7 +162,11 @@ POR high clears every output at once; supply_good low (brown-out, below)
 clears every output but bias_en.
 
 Count rule: the sequencer counts 128 cycles of CLK (3.9 ms) from every por
-release and from the end of every brown-out, whatever EN does. A wake that
+release and from the end of every brown-out. With EN low the count runs
+whatever the supply does. With EN high it is held until supply_good has
+been sampled high once since the clear, so after a sag deep enough to
+assert POR the count starts when the supply is back above the monitor's
+rising trip, not at the por release. A wake that
 starts after the count takes the times of the table below, however long
 after the power-up it comes. A wake that starts during the count holds the
 preset until the count has finished and the wake's own edges up to the

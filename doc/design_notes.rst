@@ -430,20 +430,74 @@ deck). The filter lowers the load that C1 puts on OUT with the preset
 closed, and the preset loop's margin at ss, 1.62 V, 0 C with low passives
 rose from 40.2 to 45.9 deg.
 
-Switching ripple (open)
------------------------
-With the filter, 20 mV peak on IN leaves 0.33 to 0.44 of itself on FG at
-100 kHz, 0.18 to 0.26 at 200 kHz, 0.07 to 0.11 at 500 kHz and about 0.02
-at 2 MHz (ac runs at the four corners). Trial transients with a 1 kHz tone
-of 2 mV moved OUT's mean by about +2 mV at 500 kHz at tt, and at 200 kHz by
-+4.9 mV at tt and +8.8 mV at ff_hot after 10 ms, still rising (from OUT's
-value without ripple). Rectification goes with the square of the ripple on
-FG, so 200 kHz, where the loop no longer helps and the filter has only
-begun to act, is the worst case. The pole cannot move lower without
-taking the upper edge below 10 kHz at ss_cold. A second RC section, which
-keeps the in-band phase and cuts 200 kHz further, or the balance loop,
-which returns the rectified current, is needed; the ``switching_ripple``
-row stays listed.
+Switching ripple
+----------------
+With the single-section filter, 20 mV peak on IN left 0.33 to 0.44 of
+itself on FG at 100 kHz, 0.18 to 0.26 at 200 kHz, 0.07 to 0.11 at 500 kHz
+and about 0.02 at 2 MHz (ac runs at the four corners). Trial transients
+with a 1 kHz tone of 2 mV moved OUT's mean by about +2 mV at 500 kHz at tt,
+and at 200 kHz by +4.9 mV at tt and +8.8 mV at ff_hot after 10 ms, still
+rising (from OUT's value without ripple). Rectification goes with the
+square of the ripple on FG, so 200 kHz, where the loop no longer helps and
+the filter has only begun to act, is the worst case. On the settled record
+the row missed at ss_hot (+5.32 mV in the CI run at head f483842, +5.02 mV
+in a development run on the merged extraction), and the single pole could
+not move lower without taking the upper edge below 10 kHz at ss_cold.
+
+Above the band FG is no virtual ground, so C1 loads the filter's output
+with under 1 pF there, but with its full 4 pF in band. A second RC section
+uses this: most of the shunt sits on a middle node behind the first
+resistor, and a smaller shunt beside C1 behind the second, so the in-band
+loss, which sets the upper edge, stays where it was while 200 kHz meets two
+poles. Trial ac runs on the extraction (filter built from kit devices in
+the deck; upper edge at ss_cold, FG/IN at 200 kHz at ss_cold, preset
+margin at the crossing ss, 1.62 V, 0 C, passives low) compared the
+candidates, with R in um of the 0.35 um snake and C in 20 by 20 um MIM
+units:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - Upper edge
+     - FG/IN, 200 kHz
+     - Preset margin
+   * - one section, 300 um, 10 units (drawn before)
+     - 10.49 kHz
+     - 0.189
+     - 45.8 deg
+   * - one section, 200 um, 20 units
+     - 10.58 kHz
+     - 0.153
+     - 43.4 deg
+   * - one section, 150 um, 30 units
+     - 10.60 kHz
+     - 0.139
+     - 42.4 deg
+   * - 150 um, 14 units, then 150 um, 4 units
+     - 10.57 kHz
+     - 0.165
+     - 47.8 deg
+   * - 130 um, 14 units, then 170 um, 6 units (drawn)
+     - 10.50 kHz
+     - 0.145
+     - 47.0 deg
+   * - 140 um, 12 units, then 160 um, 8 units
+     - 10.35 kHz
+     - 0.130
+     - 46.0 deg
+
+A larger single shunt cuts the ripple as well, but it loads C1 harder
+while the preset is closed and takes the preset loop's margin at that
+crossing below 45 deg. The two-section filter raises the margin instead,
+because the second resistor parts C1 from the large shunt. The drawn
+filter keeps the total resistance, and so the in-band noise, of the single
+section and doubles the MIM area (input_filter 11,118 um2, from 5,373). On
+the drawn filter the ``switching_ripple`` bench at ss_hot gives +3.26 mV at
+code 01 and +8.25 mV at code 00 (from +5.02 and +12.35 mV with the single
+section, development runs on the merged extraction), and the ``ac`` bench
+gives an upper edge of 10.49 kHz at ss_cold. Code 00 still misses, because
+the pair's conductance halves there; the balance loop is the planned mend.
 
 Boost ending in steps
 ---------------------
@@ -553,6 +607,16 @@ core gave -1.57, -1.88, -1.44 and +0.69 mV at code 01 and -1.52, -1.92,
 and +2.62 mV at ss_cold. Its ``ac`` rows and the ripple at tt and ss_hot
 were not run.
 
+With the two-section input filter (above) the drawn core at 1.4 um gave
+-2.08 mV at ss_cold and ``wake_ripple`` +4.76 mV at ff_hot, and at 1.2 um
+-1.80 mV and +5.16 mV, over the row's limit. At 1.3 um it gives -1.73,
+-1.94 and +0.27 mV at tt, ss_cold and ff_hot (code 00: -1.69, -1.88 and
++0.28 mV), with ``wake_ripple`` at +4.96 mV at ff_hot and +2.74 mV at
+ss_cold (development runs, extraction). Both are met, with margins of
+0.06 mV on the step at ss_cold and 0.04 mV on the ripple at ff_hot, so MDN
+is now 1.3 um, and a later change to the preset or the release must rerun
+both at those corners.
+
 Sequencer: power-on flag after a por release
 --------------------------------------------
 Set by por and cleared on EN's rising edge, the flag was lost when EN rose
@@ -628,6 +692,23 @@ fall (at most 31 us later, 0 to 22.9 us in the testbench) and the clear
 ends on a clock edge, on which every wake flop loads its cleared value.
 bias_en stays on EN and por alone. The release of this internal clear is
 timed as a removal check in the flow and met without an exception.
+
+The first ``make sag`` run at tt showed a gap in this rule: the por cell
+asserted during the sag and released near 1.40 V on the way back, the count
+ran out while VDD was still below the monitor's rising trip, and READY rose
+455 us after supply_good returned instead of a count after it. While the
+wake is enabled and no supply sample has been high since the clear, the
+count is now held, so it starts from the first high sample. The hold goes
+through a flop of its own (supply_wait, loaded from en_sync, trusted and
+good_now) rather than gating the counter with those signals directly: EN
+low clears them asynchronously, and a counter switched from held to
+counting near an edge could load a mix of two counts. The flop alone can go
+metastable and has a whole period to settle, at the cost of one edge of
+delay at each end of the hold. In the testbench, por released with EN high
+and supply_good rising 3 ms later gives READY on the 133rd high sample; a
+wake 1 ms after the por release still reaches READY 183.1 us after the
+count's end, and a wake 5 ms after it on edge 12. The flow closes with
+24411 ns setup and 0.111 ns hold slack and no route violation (87 cells).
 
 In Icarus the power-up count starts unknown when por never asserts, and the
 preset is then held, so the reset test's case with por held low no longer

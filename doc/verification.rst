@@ -12,6 +12,20 @@ through 1 kohm, load OUT with 5 pF and 1 Mohm to mid-supply, set trim code
 01 and drive the enable, preset and boost nets through the kit's standard
 cells on their own supply VDDD. gmin is 1e-15 S.
 
+The extraction that the benches simulate is the one ``signoff extract``
+writes from ``signoff/core.toml``, which signs off on Magic's own, with
+parallel transistors merged by ``punlow/merge_parallel.py`` (Makefile
+target ``extracted``). Magic gives each unit of an array a device of its
+own, 630 transistors in the core, 400 of them adaptation replicas, and
+ngspice spends most of a transient evaluating them. Units with the same
+model, gate, bulk, sizes and pair of source and drain nets become one
+device with ``m`` and the kit's ``mult`` set to their number, so the
+mismatch of a merged group is drawn for its whole area, and the 50
+dummies whose four terminals sit on one net are dropped. The core falls
+to 85 transistors and every wiring capacitance is kept. A 20 ms record of
+the ``thd`` deck at tt gave the same OUT within 0.1 uV in 14 s instead of
+72 s, and the ``ac`` bench's figures agreed to the printed digits.
+
 ``signoff run signoff/core.toml`` checks the drawn core, bias, por cell,
 input filter and supply monitor
 with the kit's KLayout deck and Magic's full rules, runs LVS against their

@@ -54,7 +54,7 @@ set swn_w 1.68
 set swp_w 3.36
 set swn_tie_w 0.42
 set swp_tie_w 0.84
-set dumn_w 1.4
+set dumn_w 1.3
 set dump_w 1.68
 set balance_w 0.42
 
