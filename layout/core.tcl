@@ -270,14 +270,7 @@ proc abba {type w l fingers src da ga sa db gb sb dummy} {
 # about 0.36 um off the snake at each bend, which the segments make up. Segment lengths
 # on an even multiple of 5 nm came out a further 0.66 um short, so an odd one is used.
 set rz_seg_l [expr {floor(($rz_l + 0.364 * ($rz_segments - 1)) / $rz_segments * 100.0) / 100.0 + 0.005}]
-set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-dict set params l $rz_seg_l
-dict set params nx $rz_segments
-dict set params snake 1
-dict set params guard 0
-set params [sky130::sky130_fd_pr__res_high_po_0p35_check $params]
-box 0 0 0 0
-sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+draw_snake $rz_seg_l $rz_segments
 select top cell
 lassign [box values] bx0 by0 bx1 by1
 box [expr {$bx0 / 200.0}]um [expr {$by0 / 200.0}]um [expr {$bx1 / 200.0}]um [expr {$by1 / 200.0}]um

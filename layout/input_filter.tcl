@@ -35,14 +35,7 @@ set snake_loss 3.42
 proc snake {r_l segments x y} {
     global snake_loss
     set seg_l [expr {floor(($r_l + $snake_loss) / $segments * 100.0) / 100.0 + 0.005}]
-    set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-    dict set params l $seg_l
-    dict set params nx $segments
-    dict set params snake 1
-    dict set params guard 0
-    set params [sky130::sky130_fd_pr__res_high_po_0p35_check $params]
-    box 0 0 0 0
-    sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+    draw_snake $seg_l $segments
     # the first snake is alone in the cell; a later one is told apart from those already
     # moved by its x range, as wide as the first with the same number of segments
     global snake_width

@@ -131,3 +131,15 @@ proc write_cell {name} {
     }
     quit -noprompt
 }
+
+# high-resistance poly snake, drawn at the origin
+proc draw_snake {seg_l segments} {
+    set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set params l $seg_l
+    dict set params nx $segments
+    dict set params snake 1
+    dict set params guard 0
+    set params [sky130::sky130_fd_pr__res_high_po_0p35_check $params]
+    box 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+}
