@@ -79,13 +79,18 @@ VSS and POR are labelled on metal3 and the cell has one substrate ground.
 Input filter
 ------------
 
-The input filter is drawn in ``layout/input_filter.tcl`` and is 121.0 um by
-44.4 um. The series resistor is a res_high_po snake of eight 37.8 um
-segments (300 um in all) whose heads both sit at its bottom, and the shunt
-capacitor is ten 20 by 20 um cap_mim_m3_1 units on one metal3 plate at VSS,
-their top plates joined on metal4 to the resistor's INF head. A substrate
-tie under the plate's left edge is the cell's one ground. IN, INF and VSS
-are labelled on metal3.
+The input filter is drawn in ``layout/input_filter.tcl`` and is 237.5 um by
+46.8 um (11,118 um2). Its two series resistors are res_high_po snakes of
+four segments each, 33.355 um for the first (130 um) and 43.355 um for the
+second (170 um), drawn side by side with both heads of each at its bottom,
+where the two MID heads are joined on metal1. The shunt capacitors are 20
+by 20 um cap_mim_m3_1 units in two arrays of two rows, seven columns on MID
+to the right of the resistors and three on INF to their left, each on a
+metal3 plate at VSS with its top plates joined on metal4 to its node's pad.
+A metal3 strap along the top edge joins the two plates, and a substrate tie
+under the INF plate's left edge is the cell's one ground. Extraction reads a
+four-segment snake 3.42 um shorter than its segments, which the script
+adds back. IN, INF and VSS are labelled on metal3.
 
 The preset switch's dummies have their gates on FG and their diffusions on
 the opposite control, and a minimum lvt pfet with both diffusions on FG

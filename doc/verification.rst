@@ -326,10 +326,11 @@ Crossings
 ---------
 
 ``make crossings`` runs the ac, stability, startup, powerdown, thd, wake and
-por benches at six crossings of the specification's ranges that the locked
-corners leave out (``tests/cases/crossings.toml``), on the drawn core, bias
-and por cell. The last run gave these worst figures; rows that it missed
-are in bold and listed in ``signoff/pending`` under ``crossings``:
+por benches at five crossings of the specification's ranges that the locked
+corners leave out (``tests/cases/crossings.toml``), on the drawn core, bias,
+por cell, input filter and supply monitor. Its last run, at commit cd8d655
+(the two-section input filter, MDN at 1.3 um and the count hold), met all
+100 rows; the worst figures were:
 
 .. list-table::
    :header-rows: 1
@@ -338,43 +339,48 @@ are in bold and listed in ``signoff/pending`` under ``crossings``:
      - Worst
      - Crossing
    * - Upper -3 dB edge
-     - 12.46 kHz
+     - 10.27 kHz
      - ff, 1.98 V, 70 C, passives high
    * - Lower -3 dB edge, code 01
-     - 53.8 Hz
+     - 53.9 Hz
      - ss, 1.62 V, 0 C, passives low
    * - Phase margin, gain 10
-     - 86.9 deg
+     - 92.3 deg
      - ss, 1.62 V, 0 C, passives low
-   * - **Preset phase margin**
-     - **40.2 deg, limit 45 deg**
+   * - Preset phase margin
+     - 47.1 deg
      - ss, 1.62 V, 0 C, passives low
    * - Power-down current
-     - 5.69 nA
+     - 5.03 nA
      - ff, 1.98 V, 70 C, passives high
    * - THD
      - 0.18 %
-     - ss, 1.98 V, 0 C
+     - ss, 1.98 V, 0 C, passives high
    * - OUT's mean in the THD run
-     - +95.8 mV
+     - -27.6 mV
      - ff, 1.98 V, 70 C, passives high
-   * - **Bias start-up**
-     - **61.1 us, limit 60 us**
+   * - Bias start-up
+     - 42.2 us
+     - ss, 1.98 V, 0 C, passives high
+   * - Wake-up, codes 01 and 00
+     - 365.7 us, OUT within 1.10 mV of its settled value at READY
+     - every crossing
+   * - OUT's peak from EN to READY
+     - 45.9 mV
+     - ss, 1.62 V, 0 C, passives low
+   * - OUT - VREF at the operating point, every code
+     - -0.89 mV
      - ff, 1.98 V, 70 C, passives high
-   * - **Wake-up**
-     - **627.8 us at ss, 1.62 V, 70 C and 606.7 us at ff, 1.98 V, 70 C,
-       passives high, limit 400 us**
-     - READY at 365.7 us at every crossing, but at 70 C the leakage on FG
-       moves OUT's settled value 6.8 to 9.1 mV from the value held by the
-       preset, and OUT is still 5.4 and 5.2 mV off at READY
-   * - **OUT - VREF at the operating point**
-     - **+5.09 mV at ss, 1.62 V, 70 C and +5.69 mV at ff, 1.98 V, 70 C,
-       passives high, limit 5 mV**
-     - the same leakage on FG against the pair's conductance
+   * - Net leakage into FG
+     - 36.1 fA
+     - ff, 1.62 V, 70 C, passives low
    * - POR release, hysteresis, current
-     - 1.480 V, 127 mV, 1.61 nA
-     - ss, 1.98 V, 0 C; ss, 1.62 V, 70 C; ff, 1.62 V, 70 C
+     - 1.480 V, 137 mV, 1.61 nA
+     - ss, 1.98 V, 0 C; ff, 1.62 V, 70 C; ff at 70 C
 
-The misses at 70 C share one cause, the junction leakage on FG, which the
-locked ff_hot corner shows too but with more pair current to carry it. They
-have not been mended.
+The release step, which is not a row, is -3.65 mV at ss, 1.98 V, 0 C with
+high passives, outside the plan's 2 mV budget, and within 0.8 mV at the
+other crossings. The preset switch's gate swing, and with it the charge
+that its FG side leaves on FG, grows with VDD, which the dummies sized at
+the locked corners (1.62 and 1.98 V at the ends of the process range) do
+not follow at the slow process and high supply.
