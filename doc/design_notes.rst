@@ -492,12 +492,46 @@ while the preset is closed and takes the preset loop's margin at that
 crossing below 45 deg. The two-section filter raises the margin instead,
 because the second resistor parts C1 from the large shunt. The drawn
 filter keeps the total resistance, and so the in-band noise, of the single
-section and doubles the MIM area (input_filter 11,118 um2, from 5,373). On
-the drawn filter the ``switching_ripple`` bench at ss_hot gives +3.26 mV at
-code 01 and +8.25 mV at code 00 (from +5.02 and +12.35 mV with the single
-section, development runs on the merged extraction), and the ``ac`` bench
-gives an upper edge of 10.49 kHz at ss_cold. Code 00 still misses, because
-the pair's conductance halves there; the balance loop is the planned mend.
+section and doubles the MIM area (input_filter 11,118 um2, from 5,373). The ``ac``
+bench gives an upper edge of 10.49 kHz at ss_cold with the drawn filter.
+
+The shift did not fall everywhere with the ripple on FG. The
+``switching_ripple`` bench (development runs on the merged extraction, MDN
+at 1.3 um for tt) gave, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - tt, 01
+     - tt, 00
+     - ss_cold, 01
+     - ss_hot, 01
+     - ss_hot, 00
+     - ff_hot, 01
+   * - one section
+     - +2.98
+     - +5.43
+     - +3.91 (CI)
+     - +5.02
+     - +12.35
+     - +2.35 (CI)
+   * - two sections
+     - +4.11
+     - +9.16
+     - +2.83
+     - +3.26
+     - +8.25
+     - +3.85
+
+The worst case at code 01 fell from +5.02 to +4.11 mV and the row is met at
+every corner, but at tt and ff_hot the shift grew while FG's ripple fell,
+so it is not the pair's rectification of FG's ripple alone. The sweep from
+30 to 50 kHz moves OUT the other way (below), which suggests a second
+rectifying path of the opposite sign that the filter weakens more than the
+first; it was not traced to a node. Code 00 still misses (worst +9.16 mV at
+tt), because the pair's conductance halves there; the balance loop, which
+returns the rectified current whatever its path, is the planned mend.
 
 Boost ending in steps
 ---------------------
