@@ -45,6 +45,9 @@ build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice
 
 build/extracted/core.spice: build/xschem/core.spice
 
+# kept, so that make does not extract again on the next run
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
 build/merged/%.spice: build/extracted/%.spice punlow/merge_parallel.py
 	@mkdir -p build/merged
 	$(PYTHON) -m punlow.merge_parallel $< $@

@@ -527,10 +527,11 @@ of the transistors.
 Sequencer leakage
 -----------------
 
-The sequencer and the six interface cells sit on VDDD. Their leakage,
-summed from the kit's Liberty by ``make leakage`` over the 49 cells that
-Yosys maps the sequencer to and the six interface cells, is 0.25 nW at tt,
-25 C, 1.80 V and 737 nW at ff, 100 C, 1.95 V. The kit has no Liberty at
+The sequencer and the 14 interface cells sit on VDDD. Their leakage,
+summed from the kit's Liberty by ``make leakage`` over the 87 cells that
+Yosys maps the sequencer to and the 14 interface cells (eight buf_1, five
+inv_1 and one and2_1), is 0.46 nW at tt, 25 C, 1.80 V and 1,376 nW at ff,
+100 C, 1.95 V. The kit has no Liberty at
 70 C, so the second figure bounds the ff_hot corner from above.
 
 The sequencer's routed layout (``make flow``, OpenROAD on sky130hd, 80 by

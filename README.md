@@ -18,11 +18,11 @@ for the last two) so that OUT forgets the ripple held at release, and then
 raises READY. A power-on clear holds the sequencer cleared while VDD ramps,
 and the sequencer counts 128 cycles from every release before a preset may
 end. A supply monitor fed from the bias clears the wake when VDD falls
-below about 1.44 V while EN is high. A poly resistor and an 8 pF shunt
-capacitor ahead of C1 keep switching ripple on IN off FG. The core, the
-input filter, the bias, the power-on clear and the supply monitor are drawn
-in Magic; `signoff run signoff/core.toml` gives their areas as 53,849,
-5,373, 13,427, 3,579 and 2,180 um2.
+below about 1.44 V while EN is high. Two RC sections of poly resistor and
+MIM shunt (11 pF, then 5 pF beside C1) ahead of C1 keep switching ripple on
+IN off FG. The core, the input filter, the bias, the power-on clear and the
+supply monitor are drawn in Magic; `signoff run signoff/core.toml` gives
+their areas as 53,849, 11,118, 13,427, 3,579 and 2,180 um2.
 
 ```
                  C1 (20 units)         C2 (2 units)
@@ -165,7 +165,7 @@ preset switch's on-resistance, `make power-up-late-en` the whole circuit
 with EN following VDDD from 9 ms of a 10 ms supply ramp, `make sag` the whole circuit through a sag of
 VDD from 1.8 V to 1.0 V over 50 ms and back at tt and ss_cold, `make switching-sweep` the
 switching-ripple bench from 30 kHz to 2 MHz at tt and ff_hot, `make crossings` runs the block benches at
-six crossings of the ranges, and `make leakage` sums the sequencer's
+five crossings of the ranges, and `make leakage` sums the sequencer's
 leakage from the kit's Liberty.
 
 Python packages come from requirements.txt (numpy, scipy, matplotlib, pytest).
