@@ -207,11 +207,12 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - 20 mV of 500 kHz ripple on IN put 33 mV peak to peak on FG and ran
        OUT's mean to the rail.
      - high
-     - A res_high_po snake in series with IN and 8 pF of MIM from C1's
-       bottom plate to VSS (cell ``input_filter``), pole near 41 kHz at
-       ss_cold. With records run until they settle, code 01 misses at
-       ss_hot (+5.32 mV) and code 00 at tt (+5.40 mV), so both rows are
-       listed (R30).
+     - Two RC sections of res_high_po snake and MIM shunt ahead of C1
+       (cell ``input_filter``: 130 um and 11 pF, then 170 um and 5 pF
+       beside C1), with the single section's in-band loss, so the upper
+       edge keeps 10.5 kHz at ss_cold. With records run until they settle,
+       code 01 is met at every corner (worst +4.11 mV at tt) and code 00
+       misses (worst +9.16 mV at tt) and is listed (R30).
      - ``switching_ripple`` bench, 20 mV of 200 kHz with a 1 kHz tone, at
        codes 01 and 00, every corner, each record run until OUT's mean
        settles; row ``switching_ripple``; ``make switching-sweep`` from
@@ -281,9 +282,11 @@ that shows them. Open rows are listed in ``signoff/pending``.
        ff_hot.
      - high
      - The preset dummies resized against the release charge over corners
-       and FG's and OUTF's tracks kept away from the preset controls
-       (design notes); the release step is printed and judged against the
-       2 mV budget.
+       (MDN 1.3 um, MDP 1.68 um) and FG's and OUTF's tracks kept away from
+       the preset controls (design notes). The release step is printed and
+       is within the 2 mV budget at the four locked corners (worst -1.94 mV
+       at ss_cold) but not at the crossing ss, 1.98 V, 0 C (-3.65 mV), so
+       it stays listed.
      - ``wake`` bench: the release step (``release_step_mv``), the
        errors at release, at READY and 2 ms later, at codes 01 and 00,
        every corner; row ``wake_ripple``.

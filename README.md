@@ -44,51 +44,52 @@ their areas as 53,849, 11,118, 13,427, 3,579 and 2,180 um2.
 ## Results
 
 Every figure below is from the CI run of `signoff run signoff/punlow.toml`
-(which `make test` runs) on the capacitance-only extraction of the drawn
-core, bias, por cell, input filter and supply monitor, with the kit's
-interface cells extracted from the kit's layout, at the four locked corners
-(tt; ss, 1.62 V, 0 C; ss, 1.62 V, 70 C; ff, 1.98 V, 70 C). That run had not
-finished the brown-out bench at ff_hot and the code 00 switching
-ripple at the ss corners when this table was written, and
-`signoff/pending` lists every row still open. `signoff run
-signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors in the kit's
-KLayout deck and Magic's full rules, an LVS match for every drawn cell, and
-the core's own gain row.
+(which `make test` runs) on a clean clone of commit 5dfc506, on the
+capacitance-only extraction of the drawn core, input filter, bias, por cell
+and supply monitor with parallel transistors merged (doc/verification.rst),
+with the kit's interface cells extracted from the kit's layout, at the four
+locked corners (tt; ss, 1.62 V, 0 C; ss, 1.62 V, 70 C; ff, 1.98 V, 70 C).
+The whole run took 22.5 minutes on 8 cores. `signoff/pending` lists every
+row still open. `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero
+DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match
+for every drawn cell, and the core's own gain row.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | Midband gain at 1 kHz | 19.5 to 20.5 dB | 19.93 | 19.92 | 19.93 | 19.93 | bench ac |
-| Upper -3 dB edge | at least 10 kHz | 13.19 kHz | 10.49 kHz | 11.00 kHz | 17.09 kHz | bench ac |
+| Upper -3 dB edge | at least 10 kHz | 13.19 kHz | 10.50 kHz | 11.00 kHz | 17.10 kHz | bench ac |
 | Lower -3 dB edge, code 01 | at most 100 Hz | 40.0 Hz | 30.7 Hz | 32.5 Hz | 54.3 Hz | bench ac |
 | Quiescent supply current, supply monitor included | at most 1.2 uA | 0.973 uA | | | | bench quiescent |
 | Power-down current, EN low | at most 20 nA | 0.095 nA | 0.006 nA | 0.46 nA | 5.03 nA | bench powerdown |
 | Wake-up time, codes 01 and 00 | at most 400 us | 365.7 us | 365.7 us | 365.7 us | 365.7 us | bench wake |
-| OUT's peak above VREF from EN to READY (project row) | at most 100 mV | 26.0 | 37.0 | 30.8 | 32.9 | bench wake |
+| OUT's peak above VREF from EN to READY (project row) | at most 100 mV | 26.2 | 36.2 | 30.8 | 33.2 | bench wake |
+| Release step, code 01 (plan's budget, listed) | within 2 mV | -1.73 | -1.94 | -1.53 | +0.27 | bench wake |
 | Wake 5 ms after a power-up with EN low (project row) | at most 400 us | 339.8 us | | | | bench power_up, tt |
-| THD, VDD - 0.3 V pp at 1 kHz | at most 1% | 0.14% | 0.17% | 0.15% | 0.17% | bench thd |
+| THD, VDD - 0.3 V pp at 1 kHz | at most 1% | 0.14% | 0.17% | 0.14% | 0.17% | bench thd |
 | Input noise, 100 Hz to 10 kHz (stretch) | at most 80 uVrms | 28.4 | 28.3 | 30.4 | 28.9 | bench noise |
-| Output offset, mean and 3 sigma of 30 samples (stretch) | within 20 mV | -3.09 to 1.96 mV | | | | bench offset |
+| Output offset, mean and 3 sigma of 30 samples (stretch) | within 20 mV | -2.99 to 1.82 mV | | | | bench offset |
 | Whole circuit, tone gain after wake | 19.5 to 20.5 dB | 19.90 | 19.88 | 19.89 | 19.89 | bench top |
-| Phase margin, gain 10 | at least 45 deg | 93.9 | 94.0 | 94.6 | 93.6 | bench stability |
-| Phase margin, preset closed | at least 45 deg | 59.3 | 56.9 | 59.1 | 57.9 | bench stability |
+| Phase margin, gain 10 | at least 45 deg | 94.0 | 94.1 | 94.7 | 93.7 | bench stability |
+| Phase margin, preset closed | at least 45 deg | 60.3 | 58.3 | 60.5 | 58.8 | bench stability |
 | Bias start-up | at most 60 us | 29.8 us | 26.3 us | 20.3 us | 27.0 us | bench startup |
 | Model against transistors, upper edge | at most 15% | 0.27 to 0.46% over the corners | | | | model and extraction, bench model |
 | Sequencer testbench failures / reset unknowns | 0 | 0 / 0 | | | | RTL in Icarus |
-| Sequencer setup / hold slack, 5% derate; route violations | at least 0 ns; 0 | 24411 / 0.106 ns; 0 | | | | routed, bench flow |
+| Sequencer setup / hold slack, 5% derate; route violations | at least 0 ns; 0 | 24411 / 0.111 ns; 0 | | | | routed, bench flow |
 | Preset switch R_on, largest (project row) | at most 80 kohm | 11.2 | 35.6 | 20.8 | 7.1 | core schematic, bench ron |
 | OUT - VREF at the operating point, code 01 (project row) | within 5 mV | -0.52 | -0.56 | -0.92 | -0.56 | bench ac |
 | Net leakage into FG (project row) | within 50 fA | 1.9 | 1.4 | 28.1 | 36.5 | bench ac |
 | Sequencer in d_cosim, edges and bit order (project row) | 0 errors | 0 | | | | bench cosim_order |
-| EN tied high, VDD from 0 V in 10 ms: OUT at READY minus settled (project row) | within 5 mV | +0.26 | +0.29 | +0.62 | +0.48 | bench power_up |
-| 2 mV of 10 kHz at release: OUT's mean at READY (project row) | within 5 mV | +0.39 | +2.68 | +3.83 | +4.79 | bench wake_ripple |
-| 20 mV of 200 kHz on IN: OUT's mean shift, code 01 (project row) | within 5 mV | +3.67 | +3.91 | **+5.32, not met** | +2.35 | bench switching_ripple |
-| The same at code 00 (project row) | within 5 mV | **+5.40, not met** | | | +4.63 | bench switching_ripple (ss corners still running) |
-| POR release / hysteresis / current (project rows) | 1.0 to 1.55 V / 50 mV / 2 nA | 1.400 V / 147 mV / 0.067 nA | 1.462 V / 373 mV / 0.008 nA | | | bench por |
-| Brown-out: READY low within 100 us of the trip, falls of 10 us to 10 ms (project row) | 0 misses | **1, not met** | **2, not met** | 0 | still running | bench brownout |
-| Supply monitor: falls of 10 us to 500 ms over 90 us (project row) | 0 | **4** | **4** | **2** | **2** | bench supply_monitor |
-| OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -34.2 | **+65.2** | -57.2 | **-148.5** | bench ripple |
+| EN tied high, VDD from 0 V in 10 ms: OUT at READY minus settled (project row) | within 5 mV | +0.28 | +0.32 | +0.63 | +0.49 | bench power_up |
+| 2 mV of 10 kHz at release: OUT's mean at READY (project row) | within 5 mV | +0.43 | +2.74 | +3.89 | +4.96 | bench wake_ripple |
+| 20 mV of 200 kHz on IN: OUT's mean shift, code 01 (project row) | within 5 mV | +4.11 | +2.83 | +3.26 | +3.85 | bench switching_ripple |
+| The same at code 00 (project row) | within 5 mV | **+9.16** | **+7.41** | **+8.25** | **+5.20** | bench switching_ripple |
+| POR release / hysteresis / current (project rows) | 1.0 to 1.55 V / 50 mV / 2 nA | 1.400 V / 147 mV / 0.067 nA | 1.462 V / 373 mV / 0.008 nA | 1.440 V / 127 mV / 0.41 nA | 1.477 V / 137 mV / 1.61 nA | bench por |
+| Brown-out: READY low within 100 us of the trip, falls of 10 us to 10 ms (project row) | 0 misses | **1** | **2** | 0 | 0 | bench brownout |
+| Supply monitor: falls of 10 us to 500 ms over 90 us (project row) | 0 | **4** | **4** | **2** | **1** | bench supply_monitor |
+| OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -29.6 | **+67.8** | -58.0 | **-149.7** | bench ripple |
 | OUT's walk at full swing, mean and 3 sigma of 8 samples (project row) | within 60 mV | **-482 to +520 mV, not met** | | | | make pair-walk, earlier revision |
 
+Figures in bold miss their limit and stand in `signoff/pending`.
 The preset switch's on-resistance is a DC figure, so it is taken from the
 switch's schematic inside the core netlist, which a capacitance-only
 extraction leaves unchanged. The datasheet (doc/datasheet.rst) has the
@@ -96,8 +97,8 @@ curves, the trim table, the wake conditions and the sequencer's leakage;
 doc/verification.rst describes the benches, doc/layout.rst the layout, and
 doc/design_notes.rst the failures met on the way.
 
-The rows still missed stand in `signoff/pending`; `make crossings` was not
-rerun on this revision (doc/verification.rst gives its last run).
+`make crossings` met every row at the five crossings on commit cd8d655
+(doc/verification.rst).
 The model's long records (supply ramp, lower edge against temperature, walk
 under mismatch) are in the datasheet with the runs that made them.
 
