@@ -826,6 +826,14 @@ monitor and its buffer alone (bench ``supply_monitor``, row
 for, and ``make sag`` runs a 50 ms sag on the whole circuit outside CI.
 The whole-circuit falls of 50 ms and 500 ms stay in ``signoff/pending``.
 
+With the parallel transistors of the extraction merged (verification), the
+same record advances about 10 ms a minute and the eight falls take about 9
+minutes at tt. The 50 ms falls to 1.0 V and to 1.3 V (122 ms with their
+counts and wakes) are now judged on the whole circuit as well, in a second
+deck (``brownout_slow``, row ``por_brownout_slow``) that runs beside the
+first. A 500 ms fall would still take about 50 minutes at every corner, so
+only those stay with the monitor's own bench.
+
 The sequencer samples supply_good on CLK's rising edges, which would spend
 up to 30.5 us of the 100 us on sampling. READY at the pin is therefore the
 sequencer's READY gated by the buffered supply_good in a kit AND gate, so

@@ -134,6 +134,10 @@ Benches
        READY was low before it, or is not low within 100 us of VDD
        crossing the falling trip; READY high again less than 128 cycles
        after VDD rises through the rising trip also counts
+   * - brownout_slow
+     - the figures of brownout
+     - as brownout, with falls of 50 ms to 1.0 V and to 1.3 V; both decks
+       share their measures (``benches/brownout_measure.inc``)
    * - supply_monitor
      - monitor_current_na, monitor_leakage_na, start_good_us,
        falling_trip_v, rising_trip_v, hysteresis_mv, monitor_misses,
