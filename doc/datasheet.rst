@@ -336,25 +336,26 @@ Conditions of the wake window
 -----------------------------
 
 The junctions on FG balance, so the net leakage into FG stays within 37 fA
-at every corner and OUT's settled value lies within 1.5 mV of the value that
-the preset holds at codes 01 and 00 (``wake`` bench, development runs on the
+at every corner and OUT's settled value lies within 1.9 mV of the value that
+the preset holds at codes 01 and 00 (``wake`` bench, CI run on the
 extraction); the wake takes 365.7 us at the four locked corners at both
-codes.
+codes, and OUT is within 1.0 mV of its settled value at READY.
 
 While the bias starts the preset holds OUT and FG at VREF and the output
 stage waits at its quiescent bias with MP's supply switched off. When the
 stage is enabled, OUT stays within 39 mV of VREF, and its highest value from
-EN to READY is 25.9 to 38.8 mV above VREF at the four locked corners (row
-``wake_peak``, development runs on the extraction). READY is low and the
-preset is closed throughout. The release moves OUT by -2.16 to -0.09 mV
-(mean 5 to 10 us after the release).
+EN to READY is 26.2 to 36.2 mV above VREF at the four locked corners (row
+``wake_peak``, CI run on the extraction). READY is low and the preset is
+closed throughout. The release moves OUT by -1.94 to +0.27 mV (mean 5 to
+10 us after the release, CI run) at the locked corners and by -3.65 mV at
+ss, 1.98 V, 0 C (``make crossings``).
 
 At release FG keeps C1 times IN's instantaneous ripple, and the boost cycles
 remove most of that before READY. With 2 mV peak of 10 kHz ripple on IN,
 peaking at release, OUT's mean over a ripple period at READY lies within 5
-mV of its settled mean at every locked corner: +0.26, +2.49, +3.63 and +4.48
-mV at tt, ss_cold, ss_hot and ff_hot (row ``wake_ripple``, development runs
-on the extraction). With 2 mV of 1 kHz ripple it is +14.5 to +15.4 mV off
+mV of its settled mean at every locked corner: +0.43, +2.74, +3.89 and +4.96
+mV at tt, ss_cold, ss_hot and ff_hot (row ``wake_ripple``, CI run on the
+extraction). With 2 mV of 1 kHz ripple it is +14.7 to +15.5 mV off
 (row ``wake_ripple_1k``, listed as a miss), because a boost of five cycles
 cannot average a 1 ms period. Scaled linearly from that run, the window
 holds at 1 kHz for ripple below about 0.65 mV peak in the
@@ -432,11 +433,12 @@ Large signals
 -------------
 
 OUT's mean at full swing moves away from VREF as the pair rectifies the
-tone (``thd`` bench, 300 ms, without mismatch): -18.3 mV at tt, -15.8 mV at
-ss_cold and +75.1 mV at ff_hot. Under a 10 kHz ripple that swings OUT 0.66
-V either side of VREF (``ripple`` bench), OUT's mean moves -12.3 mV at tt,
-+97.9 mV at ss_cold and -94.0 mV at ff_hot, which misses the project's 60
-mV row at ss_cold and ff_hot.
+tone (``thd`` bench, 300 ms, without mismatch, CI run): -19.1 mV at tt,
+-15.1 mV at ss_cold, -22.6 mV at ss_hot and -22.7 mV at ff_hot. Under a 10
+kHz ripple that swings OUT 0.66 V either side of VREF (``ripple`` bench, CI
+run), OUT's mean moves -29.6 mV at tt, +67.8 mV at ss_cold, -58.0 mV at
+ss_hot and -149.7 mV at ff_hot, which misses the project's 60 mV row at
+ss_cold and ff_hot.
 
 Under mismatch the walk at full swing is set by the ratio of the pair's two
 saturation currents. The model (``make model-walk``, 0.6 s of the 1 kHz

@@ -894,10 +894,10 @@ to about 28 nA at ss_cold and sets the 75.8 us start), or twice the
 comparator's current are the next steps. Rows ``por_brownout`` and
 ``supply_monitor_misses`` stay listed.
 
-Supply sag on the whole circuit (open)
---------------------------------------
+Supply sag on the whole circuit
+-------------------------------
 ``make sag`` (extraction; VDD from 1.8 V to 1.0 V over 50 ms and back, EN
-high) at this revision:
+high), first run:
 
 * ss_cold: READY fell 151.6 us after VDD crossed the monitor's static trip
   (1.5195 V), stayed low, and rose 4.36 ms after VDD crossed the rising
@@ -908,12 +908,19 @@ high) at this revision:
   as the plan has it, and released at about 1.40 V on the way up. Its
   release started the 128-cycle count, which ran out while VDD was still
   below the monitor's rising trip, and READY rose 455 us after VDD crossed
-  the rising trip (1.4715 V), with VDD still rising at 16 V/s. OUT was
-  0.55 mV below VREF at READY. The count after a return therefore does not
-  cover a sag deep enough for the por cell to assert: the sequencer clears
-  its trust in supply_good at POR, so the monitor's return is not counted
-  as the end of a brown-out. Starting the count also at the first high
-  sample of supply_good after a por release would cover it; not built.
+  the rising trip (1.4715 V). The sequencer cleared its trust in
+  supply_good at POR, so the monitor's return was not counted as the end of
+  a brown-out.
+
+With the count held while the wake is on and no supply sample has been
+high (sequencer, above), the run at tt gives READY 4.27 ms after VDD
+crossed the rising trip, after the count, and OUT 0.57 mV below VREF at
+READY; at ss_cold it gives the same figures as before (151.6 us, 4.36 ms,
+bias_en steady, OUT 0.18 mV below VREF). At tt bias_en still follows POR
+during the sag, because the por cell's falling level there (about 1.25 V)
+lies above 1.0 V; the supply monitor is then unbiased and reads low, which
+is what READY needs. bias_en is steady through the sag only where the por
+cell holds (ss_cold), and this stays listed.
 
 Both delays miss the 100 us of ``por_brownout`` for the reason given under
 the supply monitor.
