@@ -771,6 +771,78 @@ to about 28 nA at ss_cold and sets the 75.8 us start), or twice the
 comparator's current are the next steps. Rows ``por_brownout`` and
 ``supply_monitor_misses`` stay listed.
 
+A fourth design replaces the third in the layout. Compare now drives a pair
+of nfets on a tail of one IMON: M17 (0.84/1) has its gate on compare, M18
+(0.42/4) has its gate on VDD, and M19 loads M18 with half of IMON from
+pgate. M17 is eight times M18, so the tail passes to M18 once compare sits
+a few tens of millivolts below VDD, and sense then falls far enough to turn
+on the gain stage. Slow falls no longer wait for compare to slide 0.5 V.
+The stack's gate area couples IMON to VDD, and a fall of 10 or 100 us pulls
+IMON down far enough to stop every sink for about 100 us. A fast-fall
+detector covers these falls: hold is charged to VDD through an lvt diode
+(M21) and kept on 64 um2 of nfet gate (M20A, M20B), and M23 (lvt,
+0.84/1) raises low once VDD has dropped a threshold below hold. Its pfets
+sit in an n-well on hold, because hold rises above VDD during the fall, and
+M24 cuts the diode's supply in power-down, which holds M23's leakage there
+to 30.5 pA at ff_hot (5.3 pA before). The
+comparator's sink is about two IMON and the pgate branch two thirds of
+IMON, which keeps the current at tt within the third design's with the tail
+added. The ``supply_monitor`` bench on the extraction gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trips, falling / rising
+     - Hysteresis
+     - Start
+     - Current
+     - Power-down leakage
+     - Misses
+     - Worst delay
+   * - tt
+     - 1.426 / 1.439 V
+     - 13.4 mV
+     - 17.1 us
+     - 6.88 nA
+     - 1.2 pA
+     - 0 of 12
+     - 40.8 us
+   * - ss_cold
+     - 1.479 / 1.492 V
+     - 12.9 mV
+     - 77.6 us
+     - 5.36 nA
+     - 0.3 pA
+     - 0 of 12
+     - 76.3 us
+   * - ss_hot
+     - 1.407 / 1.426 V
+     - 18.3 mV
+     - 37.3 us
+     - 7.28 nA
+     - 9.6 pA
+     - 0 of 12
+     - 87.3 us
+   * - ff_hot
+     - 1.358 / 1.380 V
+     - 21.9 mV
+     - 75.9 us
+     - 9.75 nA
+     - 30.5 pA
+     - 0 of 12
+     - 76.3 us
+
+The worst delays are the 50 ms falls at ss_hot and the 100 us fall to
+1.0 V at ss_cold, where the detector and the pair share the work. At ff_hot
+the detector brings supply_good low up to 64 us before VDD crosses the
+trip on the falls of 10 and 100 us. Trial decks on the schematic came first:
+a pair of 0.42/0.5 and 0.42/2 latched low after the start at ss_hot, an lvt
+gain stage moved the falling trip at ff_hot to 1.444 V, and an hvt stack of
+two 0.42/4 units met every fall at tt and ss_cold but tripped at 1.28 V at
+ff_hot, below the 1.3 V floor. The whole-circuit benches were not run on
+this design.
+
 Supply sag on the whole circuit (open)
 --------------------------------------
 ``make sag`` (extraction; VDD from 1.8 V to 1.0 V over 50 ms and back, EN
