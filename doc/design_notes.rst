@@ -753,11 +753,10 @@ low wakes in the normal time.
 Switching ripple from 30 kHz to 2 MHz
 -------------------------------------
 ``make switching-sweep`` ran the ``switching_ripple`` bench with 20 mV peak
-from 30 kHz to 2 MHz at tt and ff_hot, codes 01 and 00, on the extraction
-at commit 218ace2 (the input filter, FG's balanced junctions and the preset
-switch as before the wake's changes; the sweep has not been repeated on
-the final preset switch). OUT's mean minus its value without ripple, in mV,
-each record run until it settled to 0.1 mV:
+from 30 kHz to 2 MHz at tt and ff_hot, codes 01 and 00, on the merged
+extraction of commit 3d453fe (two-section input filter, MDN at 1.3 um).
+OUT's mean minus its value without ripple, in mV, each record run until it
+settled to 0.1 mV over its last 2 ms window (in 9 to 29 ms):
 
 .. list-table::
    :header-rows: 1
@@ -768,47 +767,53 @@ each record run until it settled to 0.1 mV:
      - ff_hot, code 01
      - ff_hot, code 00
    * - 30 kHz
-     - -11.82
-     - -9.76
-     - -15.53
-     - -14.37
+     - -8.96
+     - -9.39
+     - -14.88
+     - -13.87
    * - 50 kHz
-     - -3.65
-     - -2.28
-     - -6.55
-     - -5.48
+     - -3.28
+     - -2.88
+     - -4.95
+     - -5.74
    * - 100 kHz
-     - +0.44
-     - +0.92
-     - +0.26
-     - +0.43
+     - +0.56
+     - +0.91
+     - -0.03
+     - +0.28
    * - 200 kHz
-     - +3.41
-     - +5.39
-     - +2.37
-     - +4.23
-   * - 500 kHz, 1 MHz, 2 MHz
-     - not finished
-     - not finished
-     - not finished
-     - not finished
+     - +4.11
+     - +9.16
+     - +3.85
+     - +5.20
+   * - 500 kHz
+     - +1.20
+     - +2.21
+     - +2.73
+     - +5.26
+   * - 1 MHz
+     - +0.26
+     - +0.36
+     - +0.51
+     - +0.88
+   * - 2 MHz
+     - +0.11
+     - +0.08
+     - +0.12
+     - +0.14
 
-Every finished record settled to within 0.1 mV over its last 2 ms window,
-in 9 to 29 ms. The records at 500 kHz and above ran past the bench's
-40-minute limit on one thread (the ripple's period sets the time step) and
-gave no figure; the target now runs through ``tests/cases/switching_sweep.toml``,
-whose patience allows them eight hours, and has not been rerun. Earlier
-trial transients of 10 ms at 500 kHz moved OUT by about +2 mV at tt
-(above).
+The records of 1 and 2 MHz took the longest, because the ripple's period
+sets the time step.
 
-The worst frequency of those run is 30 kHz, just above the band, where the loop still
+The worst frequency is 30 kHz, just above the band, where the loop still
 has gain: OUT carries the ripple amplified and the pair rectifies OUT's
 swing as in the ripple walk (the sign is negative, as in ``ripple_walk`` at
-ff_hot), not FG's ripple. From 100 kHz up the filter's attenuation, squared
-by the rectification, takes over and 200 kHz is the worst point of the
-row's range (100 kHz to 2 MHz), where code 00 misses at tt. Regulators in
+ff_hot), not FG's ripple. From 100 kHz up the shift turns positive and
+peaks at 200 kHz, the worst point of the row's range (100 kHz to 2 MHz),
+where code 00 misses at tt and ff_hot; at 500 kHz code 00 misses at ff_hot
+(+5.26 mV), and from 1 MHz the filter leaves under 1 mV. Regulators in
 light-load pulse mode that ripple between 30 and 50 kHz are outside the
-row and move OUT by up to 15.5 mV; the balance loop is the planned mend for
+row and move OUT by up to 14.9 mV; the balance loop is the planned mend for
 both.
 
 Brown-out on the whole circuit
