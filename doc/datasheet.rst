@@ -441,10 +441,11 @@ ss_hot and -149.7 mV at ff_hot, which misses the project's 60 mV row at
 ss_cold and ff_hot.
 
 Under mismatch the walk at full swing is set by the ratio of the pair's two
-saturation currents. The model (``make model-walk``, 0.6 s of the 1 kHz
-tone at tt, the mean of the last 100 ms) and the transistors (``make
-pair-walk``, 300 ms records, the mean of the last 10 ms, extracted) agree
-sample by sample:
+saturation currents. On the revision before the input filter's second
+section and the merged extraction, the model (``make model-walk``, 0.6 s of
+the 1 kHz tone at tt, the mean of the last 100 ms) and the transistors
+(``make pair-walk``, 300 ms records, the mean of the last 10 ms, extracted)
+agreed sample by sample:
 
 .. list-table::
    :header-rows: 1
@@ -482,8 +483,15 @@ the transistors 167 mV. The transistor records were still drifting by 4 to
 11 mV over their last 90 ms. One transistor run of sample 1 started at the
 model's walk of +111 mV moved to +101 mV over 100 ms, towards the
 transistors' own +91 mV, so the model overstates this sample's walk by
-about 15 mV. Four of the eight samples clip at full swing, with THD up to
-4.7% (``make pair-walk``).
+about 15 mV. Four of the eight samples clipped at full swing, with THD up
+to 4.7% (``make pair-walk``).
+
+On the present design ``make pair-walk`` gives walks of -184 to +168 mV
+over the same eight seeds (sigma 111 mV, mean and three sigma -371 to +295
+mV) and THD up to 2.35%, over 1% in three samples. The merged extraction
+draws one mismatch for each group of parallel units, so each seed's sample
+differs from the one above, and ``make model-walk`` has not been rerun on
+it.
 
 Lower edge against temperature
 ------------------------------

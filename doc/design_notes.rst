@@ -754,7 +754,8 @@ Switching ripple from 30 kHz to 2 MHz
 -------------------------------------
 ``make switching-sweep`` ran the ``switching_ripple`` bench with 20 mV peak
 from 30 kHz to 2 MHz at tt and ff_hot, codes 01 and 00, on the merged
-extraction of commit 3d453fe (two-section input filter, MDN at 1.3 um).
+extraction of the design of commit cd8d655 (two-section input filter, MDN at
+1.3 um).
 OUT's mean minus its value without ripple, in mV, each record run until it
 settled to 0.1 mV over its last 2 ms window (in 9 to 29 ms):
 

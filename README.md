@@ -87,7 +87,7 @@ for every drawn cell, and the core's own gain row.
 | Brown-out: READY low within 100 us of the trip, falls of 10 us to 10 ms (project row) | 0 misses | **1** | **2** | 0 | 0 | bench brownout |
 | Supply monitor: falls of 10 us to 500 ms over 90 us (project row) | 0 | **4** | **4** | **2** | **1** | bench supply_monitor |
 | OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -29.6 | **+67.8** | -58.0 | **-149.7** | bench ripple |
-| OUT's walk at full swing, mean and 3 sigma of 8 samples (project row) | within 60 mV | **-482 to +520 mV, not met** | | | | make pair-walk, earlier revision |
+| OUT's walk at full swing, mean and 3 sigma of 8 samples (project row) | within 60 mV | **-371 to +295 mV** | | | | make pair-walk outside CI, design of 4ccaa5b |
 
 Figures in bold miss their limit and stand in `signoff/pending`.
 The preset switch's on-resistance is a DC figure, so it is taken from the
