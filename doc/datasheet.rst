@@ -270,8 +270,9 @@ READY low for its length and does not rerun the wake. In power-down
 READY is low anyway and the monitor draws only leakage.
 
 Supply monitor, bench ``supply_monitor`` on the extracted bias, monitor and
-buffer (CI run of this revision); the delay runs from VDD crossing the falling trip of a 400 ms
-ramp to the buffer's output falling through half its supply:
+buffer (CI run of commit 623cf24); the delay runs from VDD crossing the
+falling trip of a 400 ms ramp to the buffer's output falling through half
+its supply, and a negative delay means supply_good fell first:
 
 .. list-table::
    :header-rows: 1
@@ -282,55 +283,64 @@ ramp to the buffer's output falling through half its supply:
      - ss_hot
      - ff_hot
    * - Supply current with its feed from the bias
+     - 6.88 nA
+     - 5.36 nA
      - 7.28 nA
-     - 6.14 nA
-     - 8.19 nA
-     - 9.28 nA
+     - 9.75 nA
    * - Leakage in power-down
-     - 1.1 pA
+     - 1.2 pA
      - 0.3 pA
-     - 1.7 pA
-     - 5.3 pA
+     - 9.6 pA
+     - 30.5 pA
    * - supply_good high after the bias enable
-     - 10.5 us
-     - 75.8 us
-     - 20.4 us
-     - 56.1 us
+     - 17.1 us
+     - 77.6 us
+     - 37.3 us
+     - 75.9 us
    * - Falling / rising trip
-     - 1.456 / 1.472 V
-     - 1.519 / 1.533 V
-     - 1.431 / 1.448 V
-     - 1.352 / 1.372 V
+     - 1.426 / 1.439 V
+     - 1.479 / 1.492 V
+     - 1.407 / 1.426 V
+     - 1.358 / 1.380 V
    * - Delay, falls of 10 us to 1 ms, worst
-     - 103.7 us
-     - 87.8 us
-     - 54.6 us
-     - 85.4 us
+     - 35.9 us
+     - 76.3 us
+     - 52.6 us
+     - 46.7 us
    * - Delay, falls of 10 ms, worst
-     - 96.6 us
-     - 120.9 us
-     - 87.0 us
-     - 67.7 us
+     - 40.8 us
+     - 53.7 us
+     - 62.2 us
+     - 58.9 us
    * - Delay, falls of 50 ms, worst
-     - 125.4 us
-     - 145.7 us
-     - 126.0 us
-     - 98.7 us
+     - 36.3 us
+     - 43.6 us
+     - 87.3 us
+     - 76.3 us
    * - Falls over 90 us, of 12
-     - 4
-     - 4
-     - 2
-     - 2
+     - 0
+     - 0
+     - 0
+     - 0
 
-The monitor's 7.28 nA at tt is part of the quiescent row, against 5 nA in
-the plan's budget; the por cell adds 0.07 nA. READY therefore falls within
-100 us of a fall to 1.0 V or 1.3 V only for falls faster than about 10 ms
-at every corner, and a slow fall leaves READY high for up to about 150 us
-after VDD has crossed the trip, a few millivolts below it. Whole circuit,
-bench ``brownout`` (row ``por_brownout``, falls of 10 us to 10 ms): at
-ss_cold in the CI run READY fell 37 to 90 us after VDD crossed the static
-trip on the six faster falls and 106.3 and 128.1 us after it on the two
-10 ms falls; the other corners had not finished when this was written.
+The monitor compares VDD with its threshold in a pfet comparator and hands
+the decision to an nfet pair referenced to VDD, so a slow fall needs only a
+few tens of millivolts at the comparator node, and a fast-fall detector,
+a node held at VDD's last value on a gate capacitor, pulls supply_good low
+when VDD drops a threshold below it. On falls of 10 and 100 us the
+detector can take supply_good low before VDD crosses the trip (up to 64 us
+at ff_hot). Its 6.88 nA at tt is part of the quiescent row, against 5 nA in
+the plan's budget; the por cell adds 0.07 nA.
+
+Whole circuit, bench ``brownout`` (row ``por_brownout``, falls of 10 us to
+10 ms, CI run of commit 623cf24): READY is low within 83.8 us of VDD
+crossing the trip at every corner. Bench ``brownout_slow`` (row
+``por_brownout_slow``, falls of 50 ms): within 74.6 us at tt, ss_cold and
+ff_hot, but 100.4 and 116.1 us at ss_hot, so a slow fall at ss_hot can
+leave READY high for up to about 116 us after VDD has crossed the trip, a
+few millivolts below it (listed). Falls of 500 ms are judged on the
+monitor's bench alone. After every fall READY stays low until the count
+after the return and a wake have run.
 
 Conditions of the wake window
 -----------------------------

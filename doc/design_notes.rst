@@ -840,6 +840,18 @@ deck (``brownout_slow``, row ``por_brownout_slow``) that runs beside the
 first. A 500 ms fall would still take about 50 minutes at every corner, so
 only those stay with the monitor's own bench.
 
+With the fourth supply monitor (below) every fall of the ``brownout``
+bench is met at every corner: READY falls at most 83.8 us after VDD
+crosses the trip (ss_cold, 100 us to 1.0 V), and at tt, ss_hot and ff_hot
+the fast-fall detector takes it low within 4 us of the crossing or before
+it on the falls of 10 and 100 us. The 50 ms falls of ``brownout_slow`` are
+met at tt, ss_cold and ff_hot (worst 74.6 us) but take 100.4 and 116.1 us
+at ss_hot, where the monitor's own bench gives 84 to 87 us for the same
+falls (development runs on the extraction). In the whole circuit the
+bias's other outputs load the core and move with VDD, while the monitor's
+bench holds them at fixed voltages; the extra 13 to 30 us has not been
+traced to a node, and row ``por_brownout_slow`` stays listed.
+
 The sequencer samples supply_good on CLK's rising edges, which would spend
 up to 30.5 us of the 100 us on sampling. READY at the pin is therefore the
 sequencer's READY gated by the buffered supply_good in a kit AND gate, so

@@ -158,13 +158,18 @@ that shows them. Open rows are listed in ``signoff/pending``.
        leaves POR low and READY high while OUT is clipped.
      - high
      - A supply monitor fed from the main bias (cell ``supply_monitor``)
-       drives supply_good, whose low sample clears the wake; the por cell
-       keeps the power-on function.
+       drives supply_good, whose low sample clears the wake, and READY at
+       the pin is gated by it; the por cell keeps the power-on function.
+       The fourth monitor design, a pair after the comparator and a
+       fast-fall detector, meets every fall of its own bench and the
+       whole-circuit falls of 10 us to 10 ms at every corner; the 50 ms
+       falls at ss_hot miss on the whole circuit and are listed.
      - ``brownout`` bench on the whole circuit, row ``por_brownout``: falls
        of 10 us, 100 us, 1 ms and 10 ms to 1.0 V and to 1.3 V, held 1 ms,
-       with EN and READY high, at every corner; ``supply_monitor`` bench
-       (bias, monitor and interface buffer) for those and for falls of
-       50 ms and 500 ms, row ``supply_monitor_misses``; ``make sag``.
+       with EN and READY high, at every corner; ``brownout_slow`` bench,
+       row ``por_brownout_slow``, falls of 50 ms; ``supply_monitor``
+       bench (bias, monitor and interface buffer) for falls of 10 us to
+       500 ms, row ``supply_monitor_misses``; ``make sag``.
    * - R18
      - At code 00 and ff_hot the leakage on FG moved OUT 8.29 mV off VREF
        and the wake took 3.4 ms; dummy diffusions sat on FG.
@@ -200,8 +205,8 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - POR asserted again only at 1.09 to 1.34 V, so a dip to 1.3 V left
        READY high.
      - medium
-     - The supply monitor of R17 trips near 1.44 V at tt, above 1.3 V at
-       every corner.
+     - The supply monitor of R17 trips at 1.36 to 1.48 V over the
+       corners, above 1.3 V at every corner.
      - ``brownout`` bench, row ``por_brownout`` with its 1.3 V floor.
    * - R22
      - 20 mV of 500 kHz ripple on IN put 33 mV peak to peak on FG and ran
@@ -324,7 +329,8 @@ that shows them. Open rows are listed in ``signoff/pending``.
        clears the wake only.
      - ``make sag`` (1.8 V to 1.0 V over 50 ms and back, whole circuit, tt
        and ss_cold): READY low from the trip until the count after the
-       return, bias_en steady; row ``por_brownout``.
+       return, bias_en steady at ss_cold; at tt the por cell asserts in
+       the sag and bias_en follows it (listed); row ``por_brownout``.
    * - R36
      - A count ending in a wake's first edges released the preset before
        out_en.

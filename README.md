@@ -18,7 +18,7 @@ for the last two) so that OUT forgets the ripple held at release, and then
 raises READY. A power-on clear holds the sequencer cleared while VDD ramps,
 and the sequencer counts 128 cycles from every release before a preset may
 end. A supply monitor fed from the bias clears the wake when VDD falls
-below about 1.44 V while EN is high. Two RC sections of poly resistor and
+below about 1.43 V (1.36 to 1.48 V over the corners) while EN is high. Two RC sections of poly resistor and
 MIM shunt (11 pF, then 5 pF beside C1) ahead of C1 keep switching ripple on
 IN off FG. The core, the input filter, the bias, the power-on clear and the
 supply monitor are drawn in Magic; `signoff run signoff/core.toml` gives
@@ -44,12 +44,13 @@ their areas as 53,849, 11,118, 13,427, 3,579 and 2,180 um2.
 ## Results
 
 Every figure below is from the CI run of `signoff run signoff/punlow.toml`
-(which `make test` runs) on a clean clone of commit 5dfc506, on the
+(which `make test` runs) on a clean clone of commit 623cf24, on the
 capacitance-only extraction of the drawn core, input filter, bias, por cell
 and supply monitor with parallel transistors merged (doc/verification.rst),
 with the kit's interface cells extracted from the kit's layout, at the four
 locked corners (tt; ss, 1.62 V, 0 C; ss, 1.62 V, 70 C; ff, 1.98 V, 70 C).
-The whole run took 22.5 minutes on 8 cores. `signoff/pending` lists every
+The whole `.ci/run` took 32 minutes on 8 cores, with two other simulations
+running beside it. `signoff/pending` lists every
 row still open. `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero
 DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match
 for every drawn cell, and the core's own gain row.
@@ -60,7 +61,7 @@ for every drawn cell, and the core's own gain row.
 | Upper -3 dB edge | at least 10 kHz | 13.19 kHz | 10.50 kHz | 11.00 kHz | 17.10 kHz | bench ac |
 | Lower -3 dB edge, code 01 | at most 100 Hz | 40.0 Hz | 30.7 Hz | 32.5 Hz | 54.3 Hz | bench ac |
 | Quiescent supply current, supply monitor included | at most 1.2 uA | 0.973 uA | | | | bench quiescent |
-| Power-down current, EN low | at most 20 nA | 0.095 nA | 0.006 nA | 0.46 nA | 5.03 nA | bench powerdown |
+| Power-down current, EN low | at most 20 nA | 0.095 nA | 0.006 nA | 0.47 nA | 5.05 nA | bench powerdown |
 | Wake-up time, codes 01 and 00 | at most 400 us | 365.7 us | 365.7 us | 365.7 us | 365.7 us | bench wake |
 | OUT's peak above VREF from EN to READY (project row) | at most 100 mV | 26.2 | 36.2 | 30.8 | 33.2 | bench wake |
 | Release step, code 01 (plan's budget, listed) | within 2 mV | -1.73 | -1.94 | -1.53 | +0.27 | bench wake |
@@ -80,12 +81,13 @@ for every drawn cell, and the core's own gain row.
 | Net leakage into FG (project row) | within 50 fA | 1.9 | 1.4 | 28.1 | 36.5 | bench ac |
 | Sequencer in d_cosim, edges and bit order (project row) | 0 errors | 0 | | | | bench cosim_order |
 | EN tied high, VDD from 0 V in 10 ms: OUT at READY minus settled (project row) | within 5 mV | +0.28 | +0.32 | +0.63 | +0.49 | bench power_up |
-| 2 mV of 10 kHz at release: OUT's mean at READY (project row) | within 5 mV | +0.43 | +2.74 | +3.89 | +4.96 | bench wake_ripple |
+| 2 mV of 10 kHz at release: OUT's mean at READY (project row) | within 5 mV | +0.43 | +2.74 | +3.89 | +4.92 | bench wake_ripple |
 | 20 mV of 200 kHz on IN: OUT's mean shift, code 01 (project row) | within 5 mV | +4.11 | +2.83 | +3.26 | +3.85 | bench switching_ripple |
-| The same at code 00 (project row) | within 5 mV | **+9.16** | **+7.41** | **+8.25** | **+5.20** | bench switching_ripple |
+| The same at code 00 (project row) | within 5 mV | **+9.16** | **+7.41** | **+8.25** | **+5.19** | bench switching_ripple |
 | POR release / hysteresis / current (project rows) | 1.0 to 1.55 V / 50 mV / 2 nA | 1.400 V / 147 mV / 0.067 nA | 1.462 V / 373 mV / 0.008 nA | 1.440 V / 127 mV / 0.41 nA | 1.477 V / 137 mV / 1.61 nA | bench por |
-| Brown-out: READY low within 100 us of the trip, falls of 10 us to 10 ms (project row) | 0 misses | **1** | **2** | 0 | 0 | bench brownout |
-| Supply monitor: falls of 10 us to 500 ms over 90 us (project row) | 0 | **4** | **4** | **2** | **1** | bench supply_monitor |
+| Brown-out: READY low within 100 us of the trip, falls of 10 us to 10 ms (project row) | 0 misses | 0 | 0 | 0 | 0 | bench brownout |
+| The same, falls of 50 ms (project row) | 0 misses | 0 | 0 | **2** | 0 | bench brownout_slow |
+| Supply monitor: falls of 10 us to 500 ms over 90 us (project row) | 0 | 0 | 0 | 0 | 0 | bench supply_monitor |
 | OUT's mean under a 10 kHz, 0.66 V ripple (project row) | within 60 mV | -29.6 | **+67.8** | -58.0 | **-149.7** | bench ripple |
 | OUT's walk at full swing, mean and 3 sigma of 8 samples (project row) | within 60 mV | **-371 to +295 mV** | | | | make pair-walk outside CI, design of 4ccaa5b |
 
