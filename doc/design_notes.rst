@@ -980,8 +980,8 @@ trip on the falls of 10 and 100 us. Trial decks on the schematic came first:
 a pair of 0.42/0.5 and 0.42/2 latched low after the start at ss_hot, an lvt
 gain stage moved the falling trip at ff_hot to 1.444 V, and an hvt stack of
 two 0.42/4 units met every fall at tt and ss_cold but tripped at 1.28 V at
-ff_hot, below the 1.3 V floor. The whole-circuit benches were not run on
-this design.
+ff_hot, below the 1.3 V floor. The whole-circuit results with this design
+are given under the brown-out on the whole circuit (above).
 
 Supply sag on the whole circuit
 -------------------------------
@@ -1005,7 +1005,10 @@ With the count held while the wake is on and no supply sample has been
 high (sequencer, above), the run at tt gives READY 4.27 ms after VDD
 crossed the rising trip, after the count, and OUT 0.57 mV below VREF at
 READY; at ss_cold it gives the same figures as before (151.6 us, 4.36 ms,
-bias_en steady, OUT 0.18 mV below VREF). At tt bias_en still follows POR
+bias_en steady, OUT 0.18 mV below VREF). With the fourth supply monitor
+(below) READY falls 23.0 us (tt) and 19.8 us (ss_cold) after VDD crosses
+the trip and rises 4.44 and 4.39 ms after the return, after the count,
+with OUT 0.56 and 0.70 mV below VREF at READY. At tt bias_en still follows POR
 during the sag, because the por cell's falling level there (about 1.25 V)
 lies above 1.0 V; the supply monitor is then unbiased and reads low, which
 is what READY needs. bias_en is steady through the sag only where the por
