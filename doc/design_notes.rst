@@ -983,6 +983,17 @@ two 0.42/4 units met every fall at tt and ss_cold but tripped at 1.28 V at
 ff_hot, below the 1.3 V floor. The whole-circuit results with this design
 are given under the brown-out on the whole circuit (above).
 
+The monitor's figures carry a numerical spread. The ``supply_monitor``
+deck of the CI run at ss_hot, run again by hand with the same ngspice
+outside ``signoff sim``, gave a falling trip of 1.4021 V instead of
+1.4073 V and supply_good high 38.7 us after the bias enable instead of
+37.3 us, and the delay of the 50 ms fall to 1.0 V moved with the trip
+(82.1 us instead of 84.0 us). ``signoff sim`` reproduces the CI figures
+exactly, so the difference lies in the environment the simulator starts
+in, which was not found. A trip that moves 5 mV on a 400 ms ramp under
+such a change means the comparator spends milliseconds near its decision
+there, which also bears on the 50 ms falls at ss_hot.
+
 Supply sag on the whole circuit
 -------------------------------
 ``make sag`` (extraction; VDD from 1.8 V to 1.0 V over 50 ms and back, EN
