@@ -847,10 +847,16 @@ the fast-fall detector takes it low within 4 us of the crossing or before
 it on the falls of 10 and 100 us. The 50 ms falls of ``brownout_slow`` are
 met at tt, ss_cold and ff_hot (worst 74.6 us) but take 100.4 and 116.1 us
 at ss_hot, where the monitor's own bench gives 84 to 87 us for the same
-falls (development runs on the extraction). In the whole circuit the
-bias's other outputs load the core and move with VDD, while the monitor's
-bench holds them at fixed voltages; the extra 13 to 30 us has not been
-traced to a node, and row ``por_brownout_slow`` stays listed.
+falls (development runs on the extraction). The difference lies in the
+reference, not in the monitor: both decks, run by hand at ss_hot with the
+same simulator set-up, took supply_good low at VDD = 1.4010 V on the 50 ms
+fall to 1.0 V, with IMON the same to 0.1 mV. The ``brownout`` decks count
+the delay from the static trip of a copy of the bias and monitor, found by
+a dc sweep (1.4025 V in that run), and the monitor's bench from the trip
+seen on its 400 ms ramp (1.4021 V), which already holds the comparator's
+lag at that slope. At 12.4 mV/ms the 0.4 mV between them is about 35 us.
+Measured from the static trip, the monitor needs about 1.4 mV of overdrive
+on a 50 ms fall at ss_hot, and row ``por_brownout_slow`` stays listed.
 
 The sequencer samples supply_good on CLK's rising edges, which would spend
 up to 30.5 us of the 100 us on sampling. READY at the pin is therefore the
