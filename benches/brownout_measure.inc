@@ -35,11 +35,8 @@ setplot $record
 * READY at the pin, on the logic supply, which follows VDD
 let ready_share = v(ready)/(v(vddd) + 1m)
 
-
 * per fall: READY high before it, READY low within 100 us of VDD crossing the trip, and READY
 * low again until 128 cycles after VDD has risen back through the rising trip
-let level = supply/2
-set half = "$&level"
 let count_time = 128/32768
 set misses = 0
 set early = 0

@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 780 -900 0 0 {name=l9 sig_type=std_logic lab=IMON}
 C {devices/lab_pin.sym} 820 -900 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 -930 0 1 {name=l11 sig_type=std_logic lab=comparator_1}
 C {devices/lab_pin.sym} 820 -870 0 1 {name=l12 sig_type=std_logic lab=comparator_mid}
-T {standard vt, long stack: trips near 1.45 V at tt, drifts less than hvt} 740 -855 0 0 0.16 0.16 {}
+T {standard vt, long stack: trips near 1.43 V at tt, drifts less than hvt} 740 -855 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1050 -900 0 0 {name=M2B
 W=0.42
 L=16
@@ -576,7 +576,7 @@ C {devices/lab_pin.sym} 280 2220 0 0 {name=l129 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 320 2220 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2190 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 2250 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {holds the supply's recent level} 240 2265 0 0 0.16 0.16 {}
+T {holds the supply's recent level; 64 um2 in all, sized up until the falls at ss_cold, which start from 1.62 V, met 90 us} 240 2265 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 2220 0 0 {name=M20B
 W=8
 L=4
@@ -661,4 +661,4 @@ C {devices/lab_pin.sym} 1530 2220 0 0 {name=l149 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1570 2220 0 1 {name=l150 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1570 2190 0 1 {name=l151 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1570 2250 0 1 {name=l152 sig_type=std_logic lab=low}
-T {raises low when VDD drops quickly by more than a threshold} 1490 2265 0 0 0.16 0.16 {}
+T {raises low when VDD drops quickly by more than a threshold; widened with the hold capacitance for ss_cold} 1490 2265 0 0 0.16 0.16 {}

@@ -36,7 +36,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Source: the CI run of ``signoff run signoff/punlow.toml`` of this revision,
+Source: the CI run of ``signoff run signoff/punlow.toml`` on commit 2223164,
 extracted core, bias, por cell, input filter and supply monitor, trim code
 01.
 
@@ -57,9 +57,9 @@ extracted core, bias, por cell, input filter and supply monitor, trim code
      - 19.5 to 20.5 dB
    * - Upper -3 dB edge
      - 13.19 kHz
-     - 10.49 kHz
+     - 10.50 kHz
      - 11.00 kHz
-     - 17.09 kHz
+     - 17.10 kHz
      - at least 10 kHz
    * - Lower -3 dB edge
      - 40.0 Hz
@@ -76,8 +76,8 @@ extracted core, bias, por cell, input filter and supply monitor, trim code
    * - Power-down current from VDD, por cell and monitor included
      - 0.095 nA
      - 0.006 nA
-     - 0.46 nA
-     - 5.03 nA
+     - 0.47 nA
+     - 5.05 nA
      - at most 20 nA
    * - Wake-up time, codes 01 and 00
      - 365.7 us
@@ -86,15 +86,15 @@ extracted core, bias, por cell, input filter and supply monitor, trim code
      - 365.7 us
      - at most 400 us
    * - OUT's peak above VREF from EN to READY
-     - 26.0 mV
-     - 37.0 mV
+     - 26.2 mV
+     - 36.2 mV
      - 30.8 mV
-     - 32.9 mV
+     - 33.2 mV
      - at most 100 mV (project row)
    * - THD, VDD - 0.3 V peak to peak at 1 kHz
      - 0.14 %
      - 0.17 %
-     - 0.15 %
+     - 0.14 %
      - 0.17 %
      - at most 1 %
    * - Input noise, 100 Hz to 10 kHz (estimate from .noise)
@@ -104,7 +104,7 @@ extracted core, bias, por cell, input filter and supply monitor, trim code
      - 28.9 uVrms
      - at most 80 uVrms (stretch)
    * - Output offset, mean and 3 sigma, 30 samples
-     - -3.09 to 1.96 mV
+     - -2.99 to 1.82 mV
      -
      -
      -
@@ -116,10 +116,10 @@ extracted core, bias, por cell, input filter and supply monitor, trim code
      - 19.89 dB
      - 19.5 to 20.5 dB
    * - Phase margin, gain 10 / preset closed
-     - 93.9 / 59.3 deg
-     - 94.0 / 56.9 deg
-     - 94.6 / 59.1 deg
-     - 93.6 / 57.9 deg
+     - 94.0 / 60.3 deg
+     - 94.1 / 58.3 deg
+     - 94.7 / 60.5 deg
+     - 93.7 / 58.8 deg
      - at least 45 deg
    * - Bias start-up
      - 29.8 us
@@ -134,10 +134,10 @@ extracted core, bias, por cell, input filter and supply monitor, trim code
      - -0.56 mV
      - within 5 mV (project row)
    * - EN tied high, VDD from 0 V in 10 ms: OUT at READY minus settled
-     - +0.26 mV
-     - +0.29 mV
-     - +0.62 mV
-     - +0.48 mV
+     - +0.28 mV
+     - +0.32 mV
+     - +0.63 mV
+     - +0.49 mV
      - within 5 mV (project row)
    * - Model's upper edge against the transistors'
      - 0.27 to 0.46 % over the corners
@@ -174,9 +174,9 @@ release (edge 7) have run, and ends within 400 us of the count's end. The
 preset is released only when supply_good has been sampled high on the two
 edges before the release. Row ``power_up_wake`` (bench ``power_up`` at
 tt, extracted): powered up with EN low and EN raised 5 ms after the por
-release, READY rises 339.8 us after EN (CI run, extracted). In bench ``power_up`` (EN tied
+release, READY rises 339.8 us after EN (CI run of 2223164, extracted). In bench ``power_up`` (EN tied
 high, POR released 8.25 ms into a 10 ms VDD ramp at tt) READY rises at
-12.34 ms with OUT 0.26 mV from its settled value (CI run, extracted).
+12.46 ms with OUT 0.28 mV from its settled value (CI run of 2223164, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +347,7 @@ Conditions of the wake window
 
 The junctions on FG balance, so the net leakage into FG stays within 37 fA
 at every corner and OUT's settled value lies within 1.9 mV of the value that
-the preset holds at codes 01 and 00 (``wake`` bench, CI run on the
+the preset holds at codes 01 and 00 (``wake`` bench, CI run of 2223164 on the
 extraction); the wake takes 365.7 us at the four locked corners at both
 codes, and OUT is within 1.0 mV of its settled value at READY.
 
@@ -355,16 +355,16 @@ While the bias starts the preset holds OUT and FG at VREF and the output
 stage waits at its quiescent bias with MP's supply switched off. When the
 stage is enabled, OUT stays within 39 mV of VREF, and its highest value from
 EN to READY is 26.2 to 36.2 mV above VREF at the four locked corners (row
-``wake_peak``, CI run on the extraction). READY is low and the preset is
+``wake_peak``, CI run of 2223164 on the extraction). READY is low and the preset is
 closed throughout. The release moves OUT by -1.94 to +0.27 mV (mean 5 to
-10 us after the release, CI run) at the locked corners and by -3.65 mV at
+10 us after the release, CI run of 2223164) at the locked corners and by -3.65 mV at
 ss, 1.98 V, 0 C (``make crossings``).
 
 At release FG keeps C1 times IN's instantaneous ripple, and the boost cycles
 remove most of that before READY. With 2 mV peak of 10 kHz ripple on IN,
 peaking at release, OUT's mean over a ripple period at READY lies within 5
-mV of its settled mean at every locked corner: +0.43, +2.74, +3.89 and +4.96
-mV at tt, ss_cold, ss_hot and ff_hot (row ``wake_ripple``, CI run on the
+mV of its settled mean at every locked corner: +0.43, +2.74, +3.89 and +4.92
+mV at tt, ss_cold, ss_hot and ff_hot (row ``wake_ripple``, CI run of 2223164 on the
 extraction). With 2 mV of 1 kHz ripple it is +14.7 to +15.5 mV off
 (row ``wake_ripple_1k``, listed as a miss), because a boost of five cycles
 cannot average a 1 ms period. Scaled linearly from that run, the window
@@ -443,10 +443,10 @@ Large signals
 -------------
 
 OUT's mean at full swing moves away from VREF as the pair rectifies the
-tone (``thd`` bench, 300 ms, without mismatch, CI run): -19.1 mV at tt,
+tone (``thd`` bench, 300 ms, without mismatch, CI run of 2223164): -19.1 mV at tt,
 -15.1 mV at ss_cold, -22.6 mV at ss_hot and -22.7 mV at ff_hot. Under a 10
 kHz ripple that swings OUT 0.66 V either side of VREF (``ripple`` bench, CI
-run), OUT's mean moves -29.6 mV at tt, +67.8 mV at ss_cold, -58.0 mV at
+run of 2223164), OUT's mean moves -29.6 mV at tt, +67.8 mV at ss_cold, -58.0 mV at
 ss_hot and -149.7 mV at ff_hot, which misses the project's 60 mV row at
 ss_cold and ff_hot.
 

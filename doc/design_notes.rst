@@ -933,7 +933,8 @@ M24 cuts the diode's supply in power-down, which holds M23's leakage there
 to 30.5 pA at ff_hot (5.3 pA before). The
 comparator's sink is about two IMON and the pgate branch two thirds of
 IMON, which keeps the current at tt within the third design's with the tail
-added. The ``supply_monitor`` bench on the extraction gave:
+added. The ``supply_monitor`` bench on the extraction gave (development
+runs; the CI runs of 623cf24 and 2223164 gave the same figures):
 
 .. list-table::
    :header-rows: 1

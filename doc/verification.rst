@@ -23,8 +23,10 @@ device with ``m`` and the kit's ``mult`` set to their number, so the
 mismatch of a merged group is drawn for its whole area, and the 50
 dummies whose four terminals sit on one net are dropped. The core falls
 to 85 transistors and every wiring capacitance is kept. A 20 ms record of
-the ``thd`` deck at tt gave the same OUT within 0.1 uV in 14 s instead of
-72 s, and the ``ac`` bench's figures agreed to the printed digits.
+the ``thd`` deck at tt, run by hand on the extraction with and without the
+merge, gave the same OUT within 0.1 uV in 14 s instead of 72 s, and the
+``ac`` bench at tt gave the same figures to the printed digits as the CI run
+of ee7d13a, which had no merge.
 
 ``signoff run signoff/core.toml`` checks the drawn core, bias, por cell,
 input filter and supply monitor

@@ -52,7 +52,7 @@ locked corners (tt; ss, 1.62 V, 0 C; ss, 1.62 V, 70 C; ff, 1.98 V, 70 C).
 The whole `.ci/run` took 32 minutes on 8 cores with two other simulations
 running beside it; repeated on a clean clone of 9bc67ca, whose changes are
 in the documents and the pending list only, it gave the same figures in 28
-minutes. `signoff/pending` lists every
+minutes, and so did the run on 2223164. `signoff/pending` lists every
 row still open. `signoff run signoff/core.toml` ends in SIGNOFF PASS: zero
 DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match
 for every drawn cell, and the core's own gain row.
