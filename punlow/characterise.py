@@ -27,7 +27,15 @@ SMALL_SIGNAL_V = 0.02
 NO_CURRENT = 1e-17
 
 
-def run_deck(name, body, directory, header, netlist, timeout, tone_amplitude=0.0, environment=None):
+# IN onto the core's input node: straight for the C4's block runs, or through the input
+# filter as the top level joins it, after the core and bias so that a mismatch sample draws
+# their devices in the same order
+STRAIGHT = "vstraight in inf 0"
+FILTERED = "xfilter in inf 0 input_filter"
+
+
+def run_deck(name, body, directory, header, netlist, timeout, tone_amplitude=0.0,
+             environment=None, input_path=STRAIGHT):
     """One ngspice run on the signoff header and netlist; a failed run raises."""
     deck = directory / f"{name}.sp"
     deck.write_text(
@@ -36,6 +44,7 @@ def run_deck(name, body, directory, header, netlist, timeout, tone_amplitude=0.0
         f".include {netlist}\n"
         f".param tone_amplitude={tone_amplitude:.6g}\n"
         f".include {DECKS / 'circuit.inc'}\n"
+        f"{input_path}\n"
         f"{body}\n"
         ".end\n")
     log = directory / f"{name}.log"
@@ -256,6 +265,10 @@ def characterise(directory, header, netlist, temperature_c, vdd, timeout=600):
         noise_white_v2=white, noise_corner_hz=corner, pair_noise_a2=pair_noise,
         out_low_v=out_low, out_high_v=out_high, **values)
     transistors = transistor_figures(directory, amplifier_log)
+    whole_body = (DECKS / "whole.inc").read_text()
+    whole_log = run_deck("whole", whole_body, directory, header, netlist, timeout,
+                         input_path=FILTERED)
+    transistors.update(whole_figures(directory, whole_log))
     return parameters, transistors
 
 
@@ -274,6 +287,15 @@ def transistor_figures(directory, log):
                 lower_edge_hz=edges.lower_edge_hz,
                 input_noise_uvrms=printed(log, "input_noise_uvrms"),
                 out_minus_vref_mv=printed(log, "out_minus_vref_mv"))
+
+
+def whole_figures(directory, log):
+    """The signal path with the input filter ahead of C1, as the top level joins it."""
+    record = read_wrdata(directory / "whole_closed.dat")
+    edges = band_edges(record.scale, gain_db(record.vector("gain")))
+    return dict(whole_gain_1k_db=edges.gain_1k_db, whole_upper_edge_hz=edges.upper_edge_hz,
+                whole_lower_edge_hz=edges.lower_edge_hz,
+                whole_noise_uvrms=printed(log, "whole_noise_uvrms"))
 
 
 def model_figures(parameters):
@@ -310,6 +332,8 @@ def main(argv=None):
             float(arguments.temperature), float(arguments.vdd), arguments.timeout)
         predicted = model_figures(parameters)
         error = relative_error_pct(predicted["upper_edge_hz"], transistors["upper_edge_hz"])
+        whole_error = relative_error_pct(predicted["upper_edge_hz"],
+                                         transistors["whole_upper_edge_hz"])
     except MeasureError as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
@@ -321,6 +345,10 @@ def main(argv=None):
         "upper_edge_error_pct": error,
         "model_upper_edge_hz": predicted["upper_edge_hz"],
         "transistor_upper_edge_hz": transistors["upper_edge_hz"],
+        "whole_upper_edge_error_pct": whole_error,
+        "whole_upper_edge_hz": transistors["whole_upper_edge_hz"],
+        "whole_gain_db": transistors["whole_gain_1k_db"],
+        "whole_noise_uvrms": transistors["whole_noise_uvrms"],
         "model_lower_edge_hz": predicted["lower_edge_hz"],
         "transistor_lower_edge_hz": transistors["lower_edge_hz"],
         "model_gain_db": predicted["gain_1k_db"],

@@ -1,4 +1,5 @@
-* core and bias as joined in the top level, controls held as after a wake at code 01
+* core and bias as joined in the top level, controls held as after a wake at code 01; the
+* deck joins IN to the core's input node inf, straight or through the input filter
 
 vdd vdd 0 {vdd}
 vref vref_source 0 {vdd/2}
@@ -22,7 +23,7 @@ vtrim1 trim1_source 0 0
 rtrim1 trim1_source trim1 1k
 
 * in the top level's order, so a mismatch sample draws the same devices as in the benches
-xcore vdd 0 in vref out outf itail iabp iabn irefp irefn irep en enb enb preset presetb preset presetb presetb preset trim0 trim1 boost boost_full core
+xcore vdd 0 inf vref out outf itail iabp iabn irefp irefn irep en enb enb preset presetb preset presetb presetb preset trim0 trim1 boost boost_full core
 xbias vdd 0 en enb itail iabp iabn irefp irefn irep 0 bias
 
 * load
