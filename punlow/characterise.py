@@ -23,6 +23,7 @@ CODE_LEVELS = {"00": (0, 0), "01": (1, 0), "10": (0, 1), "11": (1, 1)}
 LOW_HZ = (0.1, 2.0)
 MID_HZ = (100.0, 10e3)
 MILLER_HZ = (1e3, 100e3)
+FILTER_HZ = (1e3, 100e3)
 SMALL_SIGNAL_V = 0.02
 NO_CURRENT = 1e-17
 
@@ -34,17 +35,19 @@ STRAIGHT = "vstraight in inf 0"
 FILTERED = "xfilter in inf 0 input_filter"
 
 
-def run_deck(name, body, directory, header, netlist, timeout, tone_amplitude=0.0,
-             environment=None, input_path=STRAIGHT):
+def circuit(input_path=STRAIGHT, tone_amplitude=0.0):
+    return (f".param tone_amplitude={tone_amplitude:.6g}\n"
+            f".include {DECKS / 'circuit.inc'}\n"
+            f"{input_path}\n")
+
+
+def run_deck(name, body, directory, header, netlist, timeout, environment=None):
     """One ngspice run on the signoff header and netlist; a failed run raises."""
     deck = directory / f"{name}.sp"
     deck.write_text(
         f"punlow model: {name}\n"
         f".include {header}\n"
         f".include {netlist}\n"
-        f".param tone_amplitude={tone_amplitude:.6g}\n"
-        f".include {DECKS / 'circuit.inc'}\n"
-        f"{input_path}\n"
         f"{body}\n"
         ".end\n")
     log = directory / f"{name}.log"
@@ -175,6 +178,38 @@ def fit_amplifier(directory):
                 c1=c1, c2=c2, c_fg=c_fg, load_c=out_load_c, load_g=out_load_g)
 
 
+def fit_filter(directory):
+    """Two RC sections from INF's admittances with IN at AC ground. The ladder IN, R1, shunt
+    Ca, R2, shunt Cb at INF gives
+
+        -1 / Y21 = R1 + R2 + s R1 R2 Ca
+        (Y22 + Y21) / -Y21 = s Cb (R1 + R2 + s R1 R2 Ca) + s Ca R1
+
+    and a shunt capacitance at IN leaves both untouched."""
+    record = read_wrdata(directory / "filter.dat")
+    frequency, y22 = _window(record, "output_admittance", FILTER_HZ)
+    _, y21 = _window(record, "transfer_admittance", FILTER_HZ)
+    omega = 2 * math.pi * frequency
+
+    series = -1 / y21
+    resistance = float(np.median(series.real))
+    product = float(np.median(series.imag / omega))
+    if min(resistance, product) <= 0:
+        raise MeasureError(f"filter: no RC ladder fits (R1 + R2 {resistance:g}, "
+                           f"R1 R2 Ca {product:g})")
+    ratio = (y22 + y21) / -y21
+    c_second = float(np.median(-ratio.real / (omega ** 2 * product)))
+    first_time = float(np.median(ratio.imag / omega)) - c_second * resistance
+    if min(c_second, first_time) <= 0:
+        raise MeasureError(f"filter: no RC ladder fits (Cb {c_second:g}, R1 Ca {first_time:g})")
+    r_second = product / first_time
+    r_first = resistance - r_second
+    if r_first <= 0:
+        raise MeasureError(f"filter: R2 {r_second:g} exceeds R1 + R2 {resistance:g}")
+    return dict(r_first=r_first, c_first=first_time / r_first, r_second=r_second,
+                c_second=c_second)
+
+
 def fit_pair(directory, u_t, code):
     """Saturation currents at every offset of FG from VREF, slope factor and leakage, one code."""
     record = read_wrdata(directory / f"pair_{code}_curve.dat")
@@ -244,10 +279,11 @@ def open_loop_limits(directory):
 
 def characterise(directory, header, netlist, temperature_c, vdd, timeout=600):
     directory = Path(directory)
-    amplifier_body = (DECKS / "amplifier.inc").read_text()
+    amplifier_body = circuit() + (DECKS / "amplifier.inc").read_text()
     amplifier_log = run_deck("amplifier", amplifier_body, directory, header, netlist, timeout)
-    pair_body = (DECKS / "pair.inc").read_text() + "\n" + pair_control(vdd)
+    pair_body = circuit() + (DECKS / "pair.inc").read_text() + "\n" + pair_control(vdd)
     run_deck("pair", pair_body, directory, header, netlist, timeout)
+    run_deck("filter", (DECKS / "filter.inc").read_text(), directory, header, netlist, timeout)
 
     values = fit_amplifier(directory)
     u_t = model.thermal_voltage(temperature_c)
@@ -263,12 +299,12 @@ def characterise(directory, header, netlist, temperature_c, vdd, timeout=600):
         temperature_c=temperature_c, vdd=vdd, pairs=pairs, leakage_a=leakage,
         offset_v=1e-3 * printed(amplifier_log, "fg_minus_vref_mv"),
         noise_white_v2=white, noise_corner_hz=corner, pair_noise_a2=pair_noise,
-        out_low_v=out_low, out_high_v=out_high, **values)
-    transistors = transistor_figures(directory, amplifier_log)
-    whole_body = (DECKS / "whole.inc").read_text()
-    whole_log = run_deck("whole", whole_body, directory, header, netlist, timeout,
-                         input_path=FILTERED)
-    transistors.update(whole_figures(directory, whole_log))
+        out_low_v=out_low, out_high_v=out_high, **values, **fit_filter(directory))
+    whole_body = circuit(FILTERED) + (DECKS / "whole.inc").read_text()
+    whole_log = run_deck("whole", whole_body, directory, header, netlist, timeout)
+    transistors = dict(
+        c4=closed_loop_figures(directory / "closed.dat", amplifier_log, "input_noise_uvrms"),
+        whole=closed_loop_figures(directory / "whole_closed.dat", whole_log, "whole_noise_uvrms"))
     return parameters, transistors
 
 
@@ -277,25 +313,14 @@ def printed(log, name):
         fields = line.split("=")
         if len(fields) == 2 and fields[0].strip() == name:
             return float(fields[1])
-    raise MeasureError(f"the amplifier run printed no {name}")
+    raise MeasureError(f"the block run printed no {name}")
 
 
-def transistor_figures(directory, log):
-    record = read_wrdata(directory / "closed.dat")
+def closed_loop_figures(path, log, noise_name):
+    record = read_wrdata(path)
     edges = band_edges(record.scale, gain_db(record.vector("gain")))
     return dict(gain_1k_db=edges.gain_1k_db, upper_edge_hz=edges.upper_edge_hz,
-                lower_edge_hz=edges.lower_edge_hz,
-                input_noise_uvrms=printed(log, "input_noise_uvrms"),
-                out_minus_vref_mv=printed(log, "out_minus_vref_mv"))
-
-
-def whole_figures(directory, log):
-    """The signal path with the input filter ahead of C1, as the top level joins it."""
-    record = read_wrdata(directory / "whole_closed.dat")
-    edges = band_edges(record.scale, gain_db(record.vector("gain")))
-    return dict(whole_gain_1k_db=edges.gain_1k_db, whole_upper_edge_hz=edges.upper_edge_hz,
-                whole_lower_edge_hz=edges.lower_edge_hz,
-                whole_noise_uvrms=printed(log, "whole_noise_uvrms"))
+                lower_edge_hz=edges.lower_edge_hz, input_noise_uvrms=printed(log, noise_name))
 
 
 def model_figures(parameters):
@@ -331,9 +356,10 @@ def main(argv=None):
             arguments.directory, arguments.header, arguments.netlist,
             float(arguments.temperature), float(arguments.vdd), arguments.timeout)
         predicted = model_figures(parameters)
-        error = relative_error_pct(predicted["upper_edge_hz"], transistors["upper_edge_hz"])
-        whole_error = relative_error_pct(predicted["upper_edge_hz"],
-                                         transistors["whole_upper_edge_hz"])
+        c4_edge = model_figures(model.without_filter(parameters))["upper_edge_hz"]
+        c4_error = relative_error_pct(c4_edge, transistors["c4"]["upper_edge_hz"])
+        whole = transistors["whole"]
+        error = relative_error_pct(predicted["upper_edge_hz"], whole["upper_edge_hz"])
     except MeasureError as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
@@ -342,19 +368,20 @@ def main(argv=None):
         json.dumps(parameters.as_dict(), indent=1) + "\n")
     pair = parameters.pair()
     figures = {
-        "upper_edge_error_pct": error,
+        # the C4 alone, IN straight onto C1
+        "upper_edge_error_pct": c4_error,
+        "c4_model_upper_edge_hz": c4_edge,
+        "c4_transistor_upper_edge_hz": transistors["c4"]["upper_edge_hz"],
+        # the signal path with the input filter
+        "whole_upper_edge_error_pct": error,
         "model_upper_edge_hz": predicted["upper_edge_hz"],
-        "transistor_upper_edge_hz": transistors["upper_edge_hz"],
-        "whole_upper_edge_error_pct": whole_error,
-        "whole_upper_edge_hz": transistors["whole_upper_edge_hz"],
-        "whole_gain_db": transistors["whole_gain_1k_db"],
-        "whole_noise_uvrms": transistors["whole_noise_uvrms"],
+        "transistor_upper_edge_hz": whole["upper_edge_hz"],
         "model_lower_edge_hz": predicted["lower_edge_hz"],
-        "transistor_lower_edge_hz": transistors["lower_edge_hz"],
+        "transistor_lower_edge_hz": whole["lower_edge_hz"],
         "model_gain_db": predicted["gain_1k_db"],
-        "transistor_gain_db": transistors["gain_1k_db"],
+        "transistor_gain_db": whole["gain_1k_db"],
         "model_noise_uvrms": predicted["input_noise_uvrms"],
-        "transistor_noise_uvrms": transistors["input_noise_uvrms"],
+        "transistor_noise_uvrms": whole["input_noise_uvrms"],
         "gm1_us": 1e6 * abs(parameters.gm1),
         "gm2_us": 1e6 * abs(parameters.gm2),
         "go1_ns": 1e9 * parameters.go1,
@@ -363,6 +390,10 @@ def main(argv=None):
         "c1_ff": 1e15 * parameters.c1,
         "c2_ff": 1e15 * parameters.c2,
         "c_fg_ff": 1e15 * parameters.c_fg,
+        "filter_r1_kohm": 1e-3 * parameters.r_first,
+        "filter_c1_pf": 1e12 * parameters.c_first,
+        "filter_r2_kohm": 1e-3 * parameters.r_second,
+        "filter_c2_pf": 1e12 * parameters.c_second,
         "pair_positive_pa": 1e12 * pair.positive_a,
         "pair_negative_pa": 1e12 * pair.negative_a,
         "pair_slope_factor": pair.slope_factor,

@@ -2,6 +2,7 @@ import math
 from dataclasses import asdict, dataclass, field, replace
 
 import numpy as np
+from scipy import signal
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -84,6 +85,11 @@ class Parameters:
     # bench load
     load_c: float = 5e-12
     load_g: float = 1e-6
+    # input filter ahead of C1: IN, R1, shunt C, R2, shunt C at C1; zero puts IN on C1
+    r_first: float = 0.0
+    c_first: float = 0.0
+    r_second: float = 0.0
+    c_second: float = 0.0
 
     @property
     def u_t(self):
@@ -118,15 +124,33 @@ def second_stage(p, s):
     return p.gm2 / (1 + s / (2 * math.pi * p.output_pole_hz))
 
 
+def input_filter(p, s):
+    """The filter seen from C1: its open-circuit ratio to IN and its source impedance."""
+    first = p.r_first / (1 + s * p.r_first * p.c_first)
+    second = 1 + s * p.c_second * (first + p.r_second)
+    return 1 / ((1 + s * p.r_first * p.c_first) * second), (first + p.r_second) / second
+
+
+def filter_noise_density(p, frequency):
+    """The filter's thermal noise referred to IN, V^2/Hz: R2's passes the first section's
+    pole in reverse."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    density = 4 * BOLTZMANN * (p.temperature_c + KELVIN)
+    return density * (p.r_first + p.r_second * np.abs(1 + s * p.r_first * p.c_first) ** 2)
+
+
 def _network(p, s, pair_g):
     """Nodal admittance of FG, X and OUT, and the column driven by IN."""
     feedback = s * p.c2 + pair_g
     miller = miller_admittance(p, s)
     out_self = p.go2 + p.load_g + s * (p.c_out + p.load_c)
+    # C1 in series with the filter's source impedance
+    ratio, source = input_filter(p, s)
+    coupling = s * p.c1 / (1 + s * p.c1 * source)
     matrix = np.zeros(s.shape + (3, 3), dtype=complex)
 
-    # FG: C1 to IN, C2 and the pair to OUT, C_FG to ground
-    matrix[..., 0, 0] = s * (p.c1 + p.c_fg) + feedback
+    # FG: C1 to the filter's output, C2 and the pair to OUT, C_FG to ground
+    matrix[..., 0, 0] = coupling + s * p.c_fg + feedback
     matrix[..., 0, 2] = -feedback
 
     # X: the first stage puts gm1 (VREF - FG) into X
@@ -140,7 +164,7 @@ def _network(p, s, pair_g):
     matrix[..., 2, 2] = out_self + miller + feedback
 
     drive = np.zeros(s.shape + (3,), dtype=complex)
-    drive[..., 0] = s * p.c1
+    drive[..., 0] = coupling * ratio
     return matrix, drive
 
 
@@ -185,7 +209,8 @@ def input_noise_density(p, frequency, code=NOMINAL_CODE):
     voltage_gain, current_gain = noise_transfers(p, frequency, code)
     amplifier = p.noise_white_v2 * (1 + p.noise_corner_hz / frequency)
     output = np.abs(voltage_gain) ** 2 * amplifier + np.abs(current_gain) ** 2 * p.pair_noise_a2
-    return np.sqrt(output) / np.abs(transfer(p, frequency, code))
+    return np.sqrt(output / np.abs(transfer(p, frequency, code)) ** 2
+                   + filter_noise_density(p, frequency))
 
 
 def input_noise_rms(p, low_hz=100.0, high_hz=10e3, code=NOMINAL_CODE, points=400):
@@ -197,6 +222,11 @@ def input_noise_rms(p, low_hz=100.0, high_hz=10e3, code=NOMINAL_CODE, points=400
 def lower_edge_estimate(p, code=NOMINAL_CODE):
     """f_L = I_a / (4 pi n U_T C2), the pair's conductance against C2."""
     return p.pair(code).conductance(p.u_t) / (2 * math.pi * p.c2)
+
+
+def without_filter(p):
+    """The C4 alone, IN straight onto C1."""
+    return replace(p, r_first=0.0, c_first=0.0, r_second=0.0, c_second=0.0)
 
 
 def with_code_scale(p, scale):
@@ -221,18 +251,38 @@ def slope_limit(p, code=NOMINAL_CODE):
     return min(pair.positive_a, pair.negative_a) / p.c1
 
 
+def filtered_input(p, time, v_in):
+    """IN through the filter to C1's plate, started settled, with C1 as its load: the loop
+    holds FG still in the band, so C1 loads the filter as a capacitor to ground."""
+    v_in = np.asarray(v_in, dtype=float)
+    if p.r_first == 0 and p.r_second == 0:
+        return v_in
+    if min(p.r_first, p.c_first, p.r_second, p.c_second) <= 0:
+        raise ValueError("the input filter needs both resistances and capacitances above zero")
+
+    # states: the first shunt's voltage and C1's plate
+    first, second = p.r_first * p.c_first, p.r_second * p.c_first
+    plate = p.r_second * (p.c_second + p.c1)
+    a = [[-1 / first - 1 / second, 1 / second], [1 / plate, -1 / plate]]
+    b = [[1 / first], [0.0]]
+    time = np.asarray(time, dtype=float)
+    _, plate_voltage, _ = signal.lsim((a, b, [[0.0, 1.0]], [[0.0]]), v_in, time - time[0],
+                                X0=[v_in[0], v_in[0]])
+    return np.asarray(plate_voltage, dtype=float)
+
+
 def simulate(p, time, v_in, code=NOMINAL_CODE, out_start=None):
-    """Large-signal C4 in time: the amplifier as one pole with OUT limited to its open-loop
-    range, FG's charge moved by the pair and the leakage.
+    """Large-signal C4 in time: IN reaching C1 through the input filter, the amplifier as one
+    pole with OUT limited to its open-loop range, FG's charge moved by the pair and the leakage.
 
     For mismatch samples, p holds an array of offsets in offset_v and a list of pairs in
     pairs[code]; time is uniform. Returns OUT and FG, one row per time point and one column
     per sample."""
     time = np.asarray(time, dtype=float)
-    v_in = np.asarray(v_in, dtype=float)
     step = time[1] - time[0]
     if not np.allclose(np.diff(time), step, rtol=1e-6, atol=0):
         raise ValueError("simulate needs a uniform time step")
+    v_plate = filtered_input(p, time, v_in)
     pairs = p.pair(code)
     pairs = list(pairs) if isinstance(pairs, (list, tuple)) else [pairs]
     offsets = np.asarray(pairs[0].offsets_v, dtype=float)
@@ -265,10 +315,10 @@ def simulate(p, time, v_in, code=NOMINAL_CODE, out_start=None):
     out = np.broadcast_to(vref + offset if out_start is None else np.asarray(out_start, float),
                           np.broadcast(rows, offset).shape).astype(float).copy()
     fg = vref + offset + 0 * out
-    charge = c_total * fg - p.c1 * v_in[0] - p.c2 * out
+    charge = c_total * fg - p.c1 * v_plate[0] - p.c2 * out
 
-    def rates(charge, out, v_in_now):
-        fg = (charge + p.c1 * v_in_now + p.c2 * out) / c_total
+    def rates(charge, out, plate):
+        fg = (charge + p.c1 * plate + p.c2 * out) / c_total
         error = fg - vref
         v = out - fg
         saturation_pos, saturation_neg = saturation(np.broadcast_to(error, rows.shape))
@@ -282,14 +332,14 @@ def simulate(p, time, v_in, code=NOMINAL_CODE, out_start=None):
     outs = np.empty((len(time),) + out.shape)
     fgs = np.empty_like(outs)
     for index in range(len(time)):
-        fg, d_charge, d_out = rates(charge, out, v_in[index])
+        fg, d_charge, d_out = rates(charge, out, v_plate[index])
         outs[index], fgs[index] = out, fg
         if index + 1 == len(time):
             break
         # Heun's step, OUT held inside its range
         charge_guess = charge + step * d_charge
         out_guess = np.clip(out + step * d_out, p.out_low_v, p.out_high_v)
-        _, d_charge_next, d_out_next = rates(charge_guess, out_guess, v_in[index + 1])
+        _, d_charge_next, d_out_next = rates(charge_guess, out_guess, v_plate[index + 1])
         charge = charge + step / 2 * (d_charge + d_charge_next)
         out = np.clip(out + step / 2 * (d_out + d_out_next), p.out_low_v, p.out_high_v)
     return outs, fgs

@@ -109,7 +109,8 @@ def transistor_walk(p, walk_mv, sample_directory, directory, timeout=3600):
     own mismatch, started with OUT at the model's settled walk and FG at VREF plus offset."""
     directory.mkdir(parents=True, exist_ok=True)
     vref = p.vdd / 2
-    body = (f".ic v(out)={vref + 1e-3 * walk_mv:.6f} v(xcore.fg)={vref + p.offset_v:.6f}\n"
+    body = (characterise.circuit(characterise.FILTERED, tone_amplitude(p))
+            + f".ic v(out)={vref + 1e-3 * walk_mv:.6f} v(xcore.fg)={vref + p.offset_v:.6f}\n"
             + (characterise.DECKS / "walk_start.inc").read_text())
     # the same ngspice settings as the block runs, from the folder that signoff sim wrote
     settings = sample_directory.parents[2] / "spice"
@@ -118,8 +119,7 @@ def transistor_walk(p, walk_mv, sample_directory, directory, timeout=3600):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(settings))
     log = characterise.run_deck(
         "walk_start", body, directory, sample_directory / "header.spice",
-        sample_directory / "cells.spice", timeout, tone_amplitude=tone_amplitude(p),
-        environment=environment)
+        sample_directory / "cells.spice", timeout, environment=environment)
     early = characterise.printed(log, "walk_early_mv")
     late = characterise.printed(log, "walk_late_mv")
     return {"model_walk_mv": float(walk_mv), "transistor_walk_early_mv": early,
@@ -133,7 +133,7 @@ def lower_edges(p):
 
 
 def transistor_lower_edge(directory):
-    record = read_wrdata(Path(directory) / "closed.dat")
+    record = read_wrdata(Path(directory) / "whole_closed.dat")
     return band_edges(record.scale, gain_db(record.vector("gain"))).lower_edge_hz
 
 

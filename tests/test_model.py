@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -250,7 +251,7 @@ def test_relative_error_refuses_nonsense():
 
 
 def test_parameters_round_trip():
-    p = parameters()
+    p = parameters(r_first=130e3, c_first=12e-12, r_second=170e3, c_second=5e-12)
     assert model.Parameters.from_dict(p.as_dict()) == p
 
 
@@ -258,3 +259,95 @@ def test_noise_rises_with_the_amplifier_density():
     quiet = model.input_noise_rms(parameters())
     loud = model.input_noise_rms(parameters(noise_white_v2=16e-14))
     assert loud / quiet == pytest.approx(2, rel=0.1)
+
+
+FILTER = dict(r_first=130e3, c_first=12e-12, r_second=170e3, c_second=5e-12)
+
+
+def write_filter_run(path, r_first, c_first, r_second, c_second):
+    """INF's admittances of a two-section ladder with IN at AC ground, as filter.inc writes."""
+    frequency = np.geomspace(10, 10e6, 121)
+    s = 2j * math.pi * frequency
+    middle = 1 / r_first + 1 / r_second + s * c_first
+    transfer = -1 / (r_first * r_second * middle)
+    output = 1 / r_second + s * c_second - 1 / (r_second ** 2 * middle)
+    write_complex(path, {"output_admittance": output, "transfer_admittance": transfer}, frequency)
+
+
+@pytest.mark.parametrize("sections", [FILTER, dict(r_first=170e3, c_first=5e-12,
+                                                   r_second=130e3, c_second=12e-12)])
+def test_filter_fit_recovers_each_section(tmp_path, sections):
+    write_filter_run(tmp_path / "filter.dat", **sections)
+    fitted = characterise.fit_filter(tmp_path)
+    for name, value in sections.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_filter_fit_fails_on_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(MeasureError):
+        characterise.fit_filter(tmp_path)
+    write_filter_run(tmp_path / "filter.dat", **FILTER)
+    path = tmp_path / "filter.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        characterise.fit_filter(tmp_path)
+
+
+def test_filter_fit_refuses_a_run_that_is_no_ladder(tmp_path):
+    # a lone capacitor at INF passes no current to IN
+    frequency = np.geomspace(10, 10e6, 121)
+    output = 2j * math.pi * frequency * 5e-12
+    write_complex(tmp_path / "filter.dat", {"output_admittance": output,
+                                            "transfer_admittance": 1e-18 + 0 * output}, frequency)
+    with pytest.raises(MeasureError):
+        characterise.fit_filter(tmp_path)
+
+
+def test_filter_at_zero_leaves_in_on_c1():
+    p = parameters()
+    frequency = np.geomspace(1, 1e6, 61)
+    ratio, source = model.input_filter(p, 2j * math.pi * frequency)
+    assert np.all(ratio == 1) and np.all(source == 0)
+    assert model.transfer(model.without_filter(parameters(**FILTER)), frequency) == \
+        pytest.approx(model.transfer(p, frequency))
+
+
+def test_filter_shapes_the_band_as_an_rc_ladder_loaded_by_c1():
+    # with a fast amplifier FG stays still, so the filter sees C1 as a capacitor to ground
+    fast = dict(gm1=-2e-3, gm2=-1e-1, input_pole_hz=math.inf, output_pole_hz=math.inf)
+    plain, filtered = parameters(**fast), parameters(**fast, **FILTER)
+    frequency = np.array([1e3, 10e3, 30e3, 100e3])
+    s = 2j * math.pi * frequency
+    middle = 1 + s * FILTER["r_first"] * FILTER["c_first"]
+    load = FILTER["c_second"] + plain.c1
+    ladder = 1 / (middle * (1 + s * load * (FILTER["r_second"] + FILTER["r_first"] / middle)))
+    ratio = model.transfer(filtered, frequency) / model.transfer(plain, frequency)
+    assert ratio == pytest.approx(ladder, rel=0.01)
+
+
+def test_filter_adds_its_resistors_thermal_noise():
+    quiet = parameters(noise_white_v2=0.0, noise_corner_hz=0.0, pair_noise_a2=0.0, **FILTER)
+    thermal = 4 * model.BOLTZMANN * (quiet.temperature_c + model.KELVIN)
+    low = model.input_noise_density(quiet, np.array([10.0]))[0]
+    assert low ** 2 == pytest.approx(thermal * (FILTER["r_first"] + FILTER["r_second"]), rel=1e-3)
+    # R2's noise reaches IN through the first section's pole in reverse
+    for sections in (FILTER, dict(FILTER, r_first=FILTER["r_second"], r_second=FILTER["r_first"])):
+        p = replace(quiet, **sections)
+        pole = 2 * math.pi * 100e3 * sections["r_first"] * sections["c_first"]
+        expected = thermal * (sections["r_first"] + sections["r_second"] * (1 + pole ** 2))
+        assert model.filter_noise_density(p, np.array([100e3]))[0] == pytest.approx(expected)
+
+
+def test_filtered_input_lags_a_ramp_by_the_elmore_delay():
+    p = parameters(**FILTER)
+    time = np.arange(0, 200e-6, 0.5e-6)
+    slope = 1e3
+    plate = model.filtered_input(p, time, 0.5 + slope * time)
+    load = FILTER["c_second"] + p.c1
+    delay = FILTER["r_first"] * (FILTER["c_first"] + load) + FILTER["r_second"] * load
+    assert (0.5 + slope * time[-1] - plate[-1]) / slope == pytest.approx(delay, rel=1e-3)
+    assert plate[0] == pytest.approx(0.5)
+    with pytest.raises(ValueError):
+        model.filtered_input(parameters(r_first=1e5), time, 0.5 + 0 * time)
