@@ -139,12 +139,21 @@ extracted core, bias, por cell, input filter and supply monitor, trim code
      - +0.63 mV
      - +0.49 mV
      - within 5 mV (project row)
-   * - Model's upper edge against the transistors'
-     - 0.27 to 0.46 % over the corners
-     -
-     -
-     -
+   * - Model's upper edge against the transistors', C4 alone with IN on C1
+     - 0.27 %
+     - 0.30 %
+     - 0.42 %
+     - 0.46 %
      - at most 15 %
+   * - The same with the input filter ahead of C1 (project row)
+     - 1.26 %
+     - 1.09 %
+     - 1.19 %
+     - 1.52 %
+     - at most 15 %
+
+The two model rows come from ``signoff sim`` of bench ``model`` on commit
+a7a4d22, whose circuits are those of the CI run above.
 
 The stretch rows (noise and offset) gate nothing. The noise is an estimate
 from ``.noise``, which ngspice cannot run on a clocked circuit, so it is
@@ -414,9 +423,9 @@ moves faster than the pair can follow. Into FG the bound is I+ and barely
 depends on FG, so a falling IN is tracked up to I+ / C1. Out of FG the
 bound I- grows about 15 times per 100 mV that FG rises above VREF, so a
 rising IN that outruns the pair lifts FG and is then tracked with OUT
-clipped. The model's records below are from ``make model-ramp``, the model
-with parameters from block runs of the extracted core and bias at ss_cold
-and code 00, the slowest case.
+clipped. The model's records below are from ``make model-ramp`` on commit
+a7a4d22, the model with parameters from block runs of the extracted core,
+bias and input filter at ss_cold and code 00, the slowest case.
 
 .. list-table::
    :header-rows: 1
@@ -500,18 +509,22 @@ On the present design ``make pair-walk`` gives walks of -184 to +168 mV
 over the same eight seeds (sigma 111 mV, mean and three sigma -371 to +295
 mV) and THD up to 2.35%, over 1% in three samples. The merged extraction
 draws one mismatch for each group of parallel units, so each seed's sample
-differs from the one above, and ``make model-walk`` has not been rerun on
-it.
+differs from the one above. ``make model-walk`` on commit a7a4d22 gives
+walks of -181 to +193 mV (sigma 118 mV, mean and three sigma -381 to +327
+mV), and one transistor run of sample 1 started at the model's walk of
++48.6 mV moved to +40.7 mV over 100 ms. The per-sample walks of that
+``make pair-walk`` run are not recorded, so the two are compared by their
+spread alone.
 
 Lower edge against temperature
 ------------------------------
 
 Because the pair's current is a mirror of the beta multiplier's PTAT
 current, the lower edge follows 1/(R C2) and moves little with
-temperature. Source: ``make model-temperature``, the model with parameters
-from block runs of the extracted core and bias at tt and 1.8 V at each
-temperature, against the transistors' closed loop at code 01 on the same
-operating point.
+temperature. Source: ``make model-temperature`` on commit a7a4d22, the
+model with parameters from block runs of the extracted core, bias and input
+filter at tt and 1.8 V at each temperature, against the transistors' closed
+loop through the input filter at code 01 on the same operating point.
 
 .. list-table::
    :header-rows: 1
@@ -526,20 +539,20 @@ operating point.
      - 19.5 Hz
      - 38.5 Hz
      - 75.2 Hz
-     - 142.8 Hz
+     - 142.9 Hz
      - 39.3 Hz
    * - 35 C
      - 20.2 Hz
      - 39.9 Hz
      - 78.2 Hz
-     - 149.4 Hz
+     - 149.5 Hz
      - 40.2 Hz
    * - 70 C
      - 21.0 Hz
      - 41.2 Hz
-     - 80.6 Hz
+     - 80.7 Hz
      - 154.4 Hz
-     - 41.7 Hz
+     - 41.2 Hz
 
 From 0 to 70 C every code moves by 7 to 8%, and the model stays within 2%
 of the transistors.
@@ -563,8 +576,12 @@ Model
 -----
 
 The Python model (``punlow/model.py``) takes its parameters from block
-runs of the extracted core and bias at each corner (bench ``model``) and
-reproduces the closed loop of the same operating point:
+runs of the extracted core, bias and input filter at each corner (bench
+``model``). Its C4 alone is compared with the core and bias joined with IN
+straight onto C1, and the whole model, with the filter's two RC sections
+ahead of C1, with the core and bias fed through the extracted filter as the
+top level joins them. Source: ``signoff sim`` of bench ``model`` on commit
+a7a4d22.
 
 .. list-table::
    :header-rows: 1
@@ -572,39 +589,63 @@ reproduces the closed loop of the same operating point:
    * - Figure
      - tt
      - ss_cold
+     - ss_hot
      - ff_hot
    * - gm1 / gm2
      - 1.87 / 24.0 uS
      - 1.63 / 19.3 uS
+     - 1.76 / 20.6 uS
      - 2.20 / 30.7 uS
    * - go1 / go2
      - 9.5 / 314 nS
      - 8.4 / 246 nS
-     - 16.3 / 415 nS
+     - 8.6 / 273 nS
+     - 16.2 / 416 nS
    * - Cc, C1, C2, FG to ground
-     - 1.47, 4.34, 0.44, 0.63 pF
+     - 1.47, 4.34, 0.44, 0.62 pF
      - 1.64, 4.90, 0.49, 0.60 pF
-     - 1.31, 3.82, 0.38, 0.67 pF
+     - 1.64, 4.90, 0.49, 0.63 pF
+     - 1.31, 3.82, 0.38, 0.66 pF
+   * - Input filter R1, first shunt, R2, second shunt
+     - 130 kohm, 11.9 pF, 170 kohm, 5.10 pF
+     - 142 kohm, 13.3 pF, 185 kohm, 5.71 pF
+     - 147 kohm, 13.3 pF, 192 kohm, 5.71 pF
+     - 118 kohm, 10.6 pF, 154 kohm, 4.52 pF
    * - Pair I+ / I-, code 01
      - 5.94 / 5.93 pA
      - 4.78 / 4.75 pA
-     - 7.90 / 7.89 pA
-   * - Leakage out of FG with OUT at FG
-     - 5 fA
-     - 0.15 fA
-     - 579 fA
-   * - Upper edge, model / transistors
-     - 15.87 / 15.83 kHz
-     - 12.51 / 12.48 kHz
+     - 6.05 / 6.03 pA
+     - 7.91 / 7.90 pA
+   * - Leakage into FG with OUT at FG
+     - 2.0 fA
+     - 1.6 fA
+     - 33.0 fA
+     - 33.4 fA
+   * - Upper edge, C4 alone, model / transistors
+     - 15.87 / 15.82 kHz
+     - 12.50 / 12.47 kHz
+     - 13.42 / 13.37 kHz
      - 20.80 / 20.71 kHz
-   * - Lower edge, model / transistors
+   * - Upper edge, input filter included, model / transistors
+     - 13.36 / 13.19 kHz
+     - 10.61 / 10.50 kHz
+     - 11.14 / 11.00 kHz
+     - 17.36 / 17.10 kHz
+   * - Lower edge, input filter included, model / transistors
      - 39.6 / 40.0 Hz
-     - 30.0 / 30.8 Hz
-     - 54.3 / 54.8 Hz
-   * - Input noise, model / transistors
-     - 28.7 / 27.3 uVrms
-     - 28.1 / 27.2 uVrms
-     - 30.3 / 27.9 uVrms
+     - 30.0 / 30.7 Hz
+     - 32.5 / 32.5 Hz
+     - 54.4 / 54.3 Hz
+   * - Input noise, input filter included, model / transistors
+     - 29.7 / 28.4 uVrms
+     - 29.1 / 28.3 uVrms
+     - 31.3 / 30.4 uVrms
+     - 31.1 / 28.9 uVrms
+
+With the filter the model's upper edge lies 1.1 to 1.5% above the
+transistors'. The C4 alone accounts for 0.3 to 0.5% of that, and the
+core's input wiring, which the model leaves out, for about 0.5% at tt
+(design notes).
 
 Curves
 ------

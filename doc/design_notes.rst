@@ -1034,3 +1034,43 @@ cell holds (ss_cold), and this stays listed.
 
 Both delays miss the 100 us of ``por_brownout`` for the reason given under
 the supply monitor.
+
+Model's upper edge without the input filter
+-------------------------------------------
+The model first wrote the C4 alone, with IN driving C1, and row
+``model_upper_edge`` compared it with the core and bias joined the same
+way, where the two agreed within 0.5%. The product has the two-section input
+filter ahead of C1, which sets most of the upper edge, so the model's edge
+lay 19 to 22% above the amplifier's: 15.87 against 13.19 kHz at tt, 12.51
+against 10.50 kHz at ss_cold and 20.80 against 17.10 kHz at ff_hot (benches
+``model`` and ``ac`` in the CI run of 2223164).
+Bench ``model`` now also runs the core and bias fed through the extracted
+filter as the top level joins them, and row ``model_whole_upper_edge``
+holds the model's edge to that circuit's. On the model without the filter
+the row gave 20.3% at tt (``signoff sim`` of bench ``model`` on commit
+66c5103).
+
+The model now carries the filter as two RC sections ahead of C1, fitted
+from a block run of the extracted filter at each corner. A two-section
+ladder fits that run within 3e-7 from 1 to 100 kHz at tt, because the
+capacitance-only extraction adds shunt capacitance at the three nodes and
+only 0.15 and 0.36 fF across the sections. With
+the filter the row gives 1.26% at tt, 1.09% at ss_cold, 1.19% at ss_hot and
+1.52% at ff_hot (``signoff sim`` of bench ``model`` on commit a7a4d22).
+
+Of the 1.26% at tt, 0.27% is the C4's own (row ``model_upper_edge``). About
+0.46% is the core's input wiring, which the model leaves out: the core's
+extraction has 0.11 pF from IN to VSS and 33 fF from IN to OUTF, which
+OUT's gain of -10 multiplies, so the core takes 4.77 pF at 1 kHz where the
+model's C1 takes 4.34 pF. Adding the difference to the filter's second shunt
+moved the model's edge from 13.36 to 13.30 kHz (ac probe of the core and
+bias at tt, and the model on the same parameters). The remaining 0.5% was
+not traced.
+
+The filter leaves the model's records unchanged within their printed
+figures: ``make model-ramp`` gives the same clipped times with and without
+it, and ``make model-walk`` moves by less than 0.1 mV in every sample. Its
+resistors add their thermal noise at IN, and the model's input noise rose
+from 28.7 to 29.7 uVrms at tt against 28.4 uVrms for the transistors
+through the filter (``signoff sim`` of bench ``model`` on commits 4964cec
+and a7a4d22).

@@ -338,6 +338,13 @@ that shows them. Open rows are listed in ``signoff/pending``.
      - The release needs the count's end and the wake's own edge 7.
      - ``sequencer`` testbench with EN rising two cycles before the
        count's end.
+   * - R37
+     - The model leaves out the input filter, so its upper edge lies 19 to
+       22% above the amplifier's.
+     - low
+     - The filter's two RC sections ahead of C1, fitted from the extracted
+       filter.
+     - Row ``model_whole_upper_edge``.
    * - C1
      - The n-well on S stores charge that is dumped into FG each time OUT
        falls through VREF, so a 10 kHz ripple walks OUT's DC.

@@ -179,13 +179,14 @@ Benches
        core netlist, whose DC resistance a capacitance-only extraction
        keeps
    * - model
-     - upper_edge_error_pct, the model's and the transistors' edges, gain
-       and noise, and the fitted parameters
+     - upper_edge_error_pct, whole_upper_edge_error_pct, the model's and the
+       transistors' edges, gain and noise, and the fitted parameters
      - command bench ``python3 -m punlow.characterise`` on the extracted
-       core and bias at the corner: the block runs of the Model section, the model's
-       parameters fitted from them (``parameters.json`` in the run folder),
-       and the model's transfer function against the closed loop's ac
-       response of the same operating point
+       core, bias and input filter at the corner: the block runs of the
+       Model section, the model's parameters fitted from them
+       (``parameters.json`` in the run folder), and the model's transfer
+       function against the closed loop's ac response of the same operating
+       point, with IN straight onto C1 and through the input filter
    * - sequencer
      - failures, reset_unknowns
      - ``make sequencer-bench``: the self-checking testbench and the reset
@@ -209,19 +210,26 @@ Model
 -----
 
 The model (``punlow/model.py``) is the C4 written as three nodes, FG, X
-(the first stage's output) and OUT: C1 from IN and C2 from OUT onto FG with
-FG's own capacitance, the pair's conductance across C2, the first stage's
-gm1 into X with its output conductance, capacitance and mirror pole, the
-Miller branch (Cc in series with RZ) from X to OUT, and the output stage's
-gm2 into OUT with its conductance, its pole and the bench load. The pair
+(the first stage's output) and OUT: C1 from the input filter and C2 from
+OUT onto FG with FG's own capacitance, the pair's conductance across C2,
+the first stage's gm1 into X with its output conductance, capacitance and
+mirror pole, the Miller branch (Cc in series with RZ) from X to OUT, and
+the output stage's gm2 into OUT with its conductance, its pole and the bench load. The pair
 follows I+ tanh(v / 2nU_T) above zero and I- tanh(v / 2nU_T) below, with
 both saturation currents tabulated against FG - VREF. Noise is the first
-stage's input voltage noise (white plus 1/f) and the current noise into
-FG.
+stage's input voltage noise (white plus 1/f), the current noise into FG
+and the input filter's thermal noise.
 
-Its parameters come from block runs of the extracted core and bias at the
-same corner, all on the closed loop's operating point, so that the core is
-biased as in the product:
+The input filter is two RC sections (R1, a shunt capacitance, R2 and a
+shunt capacitance at C1's plate). The model writes it as its open-circuit
+ratio to IN and its source impedance, with C1 in series with that
+impedance onto FG, so the C4's three nodes stay as they are. In the
+time-domain records IN passes the same sections, which C1 loads as a
+capacitor to ground because the loop holds FG still in the band.
+
+Its parameters come from block runs of the extracted core, bias and input
+filter at the same corner. The core and bias runs are all on the closed
+loop's operating point, so that the core is biased as in the product:
 
 .. list-table::
    :header-rows: 1
@@ -245,21 +253,33 @@ biased as in the product:
      - the first stage's input noise, the pair's current noise
    * - FG swept with the loop open
      - OUT's limits
+   * - input filter alone, INF driven with IN at AC ground, 1 to 100 kHz
+     - R1 + R2 and R1 R2 Ca from -1/Y21, then Cb and R1 Ca from
+       (Y22 + Y21)/-Y21, where Ca and Cb are the two shunts
 
 A short is a 1 F capacitor behind a zero-volt source switched in by
-``alter``, so the operating point is the same in every run. The model's
-upper edge is compared with the closed loop's ac response on the same
-operating point, which is row ``model_upper_edge``.
+``alter``, so the operating point is the same in every run. The model is
+compared with the closed loop's ac response on the same operating point
+twice. Row ``model_upper_edge`` holds the C4 alone, the model without its
+filter against the core and bias with IN straight onto C1. Row
+``model_whole_upper_edge`` holds the whole model against the core and bias
+fed through the extracted input filter, joined as the top level joins it.
+That run also gives the transistors' lower edge, gain and ``.noise``, against
+which the model's are printed.
 
 The long records are make targets outside CI, each on parameters from one
 ``signoff sim`` of bench ``model``: ``make model-ramp`` (ss_cold, code 00),
 ``make model-temperature`` (tt at seven temperatures from 0 to 70 C,
 ``tests/cases/model_temperature.toml``) and ``make model-walk`` (8
 mismatch samples at tt, then one transistor run of sample 1 started from
-the model's walk, on that sample's own header and netlist). A mismatch
-sample of the model's decks draws the same devices as the benches', because
-core and bias are instantiated in the same order: the offset of sample 1
-is -0.874 mV in both the model's amplifier run and bench ``offset``.
+the model's walk, through the input filter, on that sample's own header
+and netlist). A mismatch
+sample of the model's decks draws the same core and bias devices as the
+benches', because they are instantiated in the same order: FG - VREF of
+sample 1 is -1.69 mV in both the model's amplifier run and bench ``offset``
+(``signoff sim`` of each on commit a7a4d22). The input filter follows the
+por cell and the supply monitor in the top level but the core and bias in
+the model's decks, so its own mismatch need not be the benches'.
 
 Sequencer
 ---------

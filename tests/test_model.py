@@ -113,6 +113,13 @@ def write_complex(path, vectors, frequency):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
+def garble(path, line):
+    """One number of a written run turned into text."""
+    lines = path.read_text().splitlines()
+    lines[line] = lines[line].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def write_amplifier_runs(directory, p):
     frequency = np.geomspace(0.1, 10e6, 321)
     for name, vectors in measured(p, frequency).items():
@@ -148,10 +155,7 @@ def test_amplifier_fit_fails_on_a_missing_run(tmp_path):
 
 def test_amplifier_fit_fails_on_a_garbled_run(tmp_path):
     write_amplifier_runs(tmp_path, parameters())
-    path = tmp_path / "node_x.dat"
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "node_x.dat", 5)
     with pytest.raises(MeasureError):
         characterise.fit_amplifier(tmp_path)
 
@@ -287,10 +291,7 @@ def test_filter_fit_fails_on_a_missing_or_garbled_run(tmp_path):
     with pytest.raises(MeasureError):
         characterise.fit_filter(tmp_path)
     write_filter_run(tmp_path / "filter.dat", **FILTER)
-    path = tmp_path / "filter.dat"
-    lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "filter.dat", 40)
     with pytest.raises(MeasureError):
         characterise.fit_filter(tmp_path)
 

@@ -75,7 +75,8 @@ for every drawn cell, and the core's own gain row.
 | Phase margin, gain 10 | at least 45 deg | 94.0 | 94.1 | 94.7 | 93.7 | bench stability |
 | Phase margin, preset closed | at least 45 deg | 60.3 | 58.3 | 60.5 | 58.8 | bench stability |
 | Bias start-up | at most 60 us | 29.8 us | 26.3 us | 20.3 us | 27.0 us | bench startup |
-| Model against transistors, upper edge | at most 15% | 0.27 to 0.46% over the corners | | | | model and extraction, bench model |
+| Model against transistors, upper edge, C4 alone with IN on C1 | at most 15% | 0.27% | 0.30% | 0.42% | 0.46% | model and extraction, bench model, signoff sim on a7a4d22 |
+| The same with the input filter ahead of C1 (project row) | at most 15% | 1.26% | 1.09% | 1.19% | 1.52% | model and extraction, bench model, signoff sim on a7a4d22 |
 | Sequencer testbench failures / reset unknowns | 0 | 0 / 0 | | | | RTL in Icarus |
 | Sequencer setup / hold slack, 5% derate; route violations | at least 0 ns; 0 | 24411 / 0.111 ns; 0 | | | | routed, bench flow |
 | Preset switch R_on, largest (project row) | at most 80 kohm | 11.2 | 35.6 | 20.8 | 7.1 | core schematic, bench ron |
