@@ -1,5 +1,5 @@
-* core and bias as joined in the top level, controls held as after a wake at code 01; the
-* deck joins IN to the core's input node inf, straight or through the input filter
+* core and bias as joined in the top level, controls held as after a wake at code 01
+* IN reaches the core's input node inf straight or through the input filter, joined by the deck
 
 vdd vdd 0 {vdd}
 vref vref_source 0 {vdd/2}
