@@ -26,8 +26,10 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - VREF
-     - VDD / 2, loaded by a gate and one replica branch of about 1.3 nA,
-       about 70 nA for the five boost cycles after a wake
+     - VDD / 2 from a source of at most 1 kohm, loaded by a gate and one
+       replica branch of about 1.3 nA, about 70 nA for the five boost cycles
+       after a wake. A 10 kohm source fails the wake-up row, because the
+       boost current that stops at READY steps VREF and OUT with it.
    * - CLK
      - 32.768 kHz
    * - OUT load
@@ -658,9 +660,11 @@ Curves
 
 .. figure:: wake.png
 
-   Wake from power-down, bench ``wake``, extracted. OUT rises towards VDD
-   while the bias starts, with READY low, then the preset loop holds it at
-   VREF.
+   Wake from power-down, bench ``wake``, extracted, at an earlier revision
+   in which OUT rose to VDD while the bias started, with READY low, before
+   the preset loop brought it to VREF. The present design holds OUT at VREF
+   while the bias starts (Conditions of the wake window); the plot has not
+   been redrawn.
 
 .. figure:: thd_spectrum.png
 

@@ -114,7 +114,7 @@ under mismatch) are in the datasheet with the runs that made them.
 | VDD, VSS | supply | 1.62 to 1.98 V, analog supply |
 | VDDD | supply | supply of the sequencer's standard cells, at the level of VDD |
 | IN | analog in | sensed rail, coupled through C1 |
-| VREF | analog in | mid-supply reference |
+| VREF | analog in | mid-supply reference, from a source of at most 1 kohm |
 | OUT | analog out | class-AB output, pulled low while EN is low |
 | READY | digital out | high once OUT has settled after wake; low at once when the supply monitor reads VDD below its trip |
 | TRIM0, TRIM1 | digital in | low-corner trim, code 01 nominal, f_L about doubles per code |
