@@ -10,7 +10,9 @@ reproduced some cases with short simulations. R17 to R22 come from a review
 of the drawn and extracted macro, and R23 to R27 from a review of the
 plan's second revision, whose balance loop is not built yet. R28 to R31
 come from a review of the real-rail work on the extraction, and R32 to R36
-from a review of the revised supply events. Cases C1 to C3 come from a
+from a review of the revised supply events. R37 comes from comparing the
+model's upper edge with bench ``ac`` on the extraction (design notes, Model's
+upper edge without the input filter). Cases C1 to C3 come from a
 second reading of the plan and were each checked by the shortest simulation
 that shows them. Open rows are listed in ``signoff/pending``.
 
@@ -340,7 +342,8 @@ that shows them. Open rows are listed in ``signoff/pending``.
        count's end.
    * - R37
      - The model leaves out the input filter, so its upper edge lies 19 to
-       22% above the amplifier's.
+       22% above the amplifier's (benches ``model`` and ``ac`` in the CI
+       run of 2223164).
      - low
      - The filter's two RC sections ahead of C1, fitted from the extracted
        filter.

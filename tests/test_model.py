@@ -59,16 +59,16 @@ def test_pair_law_polarity_and_saturation():
     pair = model.Pair(positive_a=4e-12, negative_a=1e-12, slope_factor=1.0)
     u_t = model.thermal_voltage(27)
     current = pair.current(np.array([0.5, -0.5, 0.0, 2 * u_t]), u_t)
-    assert current[0] == pytest.approx(4e-12, rel=1e-6)
-    assert current[1] == pytest.approx(-1e-12, rel=1e-6)
+    assert current[0] == pytest.approx(4e-12, rel=1e-6, abs=0)
+    assert current[1] == pytest.approx(-1e-12, rel=1e-6, abs=0)
     assert current[2] == 0
-    assert current[3] == pytest.approx(4e-12 * math.tanh(1.0))
+    assert current[3] == pytest.approx(4e-12 * math.tanh(1.0), rel=1e-9, abs=0)
     # saturation moves with FG - VREF along its table, held beyond its ends
     shifted = model.Pair(4e-12, 1e-12, 1.0, (-0.01, 0.0, 0.01), (2e-12, 4e-12, 8e-12),
                          (1e-12, 1e-12, 3e-12))
     positive, negative = shifted.saturation(np.array([0.005, 0.01, 0.5, -0.5]))
-    assert positive == pytest.approx([4e-12 * math.sqrt(2), 8e-12, 8e-12, 2e-12])
-    assert negative == pytest.approx([math.sqrt(3) * 1e-12, 3e-12, 3e-12, 1e-12])
+    assert positive == pytest.approx([4e-12 * math.sqrt(2), 8e-12, 8e-12, 2e-12], rel=1e-9, abs=0)
+    assert negative == pytest.approx([math.sqrt(3) * 1e-12, 3e-12, 3e-12, 1e-12], rel=1e-9, abs=0)
 
 
 def measured(p, frequency):
@@ -133,7 +133,7 @@ def test_amplifier_fit_recovers_known_parameters(tmp_path):
     for name, tolerance in (("gm1", 0.01), ("gm2", 0.01), ("cc", 0.02), ("rz", 0.05),
                             ("go1", 0.05), ("c1", 0.01), ("c2", 0.01), ("c_fg", 0.02),
                             ("input_pole_hz", 0.05), ("output_pole_hz", 0.1)):
-        assert fitted[name] == pytest.approx(getattr(p, name), rel=tolerance), name
+        assert fitted[name] == pytest.approx(getattr(p, name), rel=tolerance, abs=0), name
     assert fitted["gm1"] < 0 and fitted["gm2"] < 0
 
 
@@ -142,8 +142,8 @@ def test_amplifier_fit_tells_the_capacitors_apart(tmp_path):
     p = parameters(c1=0.4e-12, c2=4e-12)
     write_amplifier_runs(tmp_path, p)
     fitted = characterise.fit_amplifier(tmp_path)
-    assert fitted["c1"] == pytest.approx(0.4e-12, rel=0.01)
-    assert fitted["c2"] == pytest.approx(4e-12, rel=0.01)
+    assert fitted["c1"] == pytest.approx(0.4e-12, rel=0.01, abs=0)
+    assert fitted["c2"] == pytest.approx(4e-12, rel=0.01, abs=0)
 
 
 def test_amplifier_fit_fails_on_a_missing_run(tmp_path):
@@ -188,13 +188,13 @@ def test_pair_fit_recovers_unequal_sides(tmp_path, positive, negative):
     pair = known_pair(positive, negative)
     write_pair_runs(tmp_path, pair, u_t, leakage=2e-15)
     fitted, leakage = characterise.fit_pair(tmp_path, u_t, "01")
-    assert fitted.positive_a == pytest.approx(positive, rel=1e-3)
-    assert fitted.negative_a == pytest.approx(negative, rel=1e-3)
+    assert fitted.positive_a == pytest.approx(positive, rel=1e-3, abs=0)
+    assert fitted.negative_a == pytest.approx(negative, rel=1e-3, abs=0)
     assert fitted.slope_factor == pytest.approx(1.1, rel=0.05)
-    assert fitted.positive_table_a == pytest.approx(pair.positive_table_a, rel=1e-3)
-    assert fitted.negative_table_a == pytest.approx(pair.negative_table_a, rel=1e-3)
-    assert fitted.offsets_v == pytest.approx(pair.offsets_v)
-    assert leakage == pytest.approx(2e-15, rel=0.05)
+    assert fitted.positive_table_a == pytest.approx(pair.positive_table_a, rel=1e-3, abs=0)
+    assert fitted.negative_table_a == pytest.approx(pair.negative_table_a, rel=1e-3, abs=0)
+    assert fitted.offsets_v == pytest.approx(pair.offsets_v, rel=1e-9, abs=0)
+    assert leakage == pytest.approx(2e-15, rel=0.05, abs=0)
 
 
 def test_pair_fit_refuses_a_reversed_pair(tmp_path):
@@ -236,9 +236,9 @@ def test_noise_fit_recovers_white_and_corner(tmp_path):
         for f in frequency:
             handle.write(f" {f:.10e} {math.sqrt(1e-29):.10e}\n")
     white, corner, pair_noise = characterise.fit_noise(tmp_path, gm1)
-    assert white == pytest.approx(4e-14, rel=1e-3)
+    assert white == pytest.approx(4e-14, rel=1e-3, abs=0)
     assert corner == pytest.approx(500, rel=1e-3)
-    assert pair_noise == pytest.approx(1e-29, rel=1e-6)
+    assert pair_noise == pytest.approx(1e-29, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("model_value, transistor_value, expected",
@@ -284,7 +284,7 @@ def test_filter_fit_recovers_each_section(tmp_path, sections):
     write_filter_run(tmp_path / "filter.dat", **sections)
     fitted = characterise.fit_filter(tmp_path)
     for name, value in sections.items():
-        assert fitted[name] == pytest.approx(value, rel=1e-4), name
+        assert fitted[name] == pytest.approx(value, rel=1e-4, abs=0), name
 
 
 def test_filter_fit_fails_on_a_missing_or_garbled_run(tmp_path):
@@ -332,13 +332,22 @@ def test_filter_adds_its_resistors_thermal_noise():
     quiet = parameters(noise_white_v2=0.0, noise_corner_hz=0.0, pair_noise_a2=0.0, **FILTER)
     thermal = 4 * model.BOLTZMANN * (quiet.temperature_c + model.KELVIN)
     low = model.input_noise_density(quiet, np.array([10.0]))[0]
-    assert low ** 2 == pytest.approx(thermal * (FILTER["r_first"] + FILTER["r_second"]), rel=1e-3)
-    # R2's noise reaches IN through the first section's pole in reverse
+    assert low ** 2 == pytest.approx(thermal * (FILTER["r_first"] + FILTER["r_second"]),
+                                     rel=1e-3, abs=0)
+    # R2's noise, a source in series with R2, against IN's own path: the ladder's two nodes
+    # solved with IN at ground for the one and driven for the other, the output open
     for sections in (FILTER, dict(FILTER, r_first=FILTER["r_second"], r_second=FILTER["r_first"])):
         p = replace(quiet, **sections)
-        pole = 2 * math.pi * 100e3 * sections["r_first"] * sections["c_first"]
-        expected = thermal * (sections["r_first"] + sections["r_second"] * (1 + pole ** 2))
-        assert model.filter_noise_density(p, np.array([100e3]))[0] == pytest.approx(expected)
+        for frequency in (1e3, 100e3, 1e6):
+            r1, r2 = sections["r_first"], sections["r_second"]
+            s = 2j * math.pi * frequency
+            nodes = np.array([[1 / r1 + s * sections["c_first"] + 1 / r2, -1 / r2],
+                              [-1 / r2, 1 / r2 + s * sections["c_second"]]])
+            from_in = np.linalg.solve(nodes, [1 / r1, 0])[1]
+            from_r2 = np.linalg.solve(nodes, [-1 / r2, 1 / r2])[1]
+            expected = thermal * (r1 + r2 * abs(from_r2 / from_in) ** 2)
+            assert model.filter_noise_density(p, np.array([frequency]))[0] == \
+                pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_filtered_input_lags_a_ramp_by_the_elmore_delay():
