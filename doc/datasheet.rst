@@ -660,11 +660,11 @@ Curves
 
 .. figure:: wake.png
 
-   Wake from power-down, bench ``wake``, extracted, at an earlier revision
-   in which OUT rose to VDD while the bias started, with READY low, before
-   the preset loop brought it to VREF. The present design holds OUT at VREF
-   while the bias starts (Conditions of the wake window); the plot has not
-   been redrawn.
+   Wake from power-down at code 01, bench ``wake`` in the CI run of
+   b7eb822, extracted cells with the sequencer's RTL co-simulated, at the
+   four locked corners; the sequencer's outputs at tt. OUT stays low until
+   bias_en, then the preset holds it at VREF; its highest value above VREF
+   follows the output stage's enable (Conditions of the wake window).
 
 .. figure:: thd_spectrum.png
 

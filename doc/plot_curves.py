@@ -19,6 +19,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 CODE_FILES = {"00": "lower_edge_code00_hz.dat", "01": "ac.dat", "10": "lower_edge_code10_hz.dat",
               "11": "lower_edge_code11_hz.dat"}
 STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+WAKE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
 def ac_response(target):
@@ -43,19 +44,32 @@ def ac_response(target):
 
 
 def wake(target):
-    figure, axis = plt.subplots(figsize=(6, 3.4))
-    for corner in CORNERS:
+    """OUT at the four locked corners, in full and against VREF, and the sequencer's outputs at
+    tt, from the wake bench's records at code 01."""
+    figure, (full, near, controls) = plt.subplots(3, 1, figsize=(6, 5.2), sharex=True,
+                                                  gridspec_kw={"height_ratios": (1, 1.4, 0.8)})
+    for corner in WAKE_CORNERS:
         record = read_wrdata(RUN / "wake" / corner / "wake.dat")
-        time = record.scale * 1e6
-        axis.plot(time, record.vector("out"), label=f"OUT, {corner}")
+        time, out = record.scale * 1e6, record.vector("out")
+        full.plot(time, out, label=corner, linewidth=1)
+        near.plot(time, 1e3 * (out - record.vector("vref")), label=corner, linewidth=1)
     record = read_wrdata(RUN / "wake" / "tt" / "wake.dat")
-    axis.plot(record.scale * 1e6, record.vector("ready_share"), "k--", label="READY / VDD, tt")
-    axis.set_xlim(0, 600)
-    axis.set_xlabel("time (us), EN rises at 41 us")
-    axis.set_ylabel("volts")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
-    axis.set_title("Extracted core and bias, wake from power-down")
+    enable = read_wrdata(RUN / "wake" / "tt" / "wake_enable.dat")
+    controls.plot(enable.scale * 1e6, enable.vector("out_en_share"), "k:", label="out_en")
+    controls.plot(record.scale * 1e6, record.vector("preset_share"), "k--", label="preset")
+    controls.plot(record.scale * 1e6, record.vector("ready_share"), "k-", label="READY")
+    full.set_xlim(0, 600)
+    full.set_ylabel("OUT (V)")
+    full.legend(fontsize=7, ncol=4)
+    full.set_title("Whole circuit, extracted cells, wake from power-down, code 01", fontsize=9)
+    near.set_ylim(-50, 50)
+    near.set_ylabel("OUT - VREF (mV)")
+    controls.set_ylim(-0.1, 1.1)
+    controls.set_ylabel("tt, / VDD")
+    controls.set_xlabel("time (us), EN rises at 41 us")
+    controls.legend(fontsize=7, loc="center right")
+    for axis in (full, near, controls):
+        axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
